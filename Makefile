@@ -1,0 +1,52 @@
+# gmc_lpf: logic build, bench support files, tests and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+SIGNOFF_CONFIG := signoff/gmc_lpf.toml
+KIT_CELLS := buf_2
+
+.PHONY: all rtl kit calibrate test logic-test measure-test signoff clean
+
+all: rtl kit
+
+# Calibration logic, for Icarus and for ngspice's d_cosim
+rtl: build/rtl/gmc_cal_cosim.vvp build/rtl/gmc_cal_tb.vvp
+
+build/rtl/gmc_cal_cosim.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# Kit interface cells for the whole-circuit benches
+kit: build/bench/kit_cells.spice
+
+build/bench/kit_cells.spice: scripts/kit_cells.tcl
+	tclsh scripts/kit_cells.tcl $@ $(KIT_CELLS)
+
+# Main job: the whole circuit calibrates at the typical corner
+calibrate: all
+	signoff sim $(SIGNOFF_CONFIG) whole --corner tt | tee build/calibrate.log
+	@grep -E '^ *(code_cal|cal_error|t_done_us|fc_mhz|q) ' build/calibrate.log
+
+# Tests
+logic-test: build/rtl/gmc_cal_tb.vvp
+	vvp -n $<
+
+measure-test:
+	tclsh tests/run.tcl
+
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config; \
+	done
+
+test: logic-test measure-test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

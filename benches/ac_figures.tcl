@@ -1,0 +1,129 @@
+#!/usr/bin/env tclsh
+# Cutoff, Q and stopband figures from the whole bench's .ac responses
+
+# Rows of "frequency real imaginary", as ngspice's wrdata writes a complex vector
+proc read_response {path} {
+    if {![file readable $path]} {
+        error "no response file $path"
+    }
+    set in [open $path]
+    set rows {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split [read $in] \n] {
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            close $in
+            error "unparsed line in $path: $line"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                close $in
+                error "unparsed number in $path: $line"
+            }
+        }
+        lassign $fields frequency real imaginary
+        lappend rows [list $frequency [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real)}]]
+    }
+    close $in
+    if {[llength $rows] < 10} {
+        error "too few points in $path"
+    }
+    set previous 0
+    foreach row $rows {
+        if {[lindex $row 0] <= $previous} {
+            error "frequencies not rising in $path"
+        }
+        set previous [lindex $row 0]
+    }
+    return $rows
+}
+
+# Phase unwrapped from the lowest frequency, in degrees
+proc unwrapped_phase {rows} {
+    set pi [expr {acos(-1)}]
+    set result {}
+    set offset 0.0
+    set last [lindex $rows 0 2]
+    foreach row $rows {
+        set phase [lindex $row 2]
+        while {$phase + $offset - $last > $pi} {set offset [expr {$offset - 2 * $pi}]}
+        while {$phase + $offset - $last < -$pi} {set offset [expr {$offset + 2 * $pi}]}
+        set last [expr {$phase + $offset}]
+        lappend result [expr {$last * 180.0 / $pi}]
+    }
+    return $result
+}
+
+# Frequency at which a falling quantity first reaches the target, log-linear between points
+proc falling_crossing {frequencies values target what} {
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        if {$before > $target && $after <= $target} {
+            set f1 [lindex $frequencies [expr {$i - 1}]]
+            set f2 [lindex $frequencies $i]
+            set share [expr {($before - $target) / ($before - $after)}]
+            return [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]
+        }
+    }
+    error "no $what crossing in the response"
+}
+
+# Value at a frequency, log-linear between points
+proc value_at {frequencies values frequency} {
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set f1 [lindex $frequencies [expr {$i - 1}]]
+        set f2 [lindex $frequencies $i]
+        if {$f1 <= $frequency && $frequency <= $f2} {
+            set share [expr {(log($frequency) - log($f1)) / (log($f2) - log($f1))}]
+            set v1 [lindex $values [expr {$i - 1}]]
+            set v2 [lindex $values $i]
+            return [expr {$v1 + $share * ($v2 - $v1)}]
+        }
+    }
+    error "$frequency Hz lies outside the response"
+}
+
+# fc in Hz, Q and the attenuation in dB at a frequency, from one response
+proc response_figures {rows {stop_frequency 20e6}} {
+    set frequencies {}
+    set gains {}
+    foreach row $rows {
+        lappend frequencies [lindex $row 0]
+        lappend gains [expr {20.0 * log10([lindex $row 1])}]
+    }
+    set dc [lindex $gains 0]
+    set relative {}
+    foreach gain $gains {lappend relative [expr {$gain - $dc}]}
+
+    set fc [falling_crossing $frequencies $relative [expr {-10.0 * log10(2.0)}] "-3 dB"]
+
+    set phase [unwrapped_phase $rows]
+    set start [lindex $phase 0]
+    set relative_phase {}
+    foreach value $phase {lappend relative_phase [expr {$value - $start}]}
+    set f90 [falling_crossing $frequencies $relative_phase -90.0 "-90 degree"]
+    set q [expr {pow(10.0, [value_at $frequencies $relative $f90] / 20.0)}]
+
+    set attenuation [expr {-[value_at $frequencies $relative $stop_frequency]}]
+    return [list $fc $q $attenuation]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "ac_figures: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {
+        lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_cal.txt]]] fc q attenuation
+        lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_uncal.txt]]] fc_uncal
+    } message]} {
+        puts stderr "ac_figures: $message"
+        exit 1
+    }
+    puts [format "fc_mhz = %.5f" [expr {$fc / 1e6}]]
+    puts [format "q = %.5f" $q]
+    puts [format "atten_20m_db = %.3f" $attenuation]
+    puts [format "fc_uncal_mhz = %.5f" [expr {$fc_uncal / 1e6}]]
+}

@@ -1,0 +1,83 @@
+bias start-up: tail current settling from en, code 23
+.option num_threads=1
+* Trapezoidal integration leaves a step-to-step ringing of about 0.1% on the sensed current
+* at ss, which is half the settling band, so gear is used here.
+.option method=gear
+.include $ROOT/build/bench/kit_cells.spice
+
+.param vcm_level = 0.95
+.param t_enable = 100n
+.csparam supply_level = {vdd}
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vss vss 0 0
+
+* Reference current
+Iref 0 iref 5u
+Rref iref 0 10Meg
+Cref iref 0 1p
+
+* Enable through a kit buffer
+Ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+xbuf_en en_src vss vss vddd vddd en sky130_fd_sc_hd__buf_2
+
+* Code 23 (010111) leaves reset together with en
+Vcode5 code5_src 0 0
+Vcode4 code4_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vcode3 code3_src 0 0
+Vcode2 code2_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vcode1 code1_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vcode0 code0_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vhalf half_src 0 0
+Rcode5 code5_src code5 100
+Rcode4 code4_src code4 100
+Rcode3 code3_src code3 100
+Rcode2 code2_src code2 100
+Rcode1 code1_src code1 100
+Rcode0 code0_src code0 100
+Rhalf half_src half 100
+
+* Bias, DAC and the core's tail line, sensed by Vsense
+xbias iref en vbp vdda vss bias_mirror
+xdac vbp code5 code4 code3 code2 code1 code0 half itail_dac vdda vss cal_dac
+Vsense itail_dac itail 0
+xcore vin vout vcm vcm vcm rep_out itail vdda vss gmc_core
+
+* Core inputs at vcm; the replica output is held by a stand-in for the closed reset switch
+Vcm vcm_src 0 {vcm_level}
+Rcm vcm_src vcm 100
+Rin vcm_src vin 1k
+Rreset vcm_src rep_out 2k
+
+.control
+set num_threads=1
+save i(vsense) en
+tran 1n 5u 0 2n
+
+* Final current and a check that the run was long enough
+let last = length(time) - 1
+let final = i(vsense)[last]
+let late = time gt 4u
+let drift = vecmax(late * abs(i(vsense) / final - 1))
+if drift gt 0.0005
+  echo "tail current still moving at the end of the run"
+  quit 1
+end
+if final lt 1u
+  echo "tail current did not start"
+  quit 1
+end
+
+* Settling time from en at the cell pin
+let below = v(en) lt supply_level / 2
+let t_en = vecmin(time + below)
+let outside = abs(i(vsense) / final - 1) gt 0.002
+let t_out = vecmax(outside * time)
+let t_settle_us = (t_out - t_en) * 1e6
+let itail_ua = final * 1e6
+echo "t_settle_us = $&t_settle_us"
+echo "itail_ua = $&itail_ua"
+.endc
+.end

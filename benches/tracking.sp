@@ -1,0 +1,67 @@
+replica tracking: ramp-derived gm/C of the replica against the filter's natural frequency at one code
+.option num_threads=1
+.param held_code = 46
+.include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_held.inc
+
+Vsig vin_src 0 dc {vcm_level} ac 1
+Ven en_src 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+
+* A search-1 trial (reset to vth_lo, rising ramp) released at 3 us, then a search-2 trial
+* (reset to vth_hi, falling ramp) released at 5 us, each with an 800 ns step. The measures
+* below read these times.
+Vpol pol_src 0 pwl(0 {vdd} 3.95u {vdd} 3.951u 0)
+Vrep_rst rep_rst_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.95u 0 3.951u {vdd} 5u {vdd} 5.001u 0)
+Vstep_on step_src 0 pwl(0 0 3u 0 3.001u {vdd} 3.8u {vdd} 3.801u 0 5u 0 5.001u {vdd} 5.8u {vdd} 5.801u 0)
+Vcmp_clk cmp_clk_src 0 0
+xbuf_pol pol_src vss vss vddd vddd pol sky130_fd_sc_hd__buf_2
+xbuf_rep_rst rep_rst_src vss vss vddd vddd rep_rst sky130_fd_sc_hd__buf_2
+xbuf_step step_src vss vss vddd vddd step sky130_fd_sc_hd__buf_2
+xbuf_cmp_clk cmp_clk_src vss vss vddd vddd cmp_clk sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save xdut.rep_out vstep vcm vin vout
+tran 0.5n 6u 0 5n
+
+* Both ramps, each from just before release to the held level after the step
+meas tran rise_start find v(xdut.rep_out) at=2.995u > /dev/null
+meas tran rise_end find v(xdut.rep_out) at=3.9u > /dev/null
+meas tran fall_start find v(xdut.rep_out) at=4.995u > /dev/null
+meas tran fall_end find v(xdut.rep_out) at=5.9u > /dev/null
+meas tran step_high find v(vstep) at=3.4u > /dev/null
+meas tran step_low find v(vcm) at=3.4u > /dev/null
+let ramp_up_mv = (rise_end - rise_start) * 1e3
+let ramp_down_mv = (fall_start - fall_end) * 1e3
+echo "ramp_up_mv = $&ramp_up_mv"
+echo "ramp_down_mv = $&ramp_down_mv"
+
+* The replica's offset adds to one step and takes from the other, so the mean ramp is free of it
+let step_mv = (step_high - step_low) * 1e3
+let replica_vos_mv = step_mv * (ramp_up_mv - ramp_down_mv) / (ramp_up_mv + ramp_down_mv)
+let gm_over_c = (ramp_up_mv + ramp_down_mv) / 2 / (step_mv * 800n)
+let f_replica_mhz = gm_over_c / (2 * pi) / 1e6
+echo "replica_vos_mv = $&replica_vos_mv"
+echo "f_replica_mhz = $&f_replica_mhz"
+set f_replica = $&f_replica_mhz
+
+* Filter at the same code
+ac dec 100 10k 100Meg
+let response = v(vout) / v(vin)
+let gain_db = db(response)
+let phase = cph(response)
+let gain_dc = gain_db[0]
+let gain_3db = gain_dc - 3.0103
+meas ac f_natural when phase=-1.5707963 fall=1 > /dev/null
+meas ac fc_hz when gain_db=gain_3db fall=1 > /dev/null
+meas ac gain_natural find gain_db at=$&f_natural > /dev/null
+let q_bench = 10 ^ ((gain_natural - gain_dc) / 20)
+let f_natural_mhz = f_natural / 1e6
+let fc_bench_mhz = fc_hz / 1e6
+let tracking_pct = (f_natural_mhz / $f_replica - 1) * 100
+echo "f_natural_mhz = $&f_natural_mhz"
+echo "fc_bench_mhz = $&fc_bench_mhz"
+echo "q_bench = $&q_bench"
+echo "tracking_pct = $&tracking_pct"
+.endc
+.end

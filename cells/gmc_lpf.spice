@@ -1,0 +1,18 @@
+* gmc_lpf: calibrated gm-C lowpass, analog top
+.subckt gmc_lpf vdd vss vin vout vcm vstep vth_hi vth_lo iref en
++ code5 code4 code3 code2 code1 code0 half rep_rst step pol cmp_clk cmp_out
+
+* Bias and tail DAC
+xbias iref en vbp vdd vss bias_mirror
+xdac vbp code5 code4 code3 code2 code1 code0 half itail vdd vss cal_dac
+
+* Filter, replica and their capacitors
+xcore vin vout vcm rep_p rep_n rep_out itail vdd vss gmc_core
+
+* Replica inputs, reset level and threshold
+xmux vcm vstep vth_hi vth_lo step pol rep_p rep_n vrst vth vdd vss cal_mux
+xreset rep_out vrst rep_rst vdd vss reset_switch
+
+* Ramp decision
+xcmp rep_out vth cmp_clk cmp_out vdd vss comparator
+.ends gmc_lpf

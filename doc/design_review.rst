@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of gmc_lpf was reviewed before any circuit was drawn, by working concrete cases through it
+at the worst corner and recomputing its budgets. Each finding below changed the plan. The table keeps
+the failing case, how serious it was, what we did about it and the test or run that now covers it.
+Lines marked *pending* name a bench that does not exist yet. Those benches are on the open list in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.62 V, -40 C neither regular-Vt device of a transmission gate conducts at 0.9 V,
+       so the replica is never reset and the polarity swap never reaches it.
+     - serious
+     - Every switch is built on lvt devices, with R_on C_rep of at most 2 ns at its own levels.
+     - ``switches`` bench at every corner; ``whole`` at ss_1v62_m40c (fc_cal, cal_time)
+   * - 2
+     - A step applied during reset drives gm x 25 mV through the reset switch and the level's
+       source, so each ramp starts early by I R in its own direction and the mean keeps it.
+     - serious
+     - Both replica inputs sit at vcm during reset. The step is applied on the release edge, and the
+       threshold levels have a 100 Ohm source.
+     - ``whole``; ``tracking`` (ramp from one trial)
+   * - 3
+     - Each search returns the floor of its crossing, and a plain mean of two floors keeps the
+       bias, so the frozen code reads up to one LSB low.
+     - serious
+     - A half-unit DAC cell. The mean is kept in half units with one half unit added.
+     - ``logic_test`` (crossings at c + 0.05 and c + 0.95); model *pending*; ``whole``
+   * - 4
+     - Averaging codes that are linear in current leaves a second-order offset term of 1.2 to 2.2%.
+     - serious
+     - Corrected mean F = s + 1 - round(4k d^2 / (2B + s)) with k = 7/32.
+     - ``logic_test`` (every code pair in both orders); model_mc *pending*; range-end runs *pending*
+   * - 5
+     - Mirrors large enough for a 1 mV whole-transconductor offset put the mirror pole near 2 to 4 fc,
+       so Q rises above 1.
+     - serious
+     - Input pair sized for 1 mV sigma, whole transconductor 2 mV, mirror pole at least 20 fc, and
+       the damping ratio taken from a typical transistor run.
+     - ``ota_loop`` (stability, mirror pole) and ``whole`` (q_cal) at every corner; input-pair
+       area and arithmetic beside the devices in the ota schematic
+   * - 6
+     - Unbiased dummies and a ramp from one reset level change the replica node's capacitance
+       by about 3% over the ramp, the same way in both searches.
+     - serious
+     - Dummies are biased from the shared tail line. Each search starts from the other threshold, so
+       both ramps cross the same 250 mV centred on vcm.
+     - ``tracking`` at every corner; ``whole`` (fc_cal)
+   * - 7
+     - The ramp keeps moving after the strobe and a slow comparator decides late, which moves the
+       mean by -0.6 to -1.3%.
+     - serious
+     - The step is removed on the 8th edge after release so that the ramp holds while the
+       comparator, on an lvt pair, decides.
+     - ``comparator`` (offset at both common modes, decision time); ``whole``
+   * - 8
+     - The DAC covered the mean target only. With 3-sigma offsets a search clips at code 0 or 63 and
+       done still rises with the cutoff 5 to 6% off.
+     - serious
+     - Span sized for each search's own target, and cal_err raised when a search ends on a rail.
+     - ``logic_test`` (rail cases); ``dac_sweep``; range-end runs *pending*
+   * - 9
+     - A tail settled only to 1% at the first trial gives a gm error that the search cannot undo.
+     - minor
+     - Start-up is bounded at 0.2% within the 1.5 us wait.
+     - ``startup`` (startup row)
+   * - 10
+     - The ramp at target is 251.3 mV, not 250 mV, and droop was taken at vcm rather than over the
+       ramp.
+     - minor
+     - Thresholds from 251.3 mV less the typical droop. The gain is taken as the least over the
+       ramp's range.
+     - ``ota_gain``; ``whole``
+   * - 11
+     - Eight trials of a shorter, larger step would reach the resolution.
+     - minor
+     - Not taken, because the step and its eight periods are fixed. The half-unit mean gives the
+       resolution instead.
+     - none needed

@@ -163,6 +163,7 @@ module gmc_cal_tb;
         expect_equal("reset pol", pol, 1);
 
         $display("%0d passed, %0d failed", checks - failures, failures);
+        if (failures > 0) $fatal(1, "gmc_cal_tb failed");
         $finish;
     end
 endmodule

@@ -6,7 +6,7 @@ SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
 
-.PHONY: all rtl kit calibrate test logic-test measure-test signoff clean
+.PHONY: all rtl kit calibrate test logic-test measure-test signoff plots clean
 
 all: rtl kit
 
@@ -29,8 +29,7 @@ build/bench/kit_cells.spice: scripts/kit_cells.tcl
 
 # Main job: the whole circuit calibrates at the typical corner
 calibrate: all
-	signoff sim $(SIGNOFF_CONFIG) whole --corner tt | tee build/calibrate.log
-	@grep -E '^ *(code_cal|cal_error|t_done_us|fc_mhz|q) ' build/calibrate.log
+	signoff sim $(SIGNOFF_CONFIG) whole --corner tt
 
 # Tests
 logic-test: build/rtl/gmc_cal_tb.vvp
@@ -47,6 +46,10 @@ signoff: all
 test: logic-test measure-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Datasheet plots from the last sign-off run
+plots:
+	tclsh scripts/plots.tcl build/signoff/gmc_lpf doc
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 comparator: trip point at three common modes by bisection, decision time
 .option num_threads=1
 .include $ROOT/build/bench/kit_cells.spice
-.param vcm_level = 0.95 vdiff = 0
+.param vcm_level = 0.875 vdiff = 0
 
 Vsupply vdd 0 {vdd}
 
@@ -26,7 +26,7 @@ set num_threads=1
 set valid = 1
 
 * trip point by bisection, 80 mV span halved 11 times (0.04 mV)
-foreach level 0.95 1.08 0.82
+foreach level 0.875 1.0 0.75
   alterparam vcm_level = $level
   set low = -0.04
   set high = 0.04
@@ -71,19 +71,19 @@ foreach level 0.95 1.08 0.82
   end
 
   let trip = ($low + $high) / 2 * 1000
-  if $level = 0.95
+  if $level = 0.875
     set trip_mid = "$&trip"
   end
-  if $level = 1.08
+  if $level = 1.0
     set trip_hi = "$&trip"
   end
-  if $level = 0.82
+  if $level = 0.75
     set trip_lo = "$&trip"
   end
 end
 
-* decision time, 1 mV above the trip point at 0.95 V
-alterparam vcm_level = 0.95
+* decision time, 1 mV above the trip point at vcm
+alterparam vcm_level = 0.875
 let overdrive = $trip_mid / 1000 + 1e-3
 set overdrive = "$&overdrive"
 alterparam vdiff = $overdrive

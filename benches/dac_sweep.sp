@@ -2,7 +2,7 @@ tail DAC code sweep into the core's tail diode
 .option num_threads=1
 .include $ROOT/build/bench/kit_cells.spice
 
-.param vcm_level = 0.95
+.param vcm_level = 0.875
 .csparam supply_level = {vdd}
 
 * Supplies

@@ -3,9 +3,10 @@
 .include $ROOT/build/bench/kit_cells.spice
 .include $ROOT/cells/gmc_lpf.spice
 
-.param vcm_level = 0.95
+.param vcm_level = 0.875
 .param step_level = 0.025
-.param threshold_half = 0.1256
+* Half the ramp at 2.0 MHz (125.6 mV), raised 1.5% so that the corners sit evenly about the target
+.param threshold_half = 0.1275
 
 * Supplies
 Vdda vdda 0 {vdd}

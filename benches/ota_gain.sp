@@ -4,7 +4,7 @@ ota_gain: replica transconductor DC gain over the replica output range
 * supply and bench levels
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm_src vss 0.95
+Vcm vcm_src vss 0.875
 Rcm vcm_src vcm 100
 
 * tail current, 10 MOhm || 1 pF source
@@ -19,7 +19,7 @@ Rrep_n servo rep_n 1k
 
 * Integrating servo on rep_n sets the DC level of rep_out and is inert at 1 Hz,
 * where the transconductor still shows its DC gain (output pole near 4 kHz).
-Vlevel level vss 0.95
+Vlevel level vss 0.875
 Gservo vss servo rep_out level 1
 Cservo servo vcm_src 1e6
 Rservo servo vcm_src 1e15
@@ -28,7 +28,7 @@ Rservo servo vcm_src 1e15
 Rin vcm_src vin 1k
 Xcore vin vout vcm rep_p rep_n rep_out itail vdd vss gmc_core
 Xnext vout vcm next itail vdd vss ota
-Vnext next vss 0.95
+Vnext next vss 0.875
 
 .save v(rep_out) v(rep_p) v(rep_n)
 
@@ -36,8 +36,8 @@ Vnext next vss 0.95
 set num_threads=1
 set least = 1e9
 set points = 0
-let level = 0.83
-while level < 1.0801
+let level = 0.755
+while level < 1.0051
   set level_value = $&level
   alter Vlevel dc = $level_value
   op
@@ -57,9 +57,9 @@ while level < 1.0801
 end
 
 * gain at vcm
-alter Vlevel dc = 0.95
+alter Vlevel dc = 0.875
 op
-let error = abs(v(rep_out) - 0.95)
+let error = abs(v(rep_out) - 0.875)
 set held = $&error
 ac lin 1 1 1
 let gain = mag(v(rep_out) / (v(rep_p) - v(rep_n)))

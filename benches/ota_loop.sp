@@ -4,7 +4,7 @@ ota_loop: replica transconductor in unity feedback on its node load
 * supply and bench levels
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm_src vss 0.95
+Vcm vcm_src vss 0.875
 Rcm vcm_src vcm 100
 
 * tail current, 10 MOhm || 1 pF source
@@ -23,7 +23,7 @@ Vdrive drive vss dc 0 ac 1
 Rin vcm_src vin 1k
 Xcore vin vout vcm rep_p rep_n rep_out itail vdd vss gmc_core
 Xnext vout vcm next itail vdd vss ota
-Vnext next vss 0.95
+Vnext next vss 0.875
 
 .save v(rep_out) v(rep_n)
 

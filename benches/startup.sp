@@ -5,7 +5,7 @@ bias start-up: tail current settling from en, code 23
 .option method=gear
 .include $ROOT/build/bench/kit_cells.spice
 
-.param vcm_level = 0.95
+.param vcm_level = 0.875
 .param t_enable = 100n
 .csparam supply_level = {vdd}
 

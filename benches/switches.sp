@@ -5,10 +5,10 @@ switches: on-resistance times load of the reset switch and the calibration multi
 Vsupply vdd 0 {vdd}
 
 * bench levels, 100 Ohm sources
-Vcm_src vcm_src 0 0.95
-Vstep_src vstep_src 0 0.975
-Vhi_src vth_hi_src 0 1.075
-Vlo_src vth_lo_src 0 0.825
+Vcm_src vcm_src 0 0.875
+Vstep_src vstep_src 0 0.9
+Vhi_src vth_hi_src 0 1.0
+Vlo_src vth_lo_src 0 0.75
 Rcm vcm_src vcm 100
 Rstep vstep_src vstep 100
 Rhi vth_hi_src vth_hi 100

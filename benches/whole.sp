@@ -8,7 +8,7 @@ Vsig vin_src 0 {vcm_level}
 
 .control
 set num_threads=1
-save done cal_err d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half i(vdda)
+save done cal_err d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half i(vdda) xdut.rep_out xdut.vth
 tran 0.5n 17u 0 5n
 
 * Calibration time from reset release
@@ -37,5 +37,8 @@ end
 let cal_error = v(cal_err)[last] gt 0.9
 echo "code_cal = $&code_cal"
 echo "cal_error = $&cal_error"
+
+* Ramps and trial codes for the datasheet's plot
+wrdata calibration.txt v(xdut.rep_out) v(xdut.vth) v(d_code5) v(d_code4) v(d_code3) v(d_code2) v(d_code1) v(d_code0) v(d_half)
 .endc
 .end

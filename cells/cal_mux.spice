@@ -24,7 +24,7 @@ Xinv_n_p sel_n sel_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * replica inputs
 * The vcm and vstep gates of one output overlap for about one inverter delay. We allow
 * it because both levels have 100 Ohm sources and differ by only 25 mV.
-Xstep_p_n rep_p sel_p vstep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the PMOS about 2 kOhm at 0.95 V, 0.2 ns on 100 fF
+Xstep_p_n rep_p sel_p vstep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the PMOS about 2 kOhm at vcm, 0.2 ns on 100 fF
 Xstep_p_p rep_p sel_p_b vstep vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt PMOS floor is L 0.35; carries the level where the NMOS is off at ss
 Xcm_p_n rep_p sel_p_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the vstep gate
 Xcm_p_p rep_p sel_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vstep gate
@@ -41,7 +41,7 @@ Xrst_hi_p vrst pol vth_hi vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8
 
 * threshold, vth_hi when pol is high
 Xth_hi_n vth pol vth_hi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 1 kOhm, so comparator kickback on vth settles in well under 1 ns
-Xth_hi_p vth pol_b vth_hi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice the NMOS, carries the 1.08 V level
+Xth_hi_p vth pol_b vth_hi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice the NMOS, carries the upper threshold
 Xth_lo_n vth pol_b vth_lo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the vth_hi gate
 Xth_lo_p vth pol vth_lo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ same as the vth_hi gate
 

@@ -15,7 +15,7 @@ Xin_n_4 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4
 Xin_n_5 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
 * tail, 5:3 with the diode in gmc_core
-Xtail_1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit W/L 12: about 0.1 V across it at ss, -40 C
+Xtail_1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit W/L 12: about 0.09 V across it at ss, -40 C with vcm at 0.875 V
 Xtail_2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ L 3: tail follows the diode within a few percent
 Xtail_3 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ same third as the diode
 Xtail_4 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16

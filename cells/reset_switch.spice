@@ -2,8 +2,8 @@
 .subckt reset_switch a b rst vdd vss
 
 * pass gate, a is the held replica node
-Xpass_n a rst b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ carries the 0.825 V level, about 1.6 kOhm per 10 um there at ss
-Xpass_p a rst_b b vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ lvt PMOS floor is L 0.35; W 60 keeps R_on*4.6p under 2 ns at 0.95 V where the NMOS is off at ss
+Xpass_n a rst b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ carries the lower reset level, about 1.6 kOhm per 10 um there at ss
+Xpass_p a rst_b b vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ lvt PMOS floor is L 0.35; W 60 keeps R_on*4.6p under 2 ns near vcm, where the NMOS is weak at ss
 
 * charge compensation on the held side
 * Dummies with source and drain on a turn on as the pass gate turns off and take

@@ -89,3 +89,44 @@ First review
      - Not taken, because the step and its eight periods are fixed. The half-unit mean gives the
        resolution instead.
      - none needed
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was checked with the shortest run that
+shows it. All three held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Random gm mismatch between the replica and the filter transconductors had no line in the
+       cutoff budget. Both searches time the same replica, so averaging removes none of it.
+     - serious
+     - Measured rather than estimated. The tracking error has a sigma of 1.34% over 30 mismatch
+       samples at tt (schematic), so 3 sigma is about 4%, which the budget cannot carry. It stays
+       open until the mirrors are resized together with the mirror pole. The mismatch model must
+       take separate gm values for ota1, ota2, ota3 and the replica from each sample.
+     - ``tracking`` row tracking_mismatch (open, on the pending list); model_mc *pending*
+   * - 13
+     - With a base of 20 units the codes 2 to 61 span only 3.7x in current, against the 4.4x that
+       each search's own target needs at the corners with 3-sigma offsets.
+     - serious
+     - Base of 15 units. Codes 2 to 61 give 17 to 76 units, which is 0.45x to 2.0x of the typical
+       37.5 units. The half-unit mean keeps the quantization at a quarter unit.
+     - ``dac_sweep`` at every corner; ``whole`` at every corner; range-end runs *pending*
+   * - 14
+     - A comparator offset that changes between the two decision levels does not cancel between
+       the searches, and a model with one offset per sample hides it.
+     - serious
+     - The comparator bench reads the trip point at both decision levels. A weak clocked tail keeps
+       the kickback, and with it the level dependence, small. The mismatch model must take both
+       trip points of each comparator sample.
+     - ``comparator`` row comparator_offset_cm (sigma 0.053 mV over 30 samples at tt); model_mc
+       *pending*

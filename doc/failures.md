@@ -24,6 +24,78 @@ start from different levels. Dummies of two thirds of the pass devices' size wer
 dummy driven by a second inverter so that it turns on only after the pass PMOS is off. The
 injection is now within -1.3 to +0.03 mV at both levels and all three corners.
 
+## Damping ratio and the mirror pole
+
+With first-cut mirrors a 3:2 damping transconductor gave Q = 0.786 at tt, because the mirror pole
+near 24 MHz adds about 0.23 to 1/Q. Every unit device is now built from three equal parts, so the
+damping transconductor can be five thirds of the unit (5:3), which gives Q 0.705 at tt.
+
+## Narrow input devices
+
+Input devices of W 1.67 um at the same total W/L put the cutoff 13% low, from the narrow-width
+behaviour of the model. The input W/L went up to 1.66 with W 2.1 um per part.
+
+## Tail in triode at ss
+
+A unit tail of W/L 8 sat at 0.075 V at ss_1v62_m40c, so the cutoff there was low and stopped
+rising with current. The tail went to W/L 12. The cutoff at ss still flattens above about 18 uA,
+which limits the top of the search range at that corner.
+
+## DC gain without cascodes
+
+Without output cascodes the transconductor's gain was 46.3 dB, limited by the NMOS output device,
+and a longer L would have loaded the mirror node and lowered its pole. Output cascodes with a bias
+made inside each transconductor (the cell has no bias pin) give 62.6 to 70.9 dB.
+
+## Systematic offset from the NMOS mirror
+
+A cascode bias diode of L 6 um left the NMOS output mirror at 0.18 V, which made 0.3 uA of
+systematic output current, about 5 mV of offset. The diode's L went to 12 um, which moved that node
+to 0.25 to 0.34 V. A systematic offset of -1.2 to -2.6 mV remains (tracking bench, schematic).
+
+## Damping transconductor out of step with the unit
+
+Cascodes in the unit transconductor but not in the damping one gave Q = 0.66, and a later copy left
+the damping transconductor with three tail parts instead of five, which gave Q = 0.93. Both now
+have the same cascodes and five tail parts.
+
+## Slow gain bench
+
+A DC sweep in 2 uV steps took over 10 minutes with cascodes, because every point needed gmin
+stepping. The gain bench now holds the output with an integrating servo and reads the gain from an
+.op and a 1 Hz .ac at 26 output levels.
+
+## A second analysis restarts the co-simulated logic
+
+The first whole bench ran its .ac after the calibration transient in the same ngspice process.
+d_cosim starts Icarus again for every analysis, and Icarus refuses a second start, so the run
+printed mismatched port counts and the sign-off voided it. The held-code analyses now run in a
+second ngspice process (`benches/held_code.tcl`), with the frozen code held by bench levels through
+kit buffers in place of the logic.
+
+## Decks run outside the sign-off used another compatibility mode
+
+A deck copied out of a sign-off run folder and run by hand gave a different replica ramp (208.6 mV
+against 214.3 mV at ss_1v62_m40c). The sign-off runs ngspice with the kit's `ngbehavior=hsa`
+start-up file, and the copy did not. Scratch runs now point `SPICE_USERINIT_DIR` at the sign-off's
+start-up folder.
+
+## Tracking read from one ramp polarity
+
+The first tracking bench timed only the rising ramp and read +4.1% at tt. We cut C_rep by 4% on
+that basis and the calibrated cutoff fell to 1.917 MHz (whole bench, schematic, tt). The replica's
+systematic offset of -1.26 mV adds to one step and takes from the other, so one ramp alone is off
+by about 5%. The bench now times both ramps as the two searches do, C_rep went back to 4.19 pF, and
+the tracking error reads -1.2% at tt.
+
+## Distortion at ss with vcm at 0.95 V
+
+THD reached 2.1% at ss_1v62_m40c (thd bench, schematic), mostly second harmonic. At 1.62 V and
+-40 C the PMOS diode loads take 1.32 V, so the input pair's drains sit near 0.3 V and its tail
+near 0.14 V, and the signal pushed the pair toward triode. Raising vcm made it worse (4.8% at
+1.0 V). We set vcm to 0.875 V, which gives 0.50% at ss, 0.24% at tt and 0.17% at ff in a run of
+the core alone, and moved the thresholds, the ramp range and every bench level with it.
+
 ## Comparisons in ngspice control blocks
 
 In a `.control` block `>` and `<` redirect output, so `let level = v(x) > 0.9` wrote a file

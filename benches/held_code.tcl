@@ -64,6 +64,18 @@ proc compose {body_path deck_path parameters} {
     close $out
 }
 
+# The frozen code in half units, from the calibration's figures
+proc held_code_of {figures} {
+    if {![dict exists $figures code_cal]} {
+        error "the calibration printed no code_cal"
+    }
+    set code [dict get $figures code_cal]
+    if {![string is double -strict $code] || $code < 0 || $code > 63.5} {
+        error "code_cal $code is not a DAC code"
+    }
+    return [expr {int(round(2 * $code))}]
+}
+
 proc run_deck {body_path name parameters} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
@@ -98,10 +110,7 @@ if {[info exists argv0] && [file tail $argv0] eq "held_code.tcl"} {
 
     if {[catch {
         set calibration [figures_of [run_deck $calibration_deck calibration {}]]
-        if {![dict exists $calibration code_cal]} {
-            error "the calibration printed no code_cal"
-        }
-        set held_code [expr {int(round(2 * [dict get $calibration code_cal]))}]
+        set held_code [held_code_of $calibration]
         set held [figures_of [run_deck $held_deck held [dict create held_code $held_code]]]
     } message]} {
         puts stderr "held_code: $message"

@@ -21,11 +21,11 @@ file mkdir $output
 
 # Response at the frozen code at each corner, and before calibration at tt
 set script {}
-lappend script "set terminal pngcairo size 720,440 font 'sans,10'"
+lappend script "set terminal pngcairo size 720,440 font 'sans,10' noenhanced"
 lappend script "set output '[file join $output response.png]'"
 lappend script "set logscale x" "set grid" "set key bottom left"
-lappend script "set xlabel 'frequency (Hz)'" "set ylabel '|vout/vin| (dB)'"
-lappend script "set xrange \[1e4:1e8\]" "set yrange \[-60:5\]"
+lappend script "set xlabel 'frequency'" "set ylabel '|vout/vin| (dB)'"
+lappend script "set xrange \[1e4:1e8\]" "set yrange \[-60:5\]" "set format x '%.0s%cHz'"
 set curves {}
 foreach corner $corners {
     set path [file join $run spec whole $corner ac_cal.txt]
@@ -39,7 +39,7 @@ lappend script "plot [join $curves {, }]"
 set path [file join $run spec whole tt calibration.txt]
 set code "(32*(\$6>0.9)+16*(\$8>0.9)+8*(\$10>0.9)+4*(\$12>0.9)+2*(\$14>0.9)+(\$16>0.9)+0.5*(\$18>0.9))"
 lappend script "set output '[file join $output calibration.png]'"
-lappend script "unset logscale x" "set key top right" "set autoscale"
+lappend script "unset logscale x" "set key top right" "set autoscale" "set yrange \[0.65:1.1\]"
 lappend script "set multiplot layout 2,1"
 lappend script "set xlabel ''" "set ylabel 'volts'" "set format x ''"
 lappend script "plot '$path' using (\$1*1e6):2 with lines title 'rep_out', '' using (\$1*1e6):4 with lines title 'threshold'"

@@ -1,0 +1,104 @@
+# gmc_lpf
+
+gmc_lpf is a self-calibrating second-order gm-C lowpass for the zero-IF receive baseband of a radio
+on SKY130 at 1.8 V. It is a 2.0 MHz Butterworth channel-select filter whose cutoff a start-up
+calibration holds within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C).
+The biquad has three symmetrical current-mirror transconductors and two 4 pF MIM capacitors. A
+replica gm-C integrator is timed against the 10 MHz clock, a StrongARM comparator judges its ramp,
+and a successive-approximation search in SystemVerilog sets one 6-bit tail DAC that feeds every
+transconductor, so Q stays put while the cutoff moves. Every analog block is one SPICE subcircuit
+in `cells/`.
+
+```
+                 iref   en                          vin ──────────────┐
+                  │     │                                              ▼
+            ┌─────▼─────▼──┐ vbp ┌─────────┐ itail ┌─────────────────────────────┐
+            │ bias_mirror  ├────►│ cal_dac ├──────►│ gmc_core                    │
+            └──────────────┘     └────▲────┘       │  ota1, ota2, ota3 (damping) ├──► vout
+                                      │ code, half │  C1, C2                     │
+  vcm vstep vth_hi vth_lo             │            │  replica ota, C_rep, dummies│
+        │                             │            └───▲───────────▲──────┬──────┘
+  ┌─────▼─────┐  rep_p, rep_n ────────┼────────────────┘           │      │ rep_out
+  │  cal_mux  │  vrst ──► reset_switch ────────────────────────────┘      │
+  │           │  vth ───────────────────────────────► comparator ◄────────┘
+  └─────▲─────┘                       │                    │ cmp_out
+        │ step, pol            ┌──────┴───────────────┐    │
+        └──────────────────────┤ gmc_cal (SystemVerilog)◄──┘
+          rep_rst, cmp_clk     └──────▲───────────────┘
+                                      clk, rst_n
+```
+
+## Results
+
+The table is the sign-off's own `spec/table.md` from the CI run of commit 7a1c9f5 on 2026-12-23
+(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). Every netlist in it is a schematic, and
+nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB cutoff after calibration | 1.9 to 2.1 | 1.9421 | MHz | ss_1v62_m40c | 1.9421 | 2.047 | met on the schematic |
+| whole circuit calibrates and filters at the typical corner | 1.9 to 2.1 | 2.0056 | MHz | tt | 2.0056 | 2.0056 | met on the schematic |
+| pole quality factor after calibration | 0.65 to 0.78 | 0.69228 |  | ss_1v62_m40c | 0.69228 | 0.71671 | met on the schematic |
+| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 193.45 | uV | ff_1v98_85c temp=85 | 173.06 | 193.45 | met on the schematic |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.65347 | % | ss_1v62_m40c | 0.16071 | 0.65347 | met on the schematic |
+| reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met on the schematic |
+| supply current with the calibrated code held | at most 280 | 160.8 | uA | tt | 160.8 | 160.8 | met on the schematic |
+| attenuation at 20 MHz after calibration | at least 38 | 35.789 | dB | ff_1v98_85c | 35.789 | 38.12 | missed on the schematic (stretch) |
+| -3 dB cutoff before calibration, reported only | no limit | 2.2134 | MHz | tt | 2.0483 | 2.3869 | measured on the schematic (stretch) |
+| transconductor open-loop DC gain, least over the replica output range | at least 50 | 64.969 | dB | ss_1v62_m40c | 64.969 | 71.016 | met on the schematic |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 83.818 | deg | ff_1v98_85c | 83.818 | 84.652 | met on the schematic |
+| comparator input offset, sigma | at most 5 | 2.2225 | mV | tt, sigma of 30 samples | 2.2225 | 2.2225 | met on the schematic |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.69408 | us | ss_1v62_m40c | 0.67194 | 0.69408 | met on the schematic |
+| model calibrated cutoff against the transistors' | -3 to 3 |  | % |  |  |  | not measured |
+| -3 dB cutoff after calibration, model fed by block mismatch runs | 1.9 to 2.1 |  | MHz |  |  |  | not measured |
+| self-checking bench of the search around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup and hold slack, 5% derate; routing violations | 0 |  |  |  |  |  | not measured |
+| filter natural frequency against the replica's offset-free ramp | no limit | -0.56075 | % | tt | -1.1304 | -0.56075 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 1.3563 | % | tt, sigma of 30 samples | 1.3563 | 1.3563 | missed on the schematic (stretch) |
+| replica transconductor offset, from its two ramps | no limit | -1.1082 | mV | tt | -2.1044 | -1.1082 | measured on the schematic (stretch) |
+| sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.052659 | mV | tt, sigma of 30 samples | 0.052659 | 0.052659 | met on the schematic (stretch) |
+| worst on-resistance times load of the replica switches | at most 2 | 1.223 | ns | ss_1v62_m40c | 0.2221 | 1.223 | met on the schematic (stretch) |
+| decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
+
+The rows that are not measured belong to parts that are not built yet. The datasheet
+(`doc/datasheet.md`) has the figures at each corner.
+
+## Running it
+
+```
+make calibrate    # builds the logic and bench files, then calibrates the whole circuit at typical
+make test         # logic and measurement tests, then signoff on every configuration
+```
+
+`make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
+Q measured at that code. `make test` is what `.ci/run` calls after installing the tools.
+
+The project needs these tools on the machine:
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off. It runs every bench at the three corners and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
+| ngspice 45 with XSPICE and d_cosim | every bench, with the logic co-simulated through Icarus |
+| Icarus Verilog 13 | the calibration logic, its testbench and its d_cosim library |
+| Tcl 8.6 | measurements, tests and the kit-cell script |
+| SKY130 under `PDK_ROOT` | device models and the sky130_fd_sc_hd interface cells |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one subcircuit per block, and the parent `gmc_lpf` |
+| `rtl/` | calibration sequencer `gmc_cal` and its corrected mean |
+| `tb/` | Icarus testbench of the logic, and the packed wrapper for d_cosim |
+| `benches/` | ngspice decks, the shared fixture and the Tcl measurements |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `doc/` | datasheet, design review and design failures |
+
+## Open items
+
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
+of every run. The model, the mismatch model, the logic's model bench and reset test, the logic's
+OpenROAD flow and the layout of gmc_core are not built yet, so the figures above come from the
+schematic netlists only.

@@ -15,4 +15,13 @@ xreset rep_out vrst rep_rst vdd vss reset_switch
 
 * Ramp decision
 xcmp rep_out vth cmp_clk cmp_out vdd vss comparator
+
+* Routing between the blocks
+Cw_vbp vbp vss 10f $ estimated wire load
+Cw_itail itail vss 20f $ estimated wire load, DAC to the core's tail diode
+Cw_rep_p rep_p vss 10f $ estimated wire load
+Cw_rep_n rep_n vss 10f $ estimated wire load
+Cw_rep_out rep_out vss 10f $ estimated wire load, core to reset switch and comparator
+Cw_vrst vrst vss 5f $ estimated wire load
+Cw_vth vth vss 5f $ estimated wire load
 .ends gmc_lpf

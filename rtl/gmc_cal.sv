@@ -1,9 +1,9 @@
 // Start-up calibration sequencer of the gm-C lowpass.
-// After reset it holds the replica in reset for a 16-cycle bias wait, then runs two 6-bit
-// successive-approximation searches of 10-cycle trials: search 1 ramps up from vth_lo with a
-// positive step (pol = 1), search 2 ramps down from vth_hi with a negative step (pol = 0).
-// The corrected mean of the two floor codes is frozen in half units on code and half, and
-// done rises; cal_err flags a search that ended on a rail. The code holds until the next reset.
+// After reset we hold the replica in reset through a 16-cycle bias wait, then run two 6-bit
+// successive-approximation searches of 10-cycle trials, the first ramping up from vth_lo with a
+// positive step and the second ramping down from vth_hi with a negative step. The corrected mean
+// of the two codes is frozen in half units with done raised, and cal_err is raised if either
+// search ended on a rail.
 `timescale 1ns/1ps
 module gmc_cal #(
     parameter int BASE = 15

@@ -93,7 +93,7 @@ the tracking error reads -1.2% at tt.
 THD reached 2.1% at ss_1v62_m40c (thd bench, schematic), mostly second harmonic. At 1.62 V and
 -40 C the PMOS diode loads take 1.32 V, so the input pair's drains sit near 0.3 V and its tail
 near 0.14 V, and the signal pushed the pair toward triode. Raising vcm made it worse (4.8% at
-1.0 V). We set vcm to 0.875 V, which gives 0.50% at ss, 0.24% at tt and 0.17% at ff in a run of
+1.0 V). We set vcm to 0.875 V, which gives 0.50% at ss, 0.24% at tt and 0.17% at ff in a scratch run (schematic) of
 the core alone, and moved the thresholds, the ramp range and every bench level with it.
 
 ## Comparisons in ngspice control blocks

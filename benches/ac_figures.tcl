@@ -1,31 +1,15 @@
 #!/usr/bin/env tclsh
 # Cutoff, Q and stopband figures from the whole bench's .ac responses
 
-# Rows of "frequency real imaginary", as ngspice's wrdata writes a complex vector
+source [file join [file dirname [file normalize [info script]]] columns.tcl]
+
+# Rows of "frequency magnitude phase" from a complex vector written by wrdata
 proc read_response {path} {
-    if {![file readable $path]} {
-        error "no response file $path"
-    }
-    set in [open $path]
     set rows {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    foreach line [split [read $in] \n] {
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            close $in
-            error "unparsed line in $path: $line"
-        }
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                close $in
-                error "unparsed number in $path: $line"
-            }
-        }
+    foreach fields [read_columns $path 3 response] {
         lassign $fields frequency real imaginary
         lappend rows [list $frequency [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real)}]]
     }
-    close $in
     if {[llength $rows] < 10} {
         error "too few points in $path"
     }

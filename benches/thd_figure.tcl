@@ -5,26 +5,16 @@
 set least_periods 5
 set samples_per_period 256
 
-# Rows of "time value", as ngspice's wrdata writes a real vector
+source [file join [file dirname [file normalize [info script]]] columns.tcl]
+
+# Times and values of a real vector written by wrdata
 proc read_waveform {path} {
-    if {![file readable $path]} {
-        error "no waveform file $path"
-    }
-    set in [open $path]
     set times {}
     set values {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    foreach line [split [read $in] \n] {
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 0]] || ![regexp $number [lindex $fields 1]]} {
-            close $in
-            error "unparsed line in $path: $line"
-        }
+    foreach fields [read_columns $path 2 waveform] {
         lappend times [lindex $fields 0]
         lappend values [lindex $fields 1]
     }
-    close $in
     if {[llength $times] < 2} {
         error "too few points in $path"
     }

@@ -13,7 +13,6 @@ set num_threads=1
 save done vout
 tran 0.5n 30.2u 17.5u 2n
 
-let last = length(time) - 1
 if v(done)[0] lt 0.9
   echo "calibration did not finish before the record"
   quit 1

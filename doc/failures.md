@@ -125,3 +125,11 @@ only the DAC's span matters here.
 The whole bench read the supply level into a vector before its `.ac`, and the second `alter`
 after the first `.ac` failed, because vectors are kept per plot. Values needed across analyses
 are now kept in control variables (`set`).
+
+## Tracking read to simulator tolerance
+
+The tracking figure at tt moved from -0.20% to -0.38% when only the order of four buffer
+instances in its deck changed. The replica's step is read as the difference of two node voltages
+near 0.9 V, and the default reltol lets each sit about 1 mV off, so the 25 mV step read 24.95 or
+25.00 mV from one run to the next. Every simulation of the project now runs with reltol 1e-4,
+which reads the step as 25.000 mV and moves no frozen code at any corner.

@@ -109,7 +109,7 @@ shows it. All three held for the plan as written.
      - Random gm mismatch between the replica and the filter transconductors had no line in the
        cutoff budget. Both searches time the same replica, so averaging removes none of it.
      - serious
-     - Measured rather than estimated. The tracking error has a sigma of 1.35% over 30 mismatch
+     - Measured rather than estimated. The tracking error has a sigma of 1.36% over 30 mismatch
        samples at tt (schematic), so 3 sigma is about 4%, which the budget cannot carry. It stays
        open until the mirrors are resized together with the mirror pole. The mismatch model must
        take separate gm values for ota1, ota2, ota3 and the replica from each sample.
@@ -128,5 +128,5 @@ shows it. All three held for the plan as written.
      - The comparator bench reads the trip point at both decision levels. A weak clocked tail keeps
        the kickback, and with it the level dependence, small. The mismatch model must take both
        trip points of each comparator sample.
-     - ``comparator`` row comparator_offset_cm (sigma 0.053 mV over 30 samples at tt); model_mc
+     - ``comparator`` row comparator_offset_cm (sigma 0.056 mV over 30 samples at tt); model_mc
        *pending*

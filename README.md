@@ -30,7 +30,7 @@ in `cells/`.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit 4ca6fc7 on 2026-12-23
+The table is the sign-off's own `spec/table.md` from the CI run of commit e78dee5 on 2026-12-23
 (`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). Every netlist in it is a schematic, and
 nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
 
@@ -40,15 +40,15 @@ nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
 | whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 2.0056 | MHz | tt | 2.0056 | 2.0056 | met on the schematic |
 | pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69228 |  | ss_1v62_m40c | 0.69228 | 0.71671 | met on the schematic |
 | output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 193.45 | uV | ff_1v98_85c temp=85 | 173.05 | 193.45 | met on the schematic |
-| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.65347 | % | ss_1v62_m40c | 0.16071 | 0.65347 | met on the schematic |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.65349 | % | ss_1v62_m40c | 0.16069 | 0.65349 | met on the schematic |
 | reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met on the schematic |
 | supply current with the calibrated code held | at most 280 | 160.8 | uA | tt | 160.8 | 160.8 | met on the schematic |
 | attenuation at 20 MHz after calibration | at least 38 | 35.788 | dB | ff_1v98_85c | 35.788 | 38.119 | missed on the schematic (stretch) |
 | -3 dB cutoff before calibration, reported only | no limit | 2.2134 | MHz | tt | 2.0483 | 2.3869 | measured on the schematic (stretch) |
 | transconductor open-loop DC gain, least over the replica output range | at least 50 | 64.969 | dB | ss_1v62_m40c | 64.969 | 71.016 | met on the schematic |
 | transconductor phase margin in unity feedback on a filter node | at least 60 | 83.818 | deg | ff_1v98_85c | 83.818 | 84.652 | met on the schematic |
-| comparator input offset, sigma | at most 5 | 2.2225 | mV | tt, sigma of 30 samples | 2.2225 | 2.2225 | met on the schematic |
-| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.69408 | us | ss_1v62_m40c | 0.67194 | 0.69408 | met on the schematic |
+| comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.6949 | us | ss_1v62_m40c | 0.67369 | 0.6949 | met on the schematic |
 | model calibrated cutoff against the transistors' | at least -3, at most 3 |  | % |  |  |  | not measured |
 | -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 |  | MHz |  |  |  | not measured |
 | self-checking bench of the search around the model | at most 0 |  |  |  |  |  | not measured |
@@ -56,13 +56,13 @@ nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| filter natural frequency against the replica's offset-free ramp at one code | no limit | -0.19522 | % | tt | -0.93909 | -0.19522 | measured on the schematic (stretch) |
-| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 1.3498 | % | tt, sigma of 30 samples | 1.3498 | 1.3498 | missed on the schematic (stretch) |
-| replica transconductor offset, from its two ramps | no limit | -1.111 | mV | tt | -2.1053 | -1.111 | measured on the schematic (stretch) |
-| sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.052659 | mV | tt, sigma of 30 samples | 0.052659 | 0.052659 | met on the schematic (stretch) |
+| filter natural frequency against the replica's offset-free ramp at one code | no limit | -0.051691 | % | tt | -0.89033 | 0.0036802 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 1.3645 | % | tt, sigma of 30 samples | 1.3645 | 1.3645 | missed on the schematic (stretch) |
+| replica transconductor offset, from its two ramps | no limit | -1.134 | mV | tt | -2.1146 | -1.134 | measured on the schematic (stretch) |
+| sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.056265 | mV | tt, sigma of 30 samples | 0.056265 | 0.056265 | met on the schematic (stretch) |
 | worst on-resistance times load of the replica switches | at most 2 | 1.223 | ns | ss_1v62_m40c | 0.2221 | 1.223 | met on the schematic (stretch) |
 | decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| comparator decision time for 1 mV overdrive at vcm | at most 30 | 10.57 | ns | ss_1v62_m40c | 7.5509 | 10.57 | met on the schematic (stretch) |
+| comparator decision time for 1 mV overdrive at vcm | at most 30 | 10.573 | ns | ss_1v62_m40c | 7.5551 | 10.573 | met on the schematic (stretch) |
 
 The rows that are not measured belong to parts that are not built yet. The datasheet
 (`doc/datasheet.md`) has the figures at each corner.

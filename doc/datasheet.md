@@ -8,7 +8,7 @@ of them, so the cutoff is held within 5% at every corner while Q stays near 0.7.
 
 Every figure below comes from the schematic netlists with estimated junction areas and wire loads.
 No layout has been drawn or extracted yet. Unless a row says otherwise, the figures come from the
-sign-off run that CI made of commit 4ca6fc7 on 2026-12-23 (`signoff run signoff/gmc_lpf.toml`),
+sign-off run that CI made of commit e78dee5 on 2026-12-23 (`signoff run signoff/gmc_lpf.toml`),
 read from its `spec/values.csv` and the run logs beside it.
 
 ## How it works
@@ -30,7 +30,7 @@ offsets cancel to first order between the two searches.
 ![Calibration at tt](calibration.png)
 
 The plot shows the replica node and the threshold during both searches at tt, and the DAC code
-of each trial (CI run of commit 4ca6fc7, schematic). The frozen code is 24.
+of each trial (CI run of commit e78dee5, schematic). The frozen code is 24.
 
 ## Pins
 
@@ -76,7 +76,7 @@ the comparator idle, because ngspice has no periodic noise analysis.
 ![Response](response.png)
 
 The response plot shows vout/vin at the frozen code at each corner and at code 32 at tt (CI run of
-commit 4ca6fc7, schematic). Above 15 MHz the response flattens near -40 dB, which is what limits
+commit e78dee5, schematic). Above 15 MHz the response flattens near -40 dB, which is what limits
 the attenuation at 20 MHz.
 
 ## Blocks
@@ -90,13 +90,13 @@ the attenuation at 20 MHz.
 | tail current at code 23 (uA) | 11.58 | 11.29 | 11.75 | |
 | DAC current at codes 0 and 63 (uA) | 4.57, 23.77 | 4.46, 23.16 | 4.64, 24.11 | |
 | DAC least and largest step (LSB) | 0.992, 1.001 | 0.984, 1.002 | 0.994, 1.001 | monotonic |
-| replica offset from its two ramps (mV) | -1.11 | -2.11 | -1.14 | |
-| filter w0 against the replica's gm/C at one code (%) | -0.20 | -0.94 | -0.34 | |
-| comparator decision time, 1 mV overdrive (ns) | 8.97 | 10.57 | 7.55 | 30 (plan) |
+| replica offset from its two ramps (mV) | -1.13 | -2.11 | -1.16 | |
+| filter w0 against the replica's gm/C at one code (%) | -0.05 | -0.89 | 0.00 | |
+| comparator decision time, 1 mV overdrive (ns) | 8.98 | 10.57 | 7.56 | 30 (plan) |
 | worst switch R_on times load (ns) | 0.49 | 1.22 | 0.22 | 2 (plan) |
 
 Mismatch runs of 30 samples at tt give a comparator offset sigma of 2.22 mV (limit 5 mV), a sigma
-of 0.053 mV for the change of that offset between the two decision levels, and a sigma of 1.35%
+of 0.056 mV for the change of that offset between the two decision levels, and a sigma of 1.36%
 for the replica-to-filter tracking.
 
 ## Cutoff budget
@@ -108,12 +108,12 @@ measured error.
 | contributor | tt | ss | ff |
 |---|---|---|---|
 | Q away from 0.707, seen in the -3 dB point | -0.4% | -2.2% | +1.4% |
-| replica-to-filter tracking at code 23 | -0.2% | -0.9% | -0.3% |
+| replica-to-filter tracking at code 23 | -0.1% | -0.9% | 0.0% |
 | threshold trim | +1.5% | +1.5% | +1.5% |
-| the rest (quantization, offset residual, exponent of gm), by difference | -0.6% | -1.3% | -0.3% |
+| the rest (quantization, offset residual, exponent of gm), by difference | -0.7% | -1.3% | -0.6% |
 | measured cutoff error | +0.3% | -2.9% | +2.3% |
 
-Random mismatch adds to this. The tracking sigma of 1.35% alone is about 4% at 3 sigma, which the
+Random mismatch adds to this. The tracking sigma of 1.36% alone is about 4% at 3 sigma, which the
 5% row cannot carry together with the corner terms. This is the main open item of the design. The
 PMOS mirrors dominate it, and they can only grow together with a higher mirror pole, which would
 also shrink the Q term.

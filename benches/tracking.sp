@@ -56,9 +56,14 @@ let q_bench = 10 ^ ((gain_natural - gain_dc) / 20)
 let f_natural_mhz = f_natural / 1e6
 let fc_bench_mhz = fc_hz / 1e6
 let tracking_pct = (f_natural_mhz / $f_replica - 1) * 100
+
+* A Butterworth section's -3 dB point equals its natural frequency, so this is the cutoff error
+* that a calibration to the replica's ramp leaves, Q error included
+let cutoff_tracking_pct = (fc_bench_mhz / $f_replica - 1) * 100
 echo "f_natural_mhz = $&f_natural_mhz"
 echo "fc_bench_mhz = $&fc_bench_mhz"
 echo "q_bench = $&q_bench"
 echo "tracking_pct = $&tracking_pct"
+echo "cutoff_tracking_pct = $&cutoff_tracking_pct"
 .endc
 .end

@@ -1,5 +1,6 @@
 * gmc_lpf between its bench levels and its next stage
-* The deck drives vin_src, en_src and the logic pins (code5 to code0, half, rep_rst, step, pol, cmp_clk).
+* The deck drives vin_src, en_src and the logic pins (code5 to code0, half, rep_rst, step, pol, cmp_clk),
+* and sets the step and threshold levels (gmc_lpf_levels.inc).
 .include $ROOT/build/bench/kit_cells.spice
 .include $ROOT/cells/gmc_lpf.spice
 
@@ -16,12 +17,6 @@ Vss vss 0 0
 * Bench levels
 Vcm vcm_src 0 {vcm_level}
 Rcm vcm_src vcm 100
-Vstep vstep_src 0 {vcm_level + step_level}
-Rstep vstep_src vstep 100
-Vthhi vth_hi_src 0 {vcm_level + threshold_half}
-Rthhi vth_hi_src vth_hi 100
-Vthlo vth_lo_src 0 {vcm_level - threshold_half}
-Rthlo vth_lo_src vth_lo 100
 
 * Reference current
 Iref 0 iref 5u

@@ -3,6 +3,7 @@ whole circuit: output noise at the frozen code
 * KLU gives wrong .noise results, so the sparse solver is named
 .option sparse
 .include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_frozen.inc
 
 Vsig vin_src 0 dc {vcm_level} ac 1

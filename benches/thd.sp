@@ -3,6 +3,7 @@ whole circuit: calibration transient going on into a 400 kHz tone with the froze
 .param tstart = 200n
 .param tone_start = 15u
 .include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_logic.inc
 
 * 50 mVpp from vcm, starting after done; the logic holds the code

@@ -2,6 +2,7 @@ replica tracking: ramp-derived gm/C of the replica against the filter's natural 
 .option num_threads=1
 .param held_code = 46
 .include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_held.inc
 
 Vsig vin_src 0 dc {vcm_level} ac 1

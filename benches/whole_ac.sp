@@ -1,6 +1,7 @@
 whole circuit: response at the frozen code and at the code held before calibration
 .option num_threads=1
 .include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_frozen.inc
 
 Vsig vin_src 0 dc {vcm_level} ac 1

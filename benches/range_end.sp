@@ -1,0 +1,23 @@
+range end: whole-circuit calibration with replica and comparator offsets emulated by the bench levels
+.option num_threads=1
+.param tstart = 200n
+.include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_logic.inc
+
+* Emulated offsets, three sigma of the 30-sample runs at tt
+.param replica_sigma3 = 9.0m
+.param comparator_sigma3 = 6.7m
+.param replica_vos = {offset_sign * replica_sigma3}
+.param comparator_vos = {-offset_sign * comparator_sigma3}
+
+* A replica offset adds to the step of the first search and takes from that of the second. A
+* comparator offset moves the threshold that each search compares with, not its reset level.
+Bstep vstep_src 0 V = {vcm_level + step_level} + {replica_vos} * (2 * v(d_pol) / {vdd} - 1)
+Rstep vstep_src vstep 100
+Bthhi vth_hi_src 0 V = {vcm_level + threshold_half} + {comparator_vos} * v(d_pol) / {vdd}
+Rthhi vth_hi_src vth_hi 100
+Bthlo vth_lo_src 0 V = {vcm_level - threshold_half} + {comparator_vos} * (1 - v(d_pol) / {vdd})
+Rthlo vth_lo_src vth_lo 100
+
+.include $ROOT/benches/gmc_lpf_calibration.inc
+.end

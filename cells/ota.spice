@@ -2,47 +2,41 @@
 
 .subckt ota inp inn out vtail vdd vss
 
-* input pair, three thirds a side, two parts a third
-Xin_p_1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ side W*L 6 x 2.1 x 3.8 = 47.9: 0.49 mV, pair 0.69 mV
-Xin_p_2 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ side W/L 3.3 at twice the branch current: gm/Id stays near 11
-Xin_p_3 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ pair gm is twice the output gm, because the copies are half the load
-Xin_p_4 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
-Xin_p_5 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
-Xin_p_6 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
-Xin_n_1 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ side W*L 6 x 2.1 x 3.8 = 47.9: 0.49 mV, pair 0.69 mV
-Xin_n_2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ side W/L 3.3 at twice the branch current: gm/Id stays near 11
-Xin_n_3 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ pair gm is twice the output gm, because the copies are half the load
-Xin_n_4 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
-Xin_n_5 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
-Xin_n_6 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=3.8 ad=0.61 as=0.61 pd=4.78 ps=4.78
+* input pair, three thirds a side
+Xin_p_1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ side W*L 3 x 2.96 x 2.69 = 23.9: 3.36/sqrt(23.9) = 0.69 mV, pair 0.97 mV
+Xin_p_2 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ side W/L 3.3 at twice the output branch current: gm/Id near 11
+Xin_p_3 dp inp tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ L 2.69 gives twice the W/L on the gate area of L 3.8 and holds the feedthrough to vout near -38 dB at 20 MHz
+Xin_n_1 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ side W*L 3 x 2.96 x 2.69 = 23.9: 3.36/sqrt(23.9) = 0.69 mV, pair 0.97 mV
+Xin_n_2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ side W/L 3.3 at twice the output branch current: gm/Id near 11
+Xin_n_3 dn inn tail vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ L 2.69 gives twice the W/L on the gate area of L 3.8 and holds the feedthrough to vout near -38 dB at 20 MHz
 
 * tail, 2:1 with the diode in gmc_core
 Xtail_1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit W/L 12: about 0.09 V across it at ss, -40 C with vcm at 0.875 V
 Xtail_2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ L 3: tail follows the diode within a few percent
-Xtail_3 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ two parts a diode third, so the pair draws twice the branch current
+Xtail_3 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ two parts a diode third: the pair draws twice I(itail)
 Xtail_4 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xtail_5 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xtail_6 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 
 * PMOS loads, copied at 1:2
-Xload_p_1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ side W/L 10.0 at twice the branch current: source-gate under 1.32 V at ss, 1.62 V
-Xload_p_2 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ side W*L 50.6: 5.86/sqrt(50.6) = 0.82 mV
-Xload_p_3 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ L 2.25: diode and half-size copy keep the mirror pole above 17.5 MHz at tt and ss
-Xload_p_4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_p_5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_p_6 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xout_p_1 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ one part for two of the diode: W*L 25.3, 1.16 mV
-Xout_p_2 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ half the diode current, so the output branches keep their current and gm
-Xout_p_3 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_n_1 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ matches the inp side
-Xload_n_2 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_n_3 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_n_4 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_n_5 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xload_n_6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xturn_p_1 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ half of the load
-Xturn_p_2 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
-Xturn_p_3 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=2.25 ad=1.09 as=1.09 pd=8.08 ps=8.08
+Xload_p_1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ side W/L 10 at twice the output branch current: source-gate under 1.32 V at ss, 1.62 V
+Xload_p_2 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ side W*L 57.6: 5.86/sqrt(57.6) = 0.77 mV
+Xload_p_3 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 2.4: longest part that keeps the mirror pole at 17.8 MHz at tt
+Xload_p_4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_p_5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_p_6 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xout_p_1 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one part for two of the diode: W*L 28.8, 1.09 mV
+Xout_p_2 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode current, so the output branches keep their current and gm
+Xout_p_3 casp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_1 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the inp side
+Xload_n_2 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_3 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_4 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_5 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xturn_p_1 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the load
+Xturn_p_2 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xturn_p_3 mirror dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS mirror to the output
 Xturn_n_1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=4 ad=0.39 as=0.39 pd=3.24 ps=3.24 $ side W*L 16: 1.2 mV a pair at the input

@@ -133,3 +133,23 @@ instances in its deck changed. The replica's step is read as the difference of t
 near 0.9 V, and the default reltol lets each sit about 1 mV off, so the 25 mV step read 24.95 or
 25.00 mV from one run to the next. Every simulation of the project now runs with reltol 1e-4,
 which reads the step as 25.000 mV and moves no frozen code at any corner.
+
+## Node capacitance read at 1 GHz
+
+The first trim of C1, C2 and C_rep for the doubled input pairs took each node's capacitance from
+an ac current injection at 1 GHz. There the tail nodes are held by their own capacitance, so a
+pair input shows its whole Cgs, about 35 fF a part. At 2 MHz the tail follows the gate and a
+driven input part adds only about 30 fF, a dummy part about 14 fF. The MIMs came out too small,
+and the replica too small most of all, so tracking moved to -0.76% and Q to 0.692 (tracking bench,
+schematic, tt). Node capacitance is now read at 2 MHz with the other filter nodes held, and
+ota3's own delay (about -0.70 pF on vout) is taken out before the nodes are compared.
+
+## Feedthrough from a wider input pair
+
+With the PMOS mirrors copying at 1:2, the input pair needs twice its W/L. Doubling its width at
+L 3.8 um doubled its gate area, and the attenuation at 20 MHz fell from 37.1 to 32.8 dB (whole
+bench, schematic, tt). vin reaches vout through ota1's tail node and the Cgs of its inn side, and
+that path stays flat above the cutoff, so it sets the floor near -40 dB that the response shows.
+We kept the gate area at 23.9 um2 a side with parts of W 2.96 um and L 2.69 um, which restores
+the floor and leaves the node capacitances within 10 fF of their old totals, so C1, C2 and C_rep
+stay as they were.

@@ -1,4 +1,4 @@
-bias start-up: tail current settling from en, code 23
+bias start-up: tail current settling from en, code 14
 .option num_threads=1
 * Trapezoidal integration leaves a step-to-step ringing of about 0.1% on the sensed current
 * at ss, which is half the settling band, so gear is used here.
@@ -23,13 +23,13 @@ Cref iref 0 1p
 Ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 xbuf_en en_src vss vss vddd vddd en sky130_fd_sc_hd__buf_2
 
-* Code 23 (010111) leaves reset together with en
+* Code 14 (001110), near the typical calibrated code, leaves reset together with en
 Vcode5 code5_src 0 0
-Vcode4 code4_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
-Vcode3 code3_src 0 0
+Vcode4 code4_src 0 0
+Vcode3 code3_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 Vcode2 code2_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 Vcode1 code1_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
-Vcode0 code0_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vcode0 code0_src 0 0
 Vhalf half_src 0 0
 Rcode5 code5_src code5 100
 Rcode4 code4_src code4 100
@@ -39,11 +39,16 @@ Rcode1 code1_src code1 100
 Rcode0 code0_src code0 100
 Rhalf half_src half 100
 
-* Bias, DAC and the core's tail line, sensed by Vsense
+* Bias, DAC and the core's tail line
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail_dac vdda vss cal_dac
-Vsense itail_dac itail 0
+xdac vbp code5 code4 code3 code2 code1 code0 half itail vdda vss cal_dac
 xcore vin vout vcm vcm vcm rep_out itail vdda vss gmc_core
+
+* The tail line settles after the DAC current does, because its gates charge through the
+* diode, so one more tail part on the line is sensed (drain near a tail's own level).
+Xsense_tail sense_drain itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Vsense tail_level sense_drain 0
+Vtail_level tail_level 0 0.13
 
 * Core inputs at vcm; the replica output is held by a stand-in for the closed reset switch
 Vcm vcm_src 0 {vcm_level}
@@ -65,7 +70,7 @@ if drift gt 0.0005
   echo "tail current still moving at the end of the run"
   quit 1
 end
-if final lt 1u
+if final lt 0.5u
   echo "tail current did not start"
   quit 1
 end
@@ -76,8 +81,8 @@ let t_en = vecmin(time + below)
 let outside = abs(i(vsense) / final - 1) gt 0.002
 let t_out = vecmax(outside * time)
 let t_settle_us = (t_out - t_en) * 1e6
-let itail_ua = final * 1e6
+let tail_part_ua = final * 1e6
 echo "t_settle_us = $&t_settle_us"
-echo "itail_ua = $&itail_ua"
+echo "tail_part_ua = $&tail_part_ua"
 .endc
 .end

@@ -6,8 +6,8 @@
 
 .param vcm_level = 0.875
 .param step_level = 0.025
-* Half the ramp at 2.0 MHz (125.6 mV), raised 1.5% so that the corners sit evenly about the target
-.param threshold_half = 0.1275
+* Half the ramp at 2.0 MHz (125.6 mV), raised 0.6% so that the corners and crossings sit evenly about the target
+.param threshold_half = 0.1264
 
 * Supplies
 Vdda vdda 0 {vdd}

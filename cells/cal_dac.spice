@@ -1,4 +1,4 @@
-* Tail current DAC, 5 base units, 6 binary bits and a half unit, steered into itail
+* Tail current DAC, 6 base units, 6 binary bits and a half unit, steered into itail
 .subckt cal_dac vbp code5 code4 code3 code2 code1 code0 half itail vdd vss
 
 * code drivers
@@ -36,13 +36,13 @@ Xbufh_p dump_bh tail_bh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 a
 * little when a bit changes side.
 
 * steering switches
-Xtail5 itail tail_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 1.15 V source-gate at ss, 0.2 V above unit saturation
-Xdump5 vss dump_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its tail switch
-Xtail4 itail tail_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, same drop as bit 5
-Xdump4 vss dump_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its tail switch
-Xtail3 itail tail_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, same drop as bit 5
-Xdump3 vss dump_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its tail switch
-Xtail2 itail tail_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: 2.5 uA or less
+Xtail5 itail tail_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA at 1.15 V source-gate at ss, 0.2 V above unit saturation
+Xdump5 vss dump_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its tail switch
+Xtail4 itail tail_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, same drop as bit 5
+Xdump4 vss dump_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its tail switch
+Xtail3 itail tail_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: 2.5 uA or less
+Xdump3 vss dump_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches its tail switch
+Xtail2 itail tail_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xdump2 vss dump_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xtail1 itail tail_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xdump1 vss dump_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -129,12 +129,13 @@ Xb0_01 cell0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=
 Xhalf_top half_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xhalf_bot cell_half vbp half_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
-* base, 5 units
+* base, 6 units
 Xbase_01 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xbase_02 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xbase_03 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xbase_04 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 Xbase_05 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+Xbase_06 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
 * wiring
 Cw_vbp vbp vss 20f $ estimated wire load

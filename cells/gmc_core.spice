@@ -3,7 +3,7 @@
 .subckt gmc_core vin vout vcm rep_p rep_n rep_out itail vdd vss
 
 * tail diode, same parts as every tail
-Xdiode_1 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ three parts against six in a unit tail, which therefore draws twice I(itail)
+Xdiode_1 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ three parts against nine in a unit tail, which therefore draws three times I(itail)
 Xdiode_2 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdiode_3 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 
@@ -16,33 +16,39 @@ Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4.00 pF, the heaviest 
 
 * replica integrator
 Xrep rep_p rep_n rep_out itail vdd vss ota
-Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=45.62 l=45.62 $ 4.19 pF: tops rep_out up to vout's 4.35 pF
+Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=46.19 l=46.19 $ 4.29 pF: set so that the replica ramp matches the filter w0 at tt
 
 * dummy input pairs on rep_out
-Xdummy1_p_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ unit input part, three a side as in the filter
-Xdummy1_p_2 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy1_p_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy1_n_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy1_n_2 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy1_n_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy1_tail_1 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit tail part, six as in the filter
+Xdummy1_p_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78 $ unit input part, three a side as in the filter
+Xdummy1_p_2 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy1_p_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy1_n_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy1_n_2 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy1_n_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy1_tail_1 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit tail part, nine as in the filter
 Xdummy1_tail_2 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy1_tail_3 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy1_tail_4 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy1_tail_5 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy1_tail_6 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_p_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy2_p_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy2_p_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy2_n_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy2_n_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
-Xdummy2_n_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=2.96 l=2.69 ad=0.86 as=0.86 pd=6.5 ps=6.5
+Xdummy1_tail_7 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_8 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_9 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_p_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy2_p_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy2_p_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy2_n_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy2_n_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
+Xdummy2_n_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_tail_1 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_2 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_3 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_4 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_5 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_6 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_7 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_8 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_9 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 
 * wiring
 Cw_n1 n1 vss 5f $ estimated wire load

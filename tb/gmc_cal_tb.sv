@@ -1,7 +1,7 @@
 // Self-checking Icarus bench of the calibration sequencer
 `timescale 1ns/1ps
 module gmc_cal_tb;
-    localparam int BASE = 5;
+    localparam int BASE = 6;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -25,7 +25,7 @@ module gmc_cal_tb;
     function automatic int reference_frozen(input int up, input int down);
         real spread, correction;
         spread = down - up;
-        correction = $floor(25.0 * spread * spread / (32.0 * (2 * BASE + up + down)) + 0.5);
+        correction = $floor(7.0 * spread * spread / (8.0 * (2 * BASE + up + down)) + 0.5);
         return up + down + 1 - int'(correction);
     endfunction
 

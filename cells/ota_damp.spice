@@ -14,9 +14,9 @@ Xin_n_3 dn inn tail vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=
 Xin_n_4 dn inn tail vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xin_n_5 dn inn tail vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 
-* tail, 16:3 with the diode in gmc_core, one part over five thirds of the unit to hold Q
+* tail, 16:9 with the diode in gmc_core, one part over five thirds of the unit to hold Q
 Xtail_1 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ W/L 4: about 0.14 V across it at ss, -40 C with vcm at 0.875 V
-Xtail_2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ three parts a diode part: the pair draws three times I(itail) a unit
+Xtail_2 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ the unit pair draws I(itail)
 Xtail_3 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ L 3: tail follows the diode within a few percent
 Xtail_4 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xtail_5 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
@@ -96,8 +96,8 @@ Xcas_n out nbias casn vss sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.5 nf=2 ad=0.97 
 Xcas_turn_p mirror pbias turn_drain_p vdd sky130_fd_pr__pfet_01v8 w=16.67 l=0.5 nf=4 ad=2.42 as=3.63 pd=9.49 ps=14.24 $ same as cas_p
 Xcas_turn_n mirror nbias turn_drain_n vss sky130_fd_pr__nfet_01v8_lvt w=6.67 l=0.5 nf=2 ad=0.97 as=1.93 pd=4.49 ps=8.98 $ same as cas_n
 
-* cascode bias, I(itail)/12 a branch
-Xbias_sink pbias vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of a diode part
+* cascode bias, I(itail)/36 a branch
+Xbias_sink pbias vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of a diode part: I(itail)/36
 Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode: leaves 0.24 V across the PMOS copy at ss, 1.62 V, -40 C
 Xbias_src nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ copy of the bias diode
 Xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode: NMOS mirror about 0.09 V above its Vdsat at tt and ss

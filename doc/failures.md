@@ -153,3 +153,68 @@ that path stays flat above the cutoff, so it sets the floor near -40 dB that the
 We kept the gate area at 23.9 um2 a side with parts of W 2.96 um and L 2.69 um, which restores
 the floor and leaves the node capacitances within 10 fF of their old totals, so C1, C2 and C_rep
 stay as they were.
+
+## Systematic offset from two opposite Vds errors
+
+The first transconductor had -0.9 to -1.6 mV of systematic offset. It was the sum of about
+-3.3 mV from the PMOS output copy sitting near triode and +2.4 mV from the NMOS mirror's Vds
+against its diode. A cascode on the NMOS turn-around copy alone made it -3.3 to -4.2 mV. Both
+turn-around copies now have a cascode equal to the one on their output twin, so each pair of
+copies sits at one Vds, and the offset is within 0.03 mV at every corner (.op study, schematic).
+
+## Cascode bias in the gm error at ss
+
+The PMOS output copy sat only 22 mV above its Vdsat at ss_1v62_m40c, so its current followed
+casp, and the small cascode bias diode (W 0.5 um, L 3 um) reached gm through it. A linear
+sensitivity study put 62% of the gm variance at that corner in the cascode bias branch. The bias
+diodes went to L 4.5 um, which leaves the copy 97 mV above its Vdsat there.
+
+## Cascode bias source in triode at ss, 1.62 V, 85 C
+
+Raising nbias for an NMOS mirror at lower gm/Id left the bias source 50 to 90 mV into triode
+with regular-Vt NMOS cascodes. The NMOS cascodes are now lvt, which takes nbias down by about
+0.13 V.
+
+## Dummy tails out of step with the unit
+
+A draft with larger unit tails kept the dummy tails at their old size, and the dummies drew 11
+to 15% less current than a filter input pair. Dummy tails follow the unit tail part for part.
+
+## Start-up read at the DAC output
+
+The start-up bench sensed the DAC's output current, which settles about 0.25 us before the tail
+line does, because the tail gates charge through the diode. It would not have caught a slow tail
+line. It now senses one more tail part hung on the line.
+
+## Narrow NMOS mirror devices
+
+The nfet_01v8 model scales its mismatch draw up for narrow devices (about 1.55x at W 0.42 um
+and 1.4x at W 0.52 um), so A/sqrt(WL) alone makes a narrow mirror look better than it is.
+Mirror sizes are judged with the model's own draw.
+
+## Transconductor out of range at the slow hot end
+
+With the 1:2 PMOS mirrors and input parts of W 2.96 um, L 2.69 um, a search with a three-sigma
+replica offset railed at code 63 at ss, 1.62 V, 85 C (range_end bench, schematic). We first took
+it for a DAC limit and moved the DAC to a base of 5 units of iref/8, which did not help. The input
+pair is in strong inversion there at the calibrated current, and gm rose only 9% from 22 to 40 uA
+of tail-line current (72.5 uS at most, against the 88 uS that such a search needs). A higher vcm
+made it worse, because the pair then ran out of drain headroom. Input parts at twice the W/L on
+the same gate area (W 4.19 um, L 1.9 um) reached 100 uS, but the tail line then carried a third
+less current, which lowered the mirror pole (Q 0.731 at tt) and raised the random gm error
+(cutoff against the replica sigma 2.28% over 30 samples at tt, tracking bench, schematic). The
+PMOS mirrors now copy at 3:1 with input parts at three times the first cut's W/L (W 5.1 um,
+L 1.56 um) on the same gate area. That brings the mirror current back, every search stays at
+least 12 codes from a rail at that crossing, and the DAC went back to units of iref/16 on a
+base of 6. The damping transconductor has one tail part more than five thirds of the unit, which
+holds Q at 0.705 at tt.
+
+## Tail line too slow after enable
+
+With nine tail parts a unit and the tail line at about 7.7 uA, the start-up bench read 1.55 to
+1.75 us to 0.2% (sign-off run, schematic), over the 1.5 us row. The line holds about 64 tail
+parts, and charging their gates from the DAC current alone took most of that time. The DAC unit
+went to three times its current (W 1.5 um units, three copies of the reference into the bias
+diode) and the tail diode to nine parts, so each tail part carries the same current from a line
+that moves three times faster. Start-up now reads 0.88 to 0.91 us. Supply current rose by about
+50 uA, because the DAC steers every unit it does not use to ground.

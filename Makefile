@@ -6,7 +6,7 @@ SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
 
-.PHONY: all rtl kit calibrate test logic-test measure-test signoff plots clean
+.PHONY: all rtl kit calibrate test logic-test measure-test signoff plots layout clean
 
 all: rtl kit
 
@@ -46,6 +46,12 @@ signoff: all
 test: logic-test measure-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# gmc_core drawn from the kit's device generators
+layout: build/layout/gmc_core.gds
+
+build/layout/gmc_core.gds: layout/gmc_core.tcl layout/gmc_core_sizes.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_core.tcl
 
 # Datasheet plots from the last sign-off run
 plots:

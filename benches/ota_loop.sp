@@ -7,8 +7,8 @@ Vss vss 0 0
 Vcm vcm_src vss 0.875
 Rcm vcm_src vcm 100
 
-* tail current, 10 MOhm || 1 pF source
-Itail vdd itail 11.9u
+* tail-line current at the typical calibrated code (19.5), 10 MOhm || 1 pF source
+Itail vdd itail 23.9u
 Rtail vdd itail 10meg
 Ctail vdd itail 1p
 

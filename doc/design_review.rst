@@ -136,7 +136,8 @@ Third review
 
 After the first build calibrated at every locked corner, the measured spread of the cutoff, the
 tracking error over mismatch and the DAC's span were reviewed against the budget by reading and
-hand calculation with the kit's mismatch slopes. These cases changed the second-round plan.
+hand calculation with the kit's mismatch slopes. These cases changed the second-round plan. The
+steps taken on them and their figures are in *Matching of the transconductors*.
 
 .. list-table::
    :header-rows: 1
@@ -153,32 +154,37 @@ hand calculation with the kit's mismatch slopes. These cases changed the second-
        pole to about 4.4 MHz, where Q moves four times as much with the pole's spread. The worst of
        30 samples had been taken at 2.5 sigma, which almost a third of sample sets exceed.
      - serious
-     - The budget is split by device group and the random line is taken at 2.9 sigma. Every group
-       must shrink, and a sizing shows its pole before it is simulated. The mismatch row at tt needs
-       at most 0.74% a transconductor, and 0.5% is the goal for a part at any corner.
-     - ``tracking`` row cutoff_tracking_mismatch (30 samples at tt); model_mc *pending*
+     - The budget is split by device group and the random line is taken at 2.9 sigma. The PMOS
+       mirrors copy at 3:1, both turn-around copies have cascodes and the NMOS mirror runs at low
+       gm/Id. The cutoff against the replica reads 1.74% sigma against the project's 1.4%, so the
+       case stays open with its analysis.
+     - ``tracking`` row cutoff_tracking_mismatch (30 samples at tt, on the open list); model_mc
+       *pending*
    * - 16
      - A larger DAC unit fits only the top of the range. Codes 2 to 61 on a base of 15 span 4.47x
        in current, against 5.05x at a 1.5 mV offset sigma and 5.9x to 6.9x with the systematic
        offset. At ff, 1.98 V, -40 C with +4.5 mV the low search lands on code 0.5.
      - serious
-     - The DAC is sized by its ratio of largest to smallest current, the systematic offset is cut,
-       and each search is run at both extreme crossings with a three-sigma offset of each sign.
+     - The systematic offset is cut to within 0.3 mV, the input pair is widened so that gm still
+       rises with current at ss, 1.62 V, 85 C, and the DAC has a base of 6 units. Each search is run
+       at both extreme crossings with three-sigma offsets of each sign.
      - ``range_end`` rows range_end_high and range_end_low; ``dac_sweep``
    * - 17
      - At ss, 1.62 V, -40 C the PMOS diode takes 1.32 V, which leaves no drain headroom to raise the
        mirrors' overdrive, and a PMOS-input transconductor would need vcm near 0.2 V, below the
        threshold of the comparator's lvt pair.
      - serious
-     - The polarity flip is dropped. The input window is read from an .op at that corner before a
-       lever spends source-gate voltage.
-     - .op at ss_1v62_m40c in the lever study; ``thd`` and ``whole`` at that corner
+     - The polarity flip is dropped. Every lever was checked with an .op at that corner before it
+       was kept.
+     - ``thd`` and ``whole`` at ss_1v62_m40c
    * - 18
      - The budget left out quantization (half an LSB of current after the corrected mean, about
        1.1% of cutoff at the lowest current), the mean shift of the cutoff under mismatch (-0.6%)
        and the error of k = 7/32 when gm rises as I^0.57 (-0.46% at a 4.5 mV offset).
      - serious
-     - Quantization and the mean shift have their own budget lines. k = (1 + n)/8 = 25/128.
+     - Quantization and the mean shift have their own budget lines. k = (1 + n)/8 follows the
+       exponent, and the kept transconductor's n of about 0.74 near the calibrated current keeps
+       k at 7/32.
      - ``logic_test`` (every code pair against the formula); ``tracking`` (mean over 30 samples);
        ``range_end``
    * - 19
@@ -186,5 +192,6 @@ hand calculation with the kit's mismatch slopes. These cases changed the second-
        from -3.1% to +2.1%. The spread of the mirror pole was also said to scale the mismatch
        inversely, where it scales it directly.
      - minor
-     - The budget text is corrected, and the systematic Q spread must shrink at least 1.3x.
-     - ``whole`` (q_cal) at the locked corners
+     - The budget text is corrected. The systematic Q spread must shrink at least 1.3x, which the
+       kept design does not do (0.694 to 0.722), so the case stays open.
+     - ``whole`` (q_cal) at the locked corners; crossings run outside CI

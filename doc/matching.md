@@ -1,0 +1,90 @@
+# Matching of the transconductors
+
+The calibration sets the replica's gm/C, and the filter follows only as far as its three
+transconductors match the replica. To first order the calibrated cutoff of one part moves by
+e1 + e2 - e3 - e_rep, the relative gm errors of ota1, ota2, ota3 and the replica, because w0
+follows the mean of e1 and e2 and the -3 dB point of a Butterworth section moves one for one with
+Q. With ota3 at five thirds of the unit, the cutoff's sigma is about 1.9 times one
+transconductor's sigma(gm). This note records how the transconductor was resized for matching,
+what each step bought, and why the project's own goal for it is still missed.
+
+Every figure below comes from the schematic. Mismatch figures are from the tracking bench with
+its 30 fixed-seed samples at tt (`signoff sim signoff/gmc_lpf.toml tracking --corner tt`).
+cutoff_tracking_pct is the filter's -3 dB point against the replica's ramp at one held code, so
+its sigma is the cutoff error that mismatch leaves after a perfect calibration. Group shares
+come from a linear study of one unit transconductor at tt, in which every device's threshold was
+stepped in turn and weighted by the kit's Pelgrom slope. That study was run outside the project
+and its scripts are not kept.
+
+## Where the error comes from
+
+In the symmetrical OTA the output gm error is half the sum of the two PMOS mirrors' and the NMOS
+mirror's ratio errors, and a tail's current error enters times the exponent of gm in current.
+The kit models threshold mismatch only (5.86 mV um for pfet_01v8, 3.36 mV um for nfet_01v8), so a
+mirror's ratio error is its gm/Id times the threshold difference. The first build had its PMOS
+mirrors at gm/Id 10 with 20 um2 a side, and these held most of the error. The PMOS diode already
+takes 1.32 V at ss, 1.62 V, -40 C, so the mirrors cannot run at a higher overdrive, and more area
+at the same current lowers the mirror pole, which moves Q at every corner.
+
+## Steps
+
+| design | cutoff against replica, sigma | tracking, sigma | replica offset, sigma | note |
+|---|---|---|---|---|
+| first build (commit 4709d84) | 2.20% | 1.36% | 3.0 mV | 82% of sigma(gm)^2 in the PMOS mirrors by hand estimate |
+| PMOS mirrors copying at 1:2, input pair at twice the current (commit 0c4b616) | 2.03% | 1.30% | 2.56 mV | 235 uA at tt |
+| NMOS side alone: turn-around cascodes, lower PMOS cascode bias, NMOS mirror at gm/Id 4.7, on the first build (not kept as such) | 2.09% | 0.95% | 3.23 mV | systematic offset within 0.03 mV |
+| both together (commit abd64b5) | 1.50% | 0.77% | 2.09 mV | a search rails at ss, 1.62 V, 85 C with a three-sigma offset |
+| input parts at twice the W/L (W 4.19 um, L 1.9 um), not kept | 2.28% | 1.03% | 1.93 mV | range restored, a third less tail current |
+| PMOS mirrors at 3:1, input parts W 5.1 um, L 1.56 um, damping trim (commit 014458e, sign-off run) | 1.74% | 0.99% | 1.44 mV | every search at least 8 codes from a rail |
+| the same with the faster tail line (commit 6f2c020) | 1.98% | 0.94% | 1.86 mV | another draw, see below |
+
+The last two rows are the same transconductor. Adding devices to the netlist (nine tail-diode
+parts and the DAC's wider units) reassigns the fixed-seed draws, so they are two sets of 30
+samples of one design. Thirty samples read a sigma to about 13%, so the design sits near 1.85%.
+
+The cascodes on both turn-around copies did more than remove the systematic offset. The PMOS
+output copy used to sit 22 mV above its Vdsat at ss, so its current followed the cascode bias,
+whose small diode then held 62% of sigma(gm)^2 at that corner. With each copy at its twin's Vds
+and more room under the cascode, that share fell to 4%.
+
+## Range at the slow hot end
+
+The step that gave the best matching (1.50%) failed the range-end check. At ss, 1.62 V, 85 C its
+input pair runs into strong inversion at the calibrated current, and gm rose only from 66.5 to
+72.5 uS between 22 and 40 uA of tail-line current, while a search with a three-sigma replica
+offset needs about 88 uS. That part would rail and leave the cutoff 10% off. Wider input parts
+keep gm rising with current, but they also reach the target gm at less current, which lowers
+the mirror current, the mirror pole and the mirrors' matching together. The 3:1 mirrors bring
+the mirror current back at 268 uA of supply current at tt, against the 280 uA row.
+
+Linear shares of sigma(gm)^2 in the kept design, at the typical calibrated current: PMOS
+mirrors 64%, tails 11%, cascodes 14% before and 2% after the NMOS cascode bias went to L 14 um,
+NMOS mirror 8 to 18%, cascode bias 4 to 5%. One transconductor's sigma(gm) reads 0.76% in that
+study.
+
+## What is still missed
+
+The project's goal is a cutoff sigma of at most 1.4% against the replica at tt, which leaves room
+for the worst of 30 samples at 2.9 sigma inside the specification's 5%. The kept design reads
+1.74% and 1.98% on two draws. Three recorded attempts (the 1:2 mirrors, the NMOS side, both
+together) and the range repair above did not reach it, and the analysis points at the cause. At
+a fixed mirror pole and branch current, a PMOS mirror's sigma^2 scales with its gm/Id, and gm/Id
+cannot fall at ss, 1.62 V, -40 C. The remaining levers each cost a row: more mirror area lowers
+the pole and spreads Q further, a copy ratio of 1:4 needs about 50 uA more where the supply
+row leaves 12 uA, and narrower input parts fail the range at the slow hot end. The row stays on the open
+list with its best figure.
+
+The specification's own mismatch check, the cutoff in the model fed by block mismatch runs, is
+not built yet. With a sigma near 1.85%, a mean shift of -0.45% and the quantization at tt, the
+worst of 30 samples is expected near the edge of the 5% window.
+
+## Q over the corners
+
+The design review asked for the systematic Q spread to shrink by at least 1.3 times. Q after
+calibration reads 0.694 (ss, 1.62 V, 85 C) to 0.722 (ff, 1.62 V, -40 C) over the locked corners and
+the crossings, against 0.686 to 0.722 in the first build, so that goal is not met either. The
+mirror pole at the typical calibrated current is 14.1 to 15.4 MHz over the locked corners
+(ota_loop), a little lower than the first build's 17.0 to 17.8 MHz, and its ratio to w0 moves
+with the MIM corner and with the input pair's gm/Id against the mirrors'. The damping
+transconductor's extra tail part centres Q at tt but does not narrow its spread. A compensation
+zero that tracks the mirror pole was not tried.

@@ -30,25 +30,25 @@ in `cells/`.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit e78dee5 on 2026-12-23
+The table is the sign-off's own `spec/table.md` from the CI run of commit dc95f82 on 2026-12-24
 (`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). Every netlist in it is a schematic, and
-nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
+no extracted netlist has been simulated yet. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9421 | MHz | ss_1v62_m40c | 1.9421 | 2.047 | met on the schematic |
-| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 2.0056 | MHz | tt | 2.0056 | 2.0056 | met on the schematic |
-| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69228 |  | ss_1v62_m40c | 0.69228 | 0.71671 | met on the schematic |
-| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 193.45 | uV | ff_1v98_85c temp=85 | 173.05 | 193.45 | met on the schematic |
-| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.65349 | % | ss_1v62_m40c | 0.16069 | 0.65349 | met on the schematic |
+| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9673 | MHz | ss_1v62_m40c | 1.9673 | 2.0172 | met on the schematic |
+| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 2.0165 | MHz | tt | 2.0165 | 2.0165 | met on the schematic |
+| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69694 |  | ss_1v62_m40c | 0.69694 | 0.71394 | met on the schematic |
+| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 128.56 | uV | ff_1v98_85c temp=85 | 112.68 | 128.56 | met on the schematic |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.77991 | % | ss_1v62_m40c | 0.46827 | 0.77991 | met on the schematic |
 | reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met on the schematic |
-| supply current with the calibrated code held | at most 280 | 160.8 | uA | tt | 160.8 | 160.8 | met on the schematic |
-| attenuation at 20 MHz after calibration | at least 38 | 35.788 | dB | ff_1v98_85c | 35.788 | 38.119 | missed on the schematic (stretch) |
-| -3 dB cutoff before calibration, reported only | no limit | 2.2134 | MHz | tt | 2.0483 | 2.3869 | measured on the schematic (stretch) |
-| transconductor open-loop DC gain, least over the replica output range | at least 50 | 64.969 | dB | ss_1v62_m40c | 64.969 | 71.016 | met on the schematic |
-| transconductor phase margin in unity feedback on a filter node | at least 60 | 83.818 | deg | ff_1v98_85c | 83.818 | 84.652 | met on the schematic |
+| supply current with the calibrated code held | at most 280 | 268.07 | uA | tt | 268.07 | 268.07 | met on the schematic |
+| attenuation at 20 MHz after calibration | at least 38 | 34.364 | dB | ff_1v98_85c | 34.364 | 35.67 | missed on the schematic (stretch) |
+| -3 dB cutoff before calibration, reported only | no limit | 2.7147 | MHz | tt | 2.5643 | 2.8716 | measured on the schematic (stretch) |
+| transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.607 | dB | ss_1v62_m40c | 73.607 | 75.575 | met on the schematic |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 82.581 | deg | ff_1v98_85c | 82.581 | 83.522 | met on the schematic |
 | comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
-| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.6949 | us | ss_1v62_m40c | 0.67369 | 0.6949 | met on the schematic |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.90853 | us | tt | 0.87552 | 0.90853 | met on the schematic |
 | model calibrated cutoff against the transistors' | at least -3, at most 3 |  | % |  |  |  | not measured |
 | -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 |  | MHz |  |  |  | not measured |
 | self-checking bench of the search around the model | at most 0 |  |  |  |  |  | not measured |
@@ -56,22 +56,29 @@ nothing has been drawn or extracted yet. Rows marked stretch gate nothing.
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| filter natural frequency against the replica's offset-free ramp at one code | no limit | -0.051691 | % | tt | -0.89033 | 0.0036802 | measured on the schematic (stretch) |
-| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 1.3645 | % | tt, sigma of 30 samples | 1.3645 | 1.3645 | missed on the schematic (stretch) |
-| replica transconductor offset, from its two ramps | no limit | -1.134 | mV | tt | -2.1146 | -1.134 | measured on the schematic (stretch) |
+| filter natural frequency against the replica's offset-free ramp at one code | no limit | -0.0088955 | % | tt | -0.37395 | -0.0088955 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.9382 | % | tt, sigma of 30 samples | 0.9382 | 0.9382 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.9831 | % | tt, sigma of 30 samples | 1.9831 | 1.9831 | missed on the schematic (stretch) |
+| replica transconductor offset, from its two ramps | no limit | 0.024796 | mV | tt | -0.075424 | 0.11658 | measured on the schematic (stretch) |
 | sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.056265 | mV | tt, sigma of 30 samples | 0.056265 | 0.056265 | met on the schematic (stretch) |
 | worst on-resistance times load of the replica switches | at most 2 | 1.223 | ns | ss_1v62_m40c | 0.2221 | 1.223 | met on the schematic (stretch) |
 | decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
 | comparator decision time for 1 mV overdrive at vcm | at most 30 | 10.573 | ns | ss_1v62_m40c | 7.5551 | 10.573 | met on the schematic (stretch) |
+| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 20 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 20 | 20 | met on the schematic |
+| least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 8 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 8 | 9 | met on the schematic |
+| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.953 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.953 | 1.953 | met on the schematic (stretch) |
+| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0957 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0465 | 2.0957 | met on the schematic (stretch) |
 
 The rows that are not measured belong to parts that are not built yet. The datasheet
-(`doc/datasheet.md`) has the figures at each corner.
+has the figures at each corner, and *Matching of the transconductors*
+records the matching study behind the missed tracking rows.
 
 ## Running it
 
 ```
 make calibrate    # builds the logic and bench files, then calibrates the whole circuit at typical
 make test         # logic and measurement tests, then signoff on every configuration
+make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
 ```
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
@@ -85,6 +92,8 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | every bench, with the logic co-simulated through Icarus |
 | Icarus Verilog 13 | the calibration logic, its testbench and its d_cosim library |
 | Tcl 8.6 | measurements, tests and the kit-cell script |
+| Magic | the layout script of gmc_core (`make layout`), not yet part of the sign-off |
+| gnuplot | the datasheet plots (`make plots`) |
 | SKY130 under `PDK_ROOT` | device models and the sky130_fd_sc_hd interface cells |
 
 ## Layout of the repository
@@ -97,11 +106,15 @@ The project needs these tools on the machine:
 | `benches/` | ngspice decks, the shared fixture and the Tcl measurements |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review and design failures |
+| `layout/` | Magic Tcl script of gmc_core and its size file |
+| `doc/` | datasheet, design review, matching study and design failures |
 
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. The model, the mismatch model, the logic's model bench and reset test, the logic's
-OpenROAD flow and the layout of gmc_core are not built yet, so the figures above come from the
-schematic netlists only.
+of every run. The model, the mismatch model, the logic's model bench and reset test and the
+logic's OpenROAD flow are not built yet. The layout script of gmc_core draws the core with clean
+DRC and LVS in a scratch run, but the drawn core is not yet in the sign-off, so the figures above
+come from the schematic netlists only. The project's own goals for matching (the cutoff against
+the replica at most 1.4% sigma) and for the spread of Q over the corners are missed, with the
+analysis in *Matching of the transconductors*.

@@ -36,7 +36,7 @@ at the same current lowers the mirror pole, which moves Q at every corner.
 | both together (commit abd64b5) | 1.50% | 0.77% | 2.09 mV | a search rails at ss, 1.62 V, 85 C with a three-sigma offset |
 | input parts at twice the W/L (W 4.19 um, L 1.9 um), not kept | 2.28% | 1.03% | 1.93 mV | range restored, a third less tail current |
 | PMOS mirrors at 3:1, input parts W 5.1 um, L 1.56 um, damping trim (commit 014458e, sign-off run) | 1.74% | 0.99% | 1.44 mV | every search at least 8 codes from a rail |
-| the same with the faster tail line (commit 6f2c020) | 1.98% | 0.94% | 1.86 mV | another draw, see below |
+| the same with the faster tail line (commit 6f2c020, CI run of commit dc95f82) | 1.98% | 0.94% | 1.86 mV | another draw, see below |
 
 The last two rows are the same transconductor. Adding devices to the netlist (nine tail-diode
 parts and the DAC's wider units) reassigns the fixed-seed draws, so they are two sets of 30

@@ -24,7 +24,7 @@ Xtail_9 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48
 * PMOS diode loads, copied at 3:1
 Xload_p_1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ source-gate 1.25 V at ss, 1.62 V, -40 C
 Xload_p_2 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W*L 117 um2 a unit side: 5.86/sqrt(117) = 0.54 mV
-Xload_p_3 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L 2.6: mirror pole near 18 MHz at tt
+Xload_p_3 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ L 2.6: mirror pole near 15 MHz at the typical calibrated current
 Xload_p_4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p_5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p_6 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.6 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -1,6 +1,6 @@
 * gmc_lpf between its bench levels and its next stage
 * The deck drives vin_src, en_src and the logic pins (code5 to code0, half, rep_rst, step, pol, cmp_clk),
-* and sets the step and threshold levels (gmc_lpf_levels.inc).
+* and drives vstep_src, vth_hi_src and vth_lo_src (gmc_lpf_levels.inc).
 .include $ROOT/build/bench/kit_cells.spice
 .include $ROOT/cells/gmc_lpf.spice
 
@@ -14,9 +14,12 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vss vss 0 0
 
-* Bench levels
+* Bench levels, with the step and threshold sources on the _src nodes (gmc_lpf_levels.inc)
 Vcm vcm_src 0 {vcm_level}
 Rcm vcm_src vcm 100
+Rstep vstep_src vstep 100
+Rthhi vth_hi_src vth_hi 100
+Rthlo vth_lo_src vth_lo 100
 
 * Reference current
 Iref 0 iref 5u

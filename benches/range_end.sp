@@ -13,11 +13,8 @@ range end: whole-circuit calibration with replica and comparator offsets emulate
 * A replica offset adds to the step of the first search and takes from that of the second. A
 * comparator offset moves the threshold that each search compares with, not its reset level.
 Bstep vstep_src 0 V = {vcm_level + step_level} + {replica_vos} * (2 * v(d_pol) / {vdd} - 1)
-Rstep vstep_src vstep 100
 Bthhi vth_hi_src 0 V = {vcm_level + threshold_half} + {comparator_vos} * v(d_pol) / {vdd}
-Rthhi vth_hi_src vth_hi 100
 Bthlo vth_lo_src 0 V = {vcm_level - threshold_half} + {comparator_vos} * (1 - v(d_pol) / {vdd})
-Rthlo vth_lo_src vth_lo 100
 
 .include $ROOT/benches/gmc_lpf_calibration.inc
 .end

@@ -5,10 +5,11 @@ SHELL := /bin/bash
 
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
+PYTHON_EXE ?= python3
 
 .PHONY: all rtl kit calibrate test logic-test measure-test signoff plots layout clean
 
-all: rtl kit
+all: rtl kit layout
 
 # Calibration logic, for Icarus and for ngspice's d_cosim
 rtl: build/rtl/gmc_cal_cosim.vvp build/rtl/gmc_cal_tb.vvp
@@ -53,9 +54,10 @@ layout: build/layout/gmc_core.gds
 build/layout/gmc_core.gds: layout/gmc_core.tcl layout/gmc_core_sizes.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_core.tcl
 
-# Datasheet plots from the last sign-off run
-plots:
+# Datasheet plots from the last sign-off run, and the drawn core
+plots: build/layout/gmc_core.gds
 	tclsh scripts/plots.tcl build/signoff/gmc_lpf doc
+	$(PYTHON_EXE) scripts/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
 
 clean:
 	rm -rf build

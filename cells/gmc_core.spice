@@ -17,12 +17,12 @@ Xdiode_9 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.
 Xota1 vin vout n1 itail vdd vss ota
 Xota2 n1 vcm vout itail vdd vss ota
 Xota3 vcm vout vout itail vdd vss ota_damp
-Xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=45.94 l=45.94 $ 4.25 pF: tops n1 up to vout's 4.35 pF
-Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4.00 pF, the heaviest node
+Xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=44.87 l=44.87 $ 4.03 pF; the ratio to C2 sets Q at 0.707 at tt, drawn and extracted
+Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 $ 3.59 pF; vout also carries ota3, eight input gates and the next stage
 
 * replica integrator
 Xrep rep_p rep_n rep_out itail vdd vss ota
-Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=46.19 l=46.19 $ 4.29 pF: set so that the replica ramp matches the filter w0 at tt
+Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=44.82 l=44.82 $ 4.02 pF; replica ramp equal to the filter w0 at tt, drawn and extracted
 
 * dummy input pairs on rep_out
 Xdummy1_p_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78 $ unit input part, three a side as in the filter
@@ -55,13 +55,4 @@ Xdummy2_tail_6 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.7
 Xdummy2_tail_7 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_8 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_tail_9 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-
-* wiring
-Cw_n1 n1 vss 5f $ estimated wire load
-Cw_vout vout vss 8f $ estimated wire load
-Cw_rep_out rep_out vss 5f $ estimated wire load
-Cw_itail itail vss 10f $ estimated wire load
-Cw_dummy1 dummy1 vss 3f $ estimated wire load
-Cw_dummy2 dummy2 vss 3f $ estimated wire load
-
 .ends gmc_core

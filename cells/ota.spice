@@ -70,17 +70,4 @@ Xbias_sink pbias vtail vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 p
 Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak diode: leaves 0.24 V across the PMOS copy at ss, 1.62 V, -40 C
 Xbias_src nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ copy of the bias diode
 Xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode: NMOS mirror about 0.09 V above its Vdsat at tt and ss
-
-* wiring
-Cw_tail tail vss 3f $ estimated wire load
-Cw_dp dp vss 5f $ estimated wire load
-Cw_dn dn vss 5f $ estimated wire load
-Cw_mirror mirror vss 3f $ estimated wire load
-Cw_casp casp vss 2f $ estimated wire load
-Cw_casn casn vss 2f $ estimated wire load
-Cw_turn_drain_p turn_drain_p vss 2f $ estimated wire load
-Cw_turn_drain_n turn_drain_n vss 2f $ estimated wire load
-Cw_pbias pbias vss 2f $ estimated wire load
-Cw_nbias nbias vss 2f $ estimated wire load
-
 .ends ota

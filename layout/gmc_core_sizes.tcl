@@ -25,8 +25,8 @@ set sizes [dict create \
 # MIM capacitors (sky130_fd_pr__cap_mim_m3_1) with the whole capacitor's w and l. Each is cut
 # along w into capacitor_units units of equal area, placed side by side in one row.
 set capacitors [dict create \
-    c1    {w 45.94 l 45.94} \
-    c2    {w 44.57 l 44.57} \
-    c_rep {w 46.19 l 46.19} \
+    c1    {w 44.87 l 44.87} \
+    c2    {w 42.37 l 42.37} \
+    c_rep {w 44.82 l 44.82} \
 ]
 set capacitor_units 2

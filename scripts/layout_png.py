@@ -1,0 +1,16 @@
+# Picture of the drawn gmc_core for the datasheet, through KLayout's Python module
+import sys
+
+import klayout.lay as lay
+
+gds, layer_properties, png = sys.argv[1:4]
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layer_properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 700, 960)

@@ -218,3 +218,24 @@ went to three times its current (W 1.5 um units, three copies of the reference i
 diode) and the tail diode to nine parts, so each tail part carries the same current from a line
 that moves three times faster. Start-up now reads 0.88 to 0.91 us. Supply current rose by about
 50 uA, because the DAC steers every unit it does not use to ground.
+
+## Benches lost their next-stage load on the extracted core
+
+Once gmc_core had its layout key, every bench that loads vout with a unit transconductor as the
+next stage stopped with "unknown subckt ... ota". The extracted core is one flat netlist, so
+the ota subcircuit no longer came with it. The unit transconductor is now listed as a cell of
+its own, on its schematic, for the benches' load alone, and it is in the cell list of every
+command bench. The drawn core's own configuration takes the same file as a SPICE include.
+
+## Extracted core slower than the schematic
+
+With the schematic's MIM sizes the extracted core read a replica ramp of 1.914 MHz where the
+schematic gave 2.024 MHz, a filter w0 of 1.900 MHz, and Q 0.715 against 0.706 (tracking bench,
+tt, one sample, extracted core). Every output node carried 5 to 6% more capacitance. About 4.4%
+of each MIM's value is a plate-to-plate term that Magic adds on top of the device, and the
+wiring adds 60 to 100 fF a node, most of it on vout. Q rose further, because the mirror pole fell
+from 14.7 to 13.1 MHz with the drawn mirror nodes (ota_loop, tt). The calibration would have
+absorbed the slower nodes with about 8% more tail current, which the supply row at tt has no
+room for. The MIMs were sized again on the extraction, with C1 and C2 set apart to bring Q back to
+0.707 at tt and C_rep set for zero tracking error. The same bench then read a ramp of 2.019 MHz,
+Q 0.7075 and a tracking error of -0.004%.

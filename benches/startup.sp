@@ -51,11 +51,15 @@ Xsense_tail sense_drain itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1
 Vsense tail_level sense_drain 0
 Vtail_level tail_level 0 0.13
 
-* Core inputs at vcm; the replica output is held by a stand-in for the closed reset switch
+* Core inputs at vcm
 Vcm vcm_src 0 {vcm_level}
 Rcm vcm_src vcm 100
 Rin vcm_src vin 1k
-Rreset vcm_src rep_out 2k
+
+* Replica output held at vcm by the reset switch, closed through a kit buffer as the logic holds it
+Vrep_rst rep_rst_src 0 {vdd}
+xbuf_rep_rst rep_rst_src vss vss vddd vddd rep_rst sky130_fd_sc_hd__buf_2
+xreset rep_out vcm rep_rst vdda vss reset_switch
 
 .control
 set num_threads=1

@@ -6,55 +6,60 @@ SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
 
-.PHONY: all rtl kit calibrate test logic-test measure-test signoff plots layout clean
+.PHONY: all tools rtl kit calibrate test logic-test measure-test signoff plots layout clean
 
 all: rtl kit
+
+# Missing Debian packages installed, the machine's own tools checked
+tools:
+	@bash scripts/tools.sh
 
 # Calibration logic, for Icarus and for ngspice's d_cosim
 rtl: build/rtl/gmc_cal_cosim.vvp build/rtl/gmc_cal_tb.vvp
 
-build/rtl/gmc_cal_cosim.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_cosim.sv
+build/rtl/gmc_cal_cosim.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_cosim.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_tb.sv
+build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_tb.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 # Kit interface cells for the whole-circuit benches
 kit: build/bench/kit_cells.spice
 
-build/bench/kit_cells.spice: scripts/kit_cells.tcl
+build/bench/kit_cells.spice: scripts/kit_cells.tcl | tools
 	tclsh scripts/kit_cells.tcl $@ $(KIT_CELLS)
 
 # Main job: the whole circuit calibrates at the typical corner
-calibrate: all
+calibrate: tools all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt
 
 # Tests
 logic-test: build/rtl/gmc_cal_tb.vvp
 	vvp -n $<
 
-measure-test:
+measure-test: tools
 	tclsh tests/run.tcl
 
-signoff: all
+signoff: tools all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
 	done
 
-test: logic-test measure-test signoff
+test: tools logic-test measure-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # gmc_core drawn from the kit's device generators
 layout: build/layout/gmc_core.gds
 
-build/layout/gmc_core.gds: layout/gmc_core.tcl layout/gmc_core_sizes.tcl
+build/layout/gmc_core.gds: layout/gmc_core.tcl layout/gmc_core_sizes.tcl | tools
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_core.tcl
 
 # Datasheet plots from the last sign-off run
 plots:
+	bash scripts/tools.sh gnuplot
 	tclsh scripts/plots.tcl build/signoff/gmc_lpf doc
 
 clean:

@@ -82,7 +82,12 @@ make layout       # draws gmc_core in Magic from the kit's device generators, in
 ```
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
-Q measured at that code. `make test` is what `.ci/run` calls after installing the tools.
+Q measured at that code. `make test` is what `.ci/run` calls once make is installed.
+
+Both run `make tools` first. It installs Tcl, Icarus Verilog and ngspice from Debian's packages
+where they are missing (through sudo when not run as root), and stops with a message when signoff,
+Magic or the kit under `PDK_ROOT` is missing, because those come with the machine. `make plots`
+adds gnuplot the same way.
 
 The project needs these tools on the machine:
 

@@ -6,7 +6,7 @@ SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
 
-.PHONY: all tools rtl kit calibrate test logic-test measure-test signoff plots layout clean
+.PHONY: all tools rtl kit calibrate test logic-test measure-test path-test signoff plots layout clean
 
 all: rtl kit
 
@@ -42,12 +42,16 @@ logic-test: build/rtl/gmc_cal_tb.vvp
 measure-test: tools
 	tclsh tests/run.tcl
 
+# The co-simulated logic from a folder whose path has capitals
+path-test: tools
+	tclsh tests/case_path.tcl
+
 signoff: tools all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
 	done
 
-test: tools logic-test measure-test signoff
+test: tools logic-test measure-test path-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

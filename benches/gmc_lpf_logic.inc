@@ -12,7 +12,10 @@ aadc [clk_b rst_b cmp_b] [clk_d rst_d cmp_d] to_logic
 acal [clk_d rst_d cmp_d]
 + [l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_half l_rep_rst l_step l_pol l_cmp_clk l_done l_cal_err]
 + null gmc_cal_logic
-.model gmc_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gmc_cal_cosim.vvp"] delay=1p
+* ngspice keeps the case of quoted text on a code model's .model line only where the line holds a
+* single quoted string, so the path stands alone there and the other parameters follow.
+.model gmc_cal_logic d_cosim sim_args=["$ROOT/build/rtl/gmc_cal_cosim.vvp"]
++ simulation="ivlng" delay=1p
 adac [l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_half l_rep_rst l_step l_pol l_cmp_clk l_done l_cal_err]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_rep_rst d_step d_pol d_cmp_clk done cal_err]
 + to_analog

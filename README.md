@@ -77,7 +77,7 @@ records the matching study behind the missed tracking rows.
 
 ```
 make calibrate    # builds the logic and bench files, then calibrates the whole circuit at typical
-make test         # logic and measurement tests, then signoff on every configuration
+make test         # logic, measurement and folder-path tests, then signoff on every configuration
 make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
 ```
 
@@ -110,7 +110,7 @@ The project needs these tools on the machine:
 | `tb/` | Icarus testbench of the logic, and the packed wrapper for d_cosim |
 | `benches/` | ngspice decks, the shared fixture and the Tcl measurements |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/` |
 | `layout/` | Magic Tcl script of gmc_core and its size file |
 | `doc/` | datasheet, design review, matching study and design failures |
 

@@ -218,3 +218,15 @@ went to three times its current (W 1.5 um units, three copies of the reference i
 diode) and the tail diode to nine parts, so each tail part carries the same current from a line
 that moves three times faster. Start-up now reads 0.88 to 0.91 us. Supply current rose by about
 50 uA, because the DAC steers every unit it does not use to ground.
+
+## Logic file lost from a folder with capitals
+
+A clone under a folder named CaseTest printed "Unable to open input file" for the logic's .vvp,
+with the path in lower case. The co-simulator then reported no ports and the calibration never
+ran (whole bench, schematic, tt). ngspice 45 keeps the case of quoted text on a code
+model's .model line only when the line holds exactly one pair of double quotes. The d_cosim line
+had two (the simulation name and the path), so the whole line was lowercased. The path now
+stands alone on the .model line, with the simulation name and the delay on a continuation line,
+and `make path-test` runs the logic from a copy of the project under CaseTest. In a deck with the
+logic alone, the missing file also left ngspice waiting forever, so the test stops ngspice when
+that message appears.

@@ -239,3 +239,15 @@ absorbed the slower nodes with about 8% more tail current, which the supply row 
 room for. The MIMs were sized again on the extraction, with C1 and C2 set apart to bring Q back to
 0.707 at tt and C_rep set for zero tracking error. The same bench then read a ramp of 2.019 MHz,
 Q 0.7075 and a tracking error of -0.004%.
+
+## Logic file lost from a folder with capitals
+
+A clone under a folder named CaseTest printed "Unable to open input file" for the logic's .vvp,
+with the path in lower case. The co-simulator then reported no ports and the calibration never
+ran (whole bench, schematic, tt). ngspice 45 keeps the case of quoted text on a code
+model's .model line only when the line holds exactly one pair of double quotes. The d_cosim line
+had two (the simulation name and the path), so the whole line was lowercased. The path now
+stands alone on the .model line, with the simulation name and the delay on a continuation line,
+and `make path-test` runs the logic from a copy of the project under CaseTest. In a deck with the
+logic alone, the missing file also left ngspice waiting forever, so the test stops ngspice when
+that message appears.

@@ -6,8 +6,9 @@
 
 .param vcm_level = 0.875
 .param step_level = 0.025
-* Half the ramp at 2.0 MHz (125.6 mV), raised 0.6% so that the corners and crossings sit evenly about the target
-.param threshold_half = 0.1264
+* Half the ramp at 2.0 MHz (125.6 mV), lowered 0.6% so that the slowest and the fastest of the
+* corners and crossings sit evenly about the target on the extracted core
+.param threshold_half = 0.1249
 
 * Supplies
 Vdda vdda 0 {vdd}

@@ -5,8 +5,10 @@ SHELL := /bin/bash
 
 SIGNOFF_CONFIG := signoff/gmc_lpf.toml
 KIT_CELLS := buf_2
+JOBS ?= 2
+SAMPLES ?= 30
 
-.PHONY: all rtl kit calibrate test logic-test measure-test signoff plots layout clean
+.PHONY: all rtl kit calibrate test logic-test measure-test signoff crossings mismatch plots layout clean
 
 all: rtl kit
 
@@ -46,6 +48,18 @@ signoff: all
 test: logic-test measure-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Studies outside CI
+# Each crossing of the specification's ranges with each block's shortest bench, into doc/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl -j $(JOBS) doc/crossings.md
+
+# The whole circuit over mismatch samples at tt; signoff's status is left to the summary,
+# since a missed stretch row alone makes it exit non-zero
+mismatch: all
+	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples $(SAMPLES) -j $(JOBS) \
+	    --out build/mismatch 2>&1 | tee build/mismatch.log || true
+	tclsh scripts/mismatch.tcl build/mismatch $(SAMPLES) tt
 
 # gmc_core drawn from the kit's device generators
 layout: build/layout/gmc_core.gds

@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Spread of the calibrated cutoff over the whole bench's mismatch samples
+# usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?CORNER?
+
+lassign $argv out samples corner
+if {$corner eq ""} {
+    set corner tt
+}
+if {$out eq "" || ![string is integer -strict $samples] || $samples < 1} {
+    puts stderr "usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?CORNER?"
+    exit 2
+}
+set low 1.9
+set high 2.1
+
+proc figures_of {path} {
+    set figures [dict create]
+    if {![file exists $path]} {
+        return $figures
+    }
+    set in [open $path]
+    foreach line [split [read $in] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    close $in
+    return $figures
+}
+
+# Per sample
+set wanted {fc_mhz q code_cal code_up code_down cal_error}
+set cutoffs {}
+set failures {}
+puts [format "%-8s %9s %8s %8s %7s %9s %9s" sample fc_mhz q code_cal code_up code_down cal_error]
+for {set sample 1} {$sample <= $samples} {incr sample} {
+    set folder [file join $out spec whole ${corner}_sample_$sample]
+    set figures [figures_of [file join $folder command.log]]
+    set missing {}
+    foreach name $wanted {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        lappend failures $sample
+        puts [format "%-8s FAILED: no %s (see %s)" $sample [join $missing {, }] $folder]
+        continue
+    }
+    lappend cutoffs [dict get $figures fc_mhz]
+    puts [format "%-8s %9.4f %8.4f %8s %7s %9s %9s" $sample {*}[lmap name $wanted {dict get $figures $name}]]
+}
+
+# Spread
+set count [llength $cutoffs]
+puts ""
+if {$count == 0} {
+    puts "No sample gave a calibrated cutoff."
+} else {
+    set sum 0.0
+    foreach fc $cutoffs {
+        set sum [expr {$sum + $fc}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach fc $cutoffs {
+        set squares [expr {$squares + ($fc - $mean) ** 2}]
+    }
+    set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]
+    set inside [llength [lmap fc $cutoffs {expr {$fc >= $low && $fc <= $high ? 1 : [continue]}}]]
+    set sorted [lsort -real $cutoffs]
+    puts [format "fc_mhz over %d of %d samples at %s: least %.4f, greatest %.4f, mean %.4f, sigma %.4f (%.2f%%)" \
+        $count $samples $corner [lindex $sorted 0] [lindex $sorted end] $mean $sigma [expr {100 * $sigma / $mean}]]
+    puts [format "within %.1f to %.1f MHz: %d of %d samples" $low $high $inside $samples]
+}
+set nominal [figures_of [file join $out spec whole $corner command.log]]
+if {[dict exists $nominal fc_mhz]} {
+    puts "nominal run without mismatch: fc_mhz [dict get $nominal fc_mhz], code_cal [dict get $nominal code_cal]"
+}
+if {[llength $failures]} {
+    puts "FAILED samples: [join $failures {, }]"
+    exit 1
+}

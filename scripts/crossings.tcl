@@ -259,7 +259,8 @@ proc run_bench {name bench} {
     puts "[expr {[clock seconds] - $started}] s"
 }
 
-# Figures of a run from signoff's line 'BENCH CORNER: name=value, ...', or a failure message
+# Figures of a run from signoff's line 'BENCH CORNER [SETTINGS]: name=value, ...', or a failure
+# message; a row's at key adds its settings, as temp=85 on the noise bench
 proc read_run {name bench} {
     set log [log_path $name $bench]
     if {![file exists $log]} {
@@ -269,8 +270,7 @@ proc read_run {name bench} {
     set text [read $in]
     close $in
     foreach line [split $text \n] {
-        if {![string match "$bench $name: *" $line]} continue
-        set body [string range $line [string length "$bench $name: "] end]
+        if {![regexp "^${bench} ${name}(?: \[^:\]*)?: (.*)\$" $line -> body]} continue
         set figures [dict create]
         set parsed 1
         foreach part [split $body ,] {
@@ -298,8 +298,8 @@ proc git_line {args} {
 }
 
 # Run
-write_scratch_config
 if {!$tabulate_only} {
+    write_scratch_config
     dict for {name crossing} $crossings {
         foreach bench [dict keys $benches] {
             if {[bench_applies $bench $crossing]} {

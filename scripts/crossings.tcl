@@ -46,7 +46,7 @@ proc bench_applies {bench crossing} {
 # search margin applied to the offset-free search
 set own_bounds {
     whole.cal_error     {name "calibration error flag" max 0}
-    whole.search_margin {name "range_end_high, range_end_low" min 2}
+    whole.search_margin {name "the range-end rows' bound, here without offsets" min 2}
 }
 
 # Options

@@ -5,7 +5,7 @@ range end: whole-circuit calibration with replica and comparator offsets emulate
 .include $ROOT/benches/gmc_lpf_logic.inc
 
 * Emulated offsets, three sigma of the 30-sample runs at tt
-.param replica_sigma3 = 4.3m
+.param replica_sigma3 = 4.5m
 .param comparator_sigma3 = 6.7m
 .param replica_vos = {offset_sign * replica_sigma3}
 .param comparator_vos = {-offset_sign * comparator_sigma3}

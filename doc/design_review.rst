@@ -42,7 +42,8 @@ First review
      - Averaging codes that are linear in current leaves a second-order offset term of 1.2 to 2.2%.
      - serious
      - Corrected mean F = s + 1 - round(4k d^2 / (2B + s)) with k = 7/32.
-     - ``logic_test`` (every code pair in both orders); model_mc *pending*; range-end runs *pending*
+     - ``logic_test`` (every code pair in both orders); model_mc *pending*; ``range_end`` (both
+       extreme crossings, offsets of each sign)
    * - 5
      - Mirrors large enough for a 1 mV whole-transconductor offset put the mirror pole near 2 to 4 fc,
        so Q rises above 1.
@@ -70,7 +71,8 @@ First review
        done still rises with the cutoff 5 to 6% off.
      - serious
      - Span sized for each search's own target, and cal_err raised when a search ends on a rail.
-     - ``logic_test`` (rail cases); ``dac_sweep``; range-end runs *pending*
+     - ``logic_test`` (rail cases); ``dac_sweep``; ``range_end`` (both extreme crossings, offsets
+       of each sign)
    * - 9
      - A tail settled only to 1% at the first trial gives a gm error that the search cannot undo.
      - minor
@@ -120,7 +122,8 @@ shows it. All three held for the plan as written.
      - serious
      - Base of 15 units. Codes 2 to 61 give 17 to 76 units, which is 0.45x to 2.0x of the typical
        37.5 units. The half-unit mean keeps the quantization at a quarter unit.
-     - ``dac_sweep`` at every corner; ``whole`` at every corner; range-end runs *pending*
+     - ``dac_sweep`` at every corner; ``whole`` at every corner; ``range_end`` (both extreme
+       crossings, offsets of each sign)
    * - 14
      - A comparator offset that changes between the two decision levels does not cancel between
        the searches, and a model with one offset per sample hides it.
@@ -156,8 +159,8 @@ steps taken on them and their figures are in *Matching of the transconductors*.
      - serious
      - The budget is split by device group and the random line is taken at 2.9 sigma. The PMOS
        mirrors copy at 3:1, both turn-around copies have cascodes and the NMOS mirror runs at low
-       gm/Id. The cutoff against the replica reads 1.74% sigma against the project's 1.4%, so the
-       case stays open with its analysis.
+       gm/Id. The cutoff against the replica reads 1.94% sigma on the extracted core against the
+       project's 1.4%, so the case stays open with its analysis.
      - ``tracking`` row cutoff_tracking_mismatch (30 samples at tt, on the open list); model_mc
        *pending*
    * - 16
@@ -193,5 +196,6 @@ steps taken on them and their figures are in *Matching of the transconductors*.
        inversely, where it scales it directly.
      - minor
      - The budget text is corrected. The systematic Q spread must shrink at least 1.3x, which the
-       kept design does not do (0.694 to 0.722), so the case stays open.
-     - ``whole`` (q_cal) at the locked corners; crossings run outside CI
+       kept design does not do (0.691 to 0.723 on the extracted core), so the case stays open.
+     - ``whole`` (q_cal) at the locked corners and rows fc_cal_slow_hot and fc_cal_fast_cold;
+       the other crossings outside CI (``make crossings``)

@@ -3,11 +3,12 @@
 gmc_lpf is a self-calibrating second-order gm-C lowpass for the zero-IF receive baseband of a radio
 on SKY130 at 1.8 V. It is a 2.0 MHz Butterworth channel-select filter whose cutoff a start-up
 calibration holds within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C).
-The biquad has three symmetrical current-mirror transconductors and two 4 pF MIM capacitors. A
+The biquad has three symmetrical current-mirror transconductors and two MIM capacitors near 4 pF. A
 replica gm-C integrator is timed against the 10 MHz clock, a StrongARM comparator judges its ramp,
 and a successive-approximation search in SystemVerilog sets one 6-bit tail DAC that feeds every
 transconductor, so Q stays put while the cutoff moves. Every analog block is one SPICE subcircuit
-in `cells/`.
+in `cells/`, and the filter core with its replica is drawn in Magic (`layout/`) and signed off as
+extracted.
 
 ```
                  iref   en                          vin ──────────────┐
@@ -30,25 +31,31 @@ in `cells/`.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit dc95f82 on 2026-12-24
-(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). Every netlist in it is a schematic, and
-no extracted netlist has been simulated yet. Rows marked stretch gate nothing.
+The table is the sign-off's own `spec/table.md` from the CI run of commit d11d3bc on 2026-12-24
+(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). In every row gmc_core (the filter
+and replica transconductors with their MIM capacitors) is simulated as extracted from its drawn
+layout, with capacitance only. The bias mirror, DAC, switches, multiplexer and comparator have no
+layout yet and are simulated as schematics, which is why the status column says "on the
+schematic". Rows marked stretch gate nothing. The drawn core's own configuration,
+`signoff/gmc_core.toml`, ended SIGNOFF PASS in the same run, with the kit's DRC and LVS clean,
+the replica's phase margin at 81.7 to 82.8 degrees on the extracted core, and its planted layout
+fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9673 | MHz | ss_1v62_m40c | 1.9673 | 2.0172 | met on the schematic |
-| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 2.0165 | MHz | tt | 2.0165 | 2.0165 | met on the schematic |
-| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69694 |  | ss_1v62_m40c | 0.69694 | 0.71394 | met on the schematic |
-| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 128.56 | uV | ff_1v98_85c temp=85 | 112.68 | 128.56 | met on the schematic |
-| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.77991 | % | ss_1v62_m40c | 0.46827 | 0.77991 | met on the schematic |
+| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9148 | MHz | ss_1v62_m40c | 1.9148 | 2.0148 | met on the schematic |
+| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 1.9902 | MHz | tt | 1.9902 | 1.9902 | met on the schematic |
+| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69606 |  | ss_1v62_m40c | 0.69606 | 0.71701 | met on the schematic |
+| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 131.58 | uV | ff_1v98_85c temp=85 | 115.54 | 131.58 | met on the schematic |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.81611 | % | ss_1v62_m40c | 0.47245 | 0.81611 | met on the schematic |
 | reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met on the schematic |
-| supply current with the calibrated code held | at most 280 | 268.07 | uA | tt | 268.07 | 268.07 | met on the schematic |
-| attenuation at 20 MHz after calibration | at least 38 | 34.364 | dB | ff_1v98_85c | 34.364 | 35.67 | missed on the schematic (stretch) |
-| -3 dB cutoff before calibration, reported only | no limit | 2.7147 | MHz | tt | 2.5643 | 2.8716 | measured on the schematic (stretch) |
-| transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.607 | dB | ss_1v62_m40c | 73.607 | 75.575 | met on the schematic |
-| transconductor phase margin in unity feedback on a filter node | at least 60 | 82.581 | deg | ff_1v98_85c | 82.581 | 83.522 | met on the schematic |
+| supply current with the calibrated code held | at most 280 | 264.5 | uA | tt | 264.5 | 264.5 | met on the schematic |
+| attenuation at 20 MHz after calibration | at least 38 | 33.976 | dB | ff_1v98_85c | 33.976 | 35.207 | missed on the schematic (stretch) |
+| -3 dB cutoff before calibration, reported only | no limit | 2.721 | MHz | tt | 2.5728 | 2.872 | measured on the schematic (stretch) |
+| transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.752 | dB | ss_1v62_m40c | 73.752 | 75.574 | met on the schematic |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.677 | deg | ff_1v98_85c | 81.677 | 82.775 | met on the schematic |
 | comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
-| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 0.90853 | us | tt | 0.87552 | 0.90853 | met on the schematic |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0298 | us | ss_1v62_m40c | 0.99738 | 1.0298 | met on the schematic |
 | model calibrated cutoff against the transistors' | at least -3, at most 3 |  | % |  |  |  | not measured |
 | -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 |  | MHz |  |  |  | not measured |
 | self-checking bench of the search around the model | at most 0 |  |  |  |  |  | not measured |
@@ -56,22 +63,27 @@ no extracted netlist has been simulated yet. Rows marked stretch gate nothing.
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| filter natural frequency against the replica's offset-free ramp at one code | no limit | -0.0088955 | % | tt | -0.37395 | -0.0088955 | measured on the schematic (stretch) |
-| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.9382 | % | tt, sigma of 30 samples | 0.9382 | 0.9382 | missed on the schematic (stretch) |
-| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.9831 | % | tt, sigma of 30 samples | 1.9831 | 1.9831 | missed on the schematic (stretch) |
-| replica transconductor offset, from its two ramps | no limit | 0.024796 | mV | tt | -0.075424 | 0.11658 | measured on the schematic (stretch) |
+| filter natural frequency against the replica's offset-free ramp at one code | no limit | 0.0033685 | % | tt | -0.20591 | 0.0033685 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.99046 | % | tt, sigma of 30 samples | 0.99046 | 0.99046 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.9418 | % | tt, sigma of 30 samples | 1.9418 | 1.9418 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, goal for a part at any corner | at most 1 | 1.9418 | % | tt, sigma of 30 samples | 1.9418 | 1.9418 | missed on the schematic (stretch) |
+| systematic replica transconductor offset, from its two ramps | at least -0.5, at most 0.5 | 0.1166 | mV | ss_1v62_m40c | -0.073891 | 0.1166 | met on the schematic |
+| sigma of the replica transconductor offset over mismatch | at most 1.5 | 1.4861 | mV | tt, sigma of 30 samples | 1.4861 | 1.4861 | met on the schematic |
 | sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.056265 | mV | tt, sigma of 30 samples | 0.056265 | 0.056265 | met on the schematic (stretch) |
 | worst on-resistance times load of the replica switches | at most 2 | 1.223 | ns | ss_1v62_m40c | 0.2221 | 1.223 | met on the schematic (stretch) |
 | decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
 | comparator decision time for 1 mV overdrive at vcm | at most 30 | 10.573 | ns | ss_1v62_m40c | 7.5551 | 10.573 | met on the schematic (stretch) |
-| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 20 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 20 | 20 | met on the schematic |
+| cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9407 | MHz | ss_1v62_m40c temp=85 | 1.9407 | 1.9407 | met on the schematic |
+| cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0386 | MHz | ff_1v98_85c temp=-40 | 2.0386 | 2.0386 | met on the schematic |
+| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 19 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 19 | 20 | met on the schematic |
 | least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 8 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 8 | 9 | met on the schematic |
-| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.953 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.953 | 1.953 | met on the schematic (stretch) |
-| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0957 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0465 | 2.0957 | met on the schematic (stretch) |
+| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9407 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9407 | 1.9607 | met on the schematic (stretch) |
+| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0875 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0386 | 2.0875 | met on the schematic (stretch) |
 
-The rows that are not measured belong to parts that are not built yet. The datasheet
-has the figures at each corner, and *Matching of the transconductors*
-records the matching study behind the missed tracking rows.
+The rows that are not measured belong to parts that are not built yet. The datasheet has the
+figures at each corner, the layout and the mismatch run, *Corner crossings* has the crossings of the
+corners, and *Matching of the transconductors* records the matching study behind the missed
+tracking rows.
 
 ## Running it
 
@@ -80,6 +92,11 @@ make calibrate    # builds the logic and bench files, then calibrates the whole 
 make test         # logic, measurement and folder-path tests, then signoff on every configuration
 make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
 ```
+
+Two longer studies run outside CI. `make crossings` runs each block's shortest bench at the
+crossings of process, supply, temperature and MIM corner that the locked corners leave out, and
+writes *Corner crossings* into `doc/`. `make mismatch` calibrates the whole circuit over 30
+mismatch samples at tt and prints the spread of the calibrated cutoff. Both take `JOBS=N`.
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
 Q measured at that code. `make test` is what `.ci/run` calls once make is installed.
@@ -97,8 +114,9 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | every bench, with the logic co-simulated through Icarus |
 | Icarus Verilog 13 | the calibration logic, its testbench and its d_cosim library |
 | Tcl 8.6 | measurements, tests and the kit-cell script |
-| Magic | the layout script of gmc_core (`make layout`), not yet part of the sign-off |
+| Magic and Netgen | the layout script of gmc_core (`make layout`, part of `make all`), and the sign-off's DRC, LVS and extraction of it |
 | gnuplot | the datasheet plots (`make plots`) |
+| KLayout's Python module | the layout picture (`make plots`, through `PYTHON_EXE`) |
 | SKY130 under `PDK_ROOT` | device models and the sky130_fd_sc_hd interface cells |
 
 ## Layout of the repository
@@ -109,17 +127,17 @@ The project needs these tools on the machine:
 | `rtl/` | calibration sequencer `gmc_cal` and its corrected mean |
 | `tb/` | Icarus testbench of the logic, and the packed wrapper for d_cosim |
 | `benches/` | ngspice decks, the shared fixture and the Tcl measurements |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configurations of the whole circuit and of the drawn core, the locked limits and the open items |
+| `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/`, and the sign-off's planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of gmc_core and its size file |
+| `scripts/` | kit-cell, tool, plot, crossing and mismatch scripts |
 | `doc/` | datasheet, design review, matching study and design failures |
 
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
 of every run. The model, the mismatch model, the logic's model bench and reset test and the
-logic's OpenROAD flow are not built yet. The layout script of gmc_core draws the core with clean
-DRC and LVS in a scratch run, but the drawn core is not yet in the sign-off, so the figures above
-come from the schematic netlists only. The project's own goals for matching (the cutoff against
-the replica at most 1.4% sigma) and for the spread of Q over the corners are missed, with the
-analysis in *Matching of the transconductors*.
+logic's OpenROAD flow are not built yet. Only gmc_core is drawn, and the other blocks are
+simulated as schematics. The project's own goals for matching (the cutoff against the replica at
+most 1.4% sigma) and for the spread of Q over the corners are missed, with the analysis in
+*Matching of the transconductors*.

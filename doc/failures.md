@@ -251,3 +251,11 @@ stands alone on the .model line, with the simulation name and the delay on a con
 and `make path-test` runs the logic from a copy of the project under CaseTest. In a deck with the
 logic alone, the missing file also left ngspice waiting forever, so the test stops ngspice when
 that message appears.
+
+## Crossing runs at the wrong temperature
+
+Once the whole bench had rows at 85 C on the slow corner and at -40 C on the fast one, `signoff
+sim` on any corner ran that bench at the corner's own temperature and at both of those as well.
+The crossings generator read the first figure line that it found for a crossing, which could
+belong to one of the extra runs, and each crossing cost three whole-circuit runs. The generator
+now pins the temperature of every bench to the crossing's own with `--at temp=`.

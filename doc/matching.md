@@ -8,13 +8,13 @@ Q. With ota3 at five thirds of the unit, the cutoff's sigma is about 1.9 times o
 transconductor's sigma(gm). This note records how the transconductor was resized for matching,
 what each step bought, and why the project's own goal for it is still missed.
 
-Every figure below comes from the schematic. Mismatch figures are from the tracking bench with
-its 30 fixed-seed samples at tt (`signoff sim signoff/gmc_lpf.toml tracking --corner tt`).
-cutoff_tracking_pct is the filter's -3 dB point against the replica's ramp at one held code, so
-its sigma is the cutoff error that mismatch leaves after a perfect calibration. Group shares
-come from a linear study of one unit transconductor at tt, in which every device's threshold was
-stepped in turn and weighted by the kit's Pelgrom slope. That study was run outside the project
-and its scripts are not kept.
+Figures come from the schematic unless they say extracted core. Mismatch figures are from the
+tracking bench with its 30 fixed-seed samples at tt (`signoff sim signoff/gmc_lpf.toml tracking
+--corner tt`). cutoff_tracking_pct is the filter's -3 dB point against the replica's ramp at one
+held code, so its sigma is the cutoff error that mismatch leaves after a perfect calibration.
+Group shares come from a linear study of one unit transconductor at tt, in which every device's
+threshold was stepped in turn and weighted by the kit's Pelgrom slope. That study was run outside
+the project and its scripts are not kept.
 
 ## Where the error comes from
 
@@ -37,10 +37,27 @@ at the same current lowers the mirror pole, which moves Q at every corner.
 | input parts at twice the W/L (W 4.19 um, L 1.9 um), not kept | 2.28% | 1.03% | 1.93 mV | range restored, a third less tail current |
 | PMOS mirrors at 3:1, input parts W 5.1 um, L 1.56 um, damping trim (commit 014458e, sign-off run) | 1.74% | 0.99% | 1.44 mV | every search at least 8 codes from a rail |
 | the same with the faster tail line (commit 6f2c020, CI run of commit dc95f82) | 1.98% | 0.94% | 1.86 mV | another draw, see below |
+| the same drawn and extracted, MIMs sized on the extraction (CI run of commit 5f246b3) | 1.94% | 0.99% | 1.49 mV | extracted core |
 
-The last two rows are the same transconductor. Adding devices to the netlist (nine tail-diode
+The last three rows are the same transconductor. Adding devices to the netlist (nine tail-diode
 parts and the DAC's wider units) reassigns the fixed-seed draws, so they are two sets of 30
 samples of one design. Thirty samples read a sigma to about 13%, so the design sits near 1.85%.
+
+The kept transconductor on the schematic and as drawn, from the two CI runs:
+
+| figure | schematic, CI run of commit dc95f82 | extracted core, CI run of commit 5f246b3 |
+|---|---|---|
+| cutoff against the replica, sigma over 30 samples at tt | 1.98% | 1.94% |
+| replica offset, sigma over 30 samples at tt | 1.86 mV | 1.49 mV |
+| replica offset at the three locked corners, no mismatch | -0.08 to 0.12 mV | -0.07 to 0.12 mV |
+| mirror pole at the typical calibrated current, locked corners | 14.1 to 15.4 MHz | 12.5 to 13.8 MHz |
+| Q after calibration, locked corners | 0.697 to 0.714 | 0.696 to 0.717 |
+| output noise at 85 C, locked corners | 112.7 to 128.6 uV | 115.5 to 131.6 uV |
+| supply current at tt, code held | 268.1 uA | 264.5 uA |
+
+The drawn core has the same devices. Its mirror pole is about 11% lower because of the wiring on
+the mirror nodes, and the MIMs were sized again so that Q and the replica's ramp stay where the
+schematic had them at tt.
 
 The cascodes on both turn-around copies did more than remove the systematic offset. The PMOS
 output copy used to sit 22 mV above its Vdsat at ss, so its current followed the cascode bias,
@@ -66,17 +83,21 @@ study.
 
 The project's goal is a cutoff sigma of at most 1.4% against the replica at tt, which leaves room
 for the worst of 30 samples at 2.9 sigma inside the specification's 5%. The kept design reads
-1.74% and 1.98% on two draws. Three recorded attempts (the 1:2 mirrors, the NMOS side, both
-together) and the range repair above did not reach it, and the analysis points at the cause. At
-a fixed mirror pole and branch current, a PMOS mirror's sigma^2 scales with its gm/Id, and gm/Id
-cannot fall at ss, 1.62 V, -40 C. The remaining levers each cost a row: more mirror area lowers
-the pole and spreads Q further, a copy ratio of 1:4 needs about 50 uA more where the supply
-row leaves 12 uA, and narrower input parts fail the range at the slow hot end. The row stays on the open
-list with its best figure.
+1.74% and 1.98% on two draws of the schematic and 1.94% drawn and extracted. Three recorded
+attempts (the 1:2 mirrors, the NMOS side, both together) and the range repair above did not reach
+it, and the analysis points at the cause. At a fixed mirror pole and branch current, a PMOS
+mirror's sigma^2 scales with its gm/Id, and gm/Id cannot fall at ss, 1.62 V, -40 C. The remaining
+levers each cost a row: more mirror area lowers the pole and spreads Q further, a copy ratio of
+1:4 needs about 50 uA more where the supply row leaves 12 uA, and narrower input parts fail the
+range at the slow hot end. The row stays on the open list with its best figure.
+
+The goal of 1.0% for a part at any corner is further still, and stays on the open list beside it.
 
 The specification's own mismatch check, the cutoff in the model fed by block mismatch runs, is
-not built yet. With a sigma near 1.85%, a mean shift of -0.45% and the quantization at tt, the
-worst of 30 samples is expected near the edge of the 5% window.
+not built yet. Its transistor-level stand-in, the whole circuit calibrated over 30 samples at tt
+(`make mismatch` on commit 5f246b3, extracted core), put every cutoff inside 1.9 to 2.1 MHz, from
+1.901 to 2.063 MHz with a sigma of 2.18% and a mean 0.4% below the nominal run. The lowest sample
+is 0.07% inside the limit, so the row sits at its edge as expected.
 
 ## Q over the corners
 
@@ -87,4 +108,7 @@ mirror pole at the typical calibrated current is 14.1 to 15.4 MHz over the locke
 (ota_loop), a little lower than the first build's 17.0 to 17.8 MHz, and its ratio to w0 moves
 with the MIM corner and with the input pair's gm/Id against the mirrors'. The damping
 transconductor's extra tail part centres Q at tt but does not narrow its spread. A compensation
-zero that tracks the mirror pole was not tried.
+zero that tracks the mirror pole was not tried. On the extracted core Q reads 0.691 (ff, 1.98 V,
+-40 C, MIM high) to 0.723 (ss, 1.62 V, 85 C, MIM low) over the locked corners and the crossings
+(CI run of commit 5f246b3 and `make crossings` on commit d11d3bc), with the mirror pole at 11.8
+to 14.7 MHz.

@@ -223,9 +223,10 @@ that moves three times faster. Start-up now reads 0.88 to 0.91 us. Supply curren
 
 Once gmc_core had its layout key, every bench that loads vout with a unit transconductor as the
 next stage stopped with "unknown subckt ... ota". The extracted core is one flat netlist, so
-the ota subcircuit no longer came with it. The unit transconductor is now listed as a cell of
-its own, on its schematic, for the benches' load alone, and it is in the cell list of every
-command bench. The drawn core's own configuration takes the same file as a SPICE include.
+the ota subcircuit no longer came with it. Listing the unit transconductor as a cell of its
+own brought the load back, but the sign-off then reported every row on the core, the gain and
+phase-margin rows too, as a schematic row. Both configurations now take the unit
+transconductor's schematic as a SPICE include, for the benches' load alone.
 
 ## Extracted core slower than the schematic
 

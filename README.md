@@ -31,15 +31,16 @@ extracted.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit d11d3bc on 2026-12-24
+The table is the sign-off's own `spec/table.md` from the CI run of commit a483c69 on 2026-12-24
 (`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). In every row gmc_core (the filter
 and replica transconductors with their MIM capacitors) is simulated as extracted from its drawn
-layout, with capacitance only. The bias mirror, DAC, switches, multiplexer and comparator have no
-layout yet and are simulated as schematics, which is why the status column says "on the
-schematic". Rows marked stretch gate nothing. The drawn core's own configuration,
-`signoff/gmc_core.toml`, ended SIGNOFF PASS in the same run, with the kit's DRC and LVS clean,
-the replica's phase margin at 81.7 to 82.8 degrees on the extracted core, and its planted layout
-fault caught.
+layout, with capacitance only. The gain and phase-margin rows run on the drawn core alone and
+are reported as extracted ("met"). The other rows also use the bias mirror, DAC, switches,
+multiplexer and comparator, which have no layout yet and are simulated as schematics, so their
+status column says "on the schematic". Rows marked stretch gate nothing. The drawn core's own
+configuration, `signoff/gmc_core.toml`, ended SIGNOFF PASS in the same run, with the kit's DRC
+and LVS clean, the replica's phase margin at 81.7 to 82.8 degrees on the extracted core, and its
+planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,8 +53,8 @@ fault caught.
 | supply current with the calibrated code held | at most 280 | 264.5 | uA | tt | 264.5 | 264.5 | met on the schematic |
 | attenuation at 20 MHz after calibration | at least 38 | 33.976 | dB | ff_1v98_85c | 33.976 | 35.207 | missed on the schematic (stretch) |
 | -3 dB cutoff before calibration, reported only | no limit | 2.721 | MHz | tt | 2.5728 | 2.872 | measured on the schematic (stretch) |
-| transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.752 | dB | ss_1v62_m40c | 73.752 | 75.574 | met on the schematic |
-| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.677 | deg | ff_1v98_85c | 81.677 | 82.775 | met on the schematic |
+| transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.752 | dB | ss_1v62_m40c | 73.752 | 75.574 | met |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.677 | deg | ff_1v98_85c | 81.677 | 82.775 | met |
 | comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
 | time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0298 | us | ss_1v62_m40c | 0.99738 | 1.0298 | met on the schematic |
 | model calibrated cutoff against the transistors' | at least -3, at most 3 |  | % |  |  |  | not measured |
@@ -81,8 +82,8 @@ fault caught.
 | cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0875 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0386 | 2.0875 | met on the schematic (stretch) |
 
 The rows that are not measured belong to parts that are not built yet. The datasheet has the
-figures at each corner, the layout and the mismatch run, *Corner crossings* has the crossings of the
-corners, and *Matching of the transconductors* records the matching study behind the missed
+figures at each corner, the layout and the mismatch run, *Corner crossings* has the crossings of
+the corners, and *Matching of the transconductors* records the matching study behind the missed
 tracking rows.
 
 ## Running it

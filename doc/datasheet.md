@@ -10,10 +10,11 @@ gmc_core (the three filter transconductors, the replica, the dummies and the thr
 capacitors) is drawn, and every figure below simulates it as extracted from its layout, with
 capacitance only. The other blocks (bias mirror, DAC, switches, multiplexer and comparator) are
 simulated as schematics with estimated junction areas and wire loads. Unless a row says
-otherwise, the figures come from the sign-off runs that CI made of commits 5f246b3 and d11d3bc on
-2026-12-24 (`signoff run signoff/gmc_lpf.toml`), read from their `spec/values.csv` and the run logs
-beside them. The two commits have the same circuits, and their figures agree except for the
-range_end bench, whose emulated replica offset went from 4.3 to 4.5 mV in between.
+otherwise, the figures come from the sign-off runs that CI made of commits 5f246b3, d11d3bc and
+a483c69 on 2026-12-24 (`signoff run signoff/gmc_lpf.toml`), read from their `spec/values.csv` and
+the run logs beside them. The three commits have the same circuits, and their figures agree
+except for the range_end bench, whose emulated replica offset went from 4.3 to 4.5 mV after
+5f246b3.
 
 ## How it works
 

@@ -47,16 +47,16 @@ proc expand {lines} {
     return $result
 }
 
-# A deck body placed behind the corner's header and netlist
-proc compose {body_path deck_path parameters} {
-    global env
+# A deck body placed behind header lines (the corner's header and netlist in a sign-off run)
+proc compose {body_path deck_path header parameters} {
     set in [open $body_path]
     set lines [split [read -nonewline $in] \n]
     close $in
     set out [open $deck_path w]
     puts $out [lindex $lines 0]
-    puts $out ".include $env(SIGNOFF_HEADER)"
-    puts $out ".include $env(SIGNOFF_NETLIST)"
+    foreach line $header {
+        puts $out $line
+    }
     dict for {name value} $parameters {
         puts $out ".param $name = $value"
     }
@@ -79,7 +79,8 @@ proc held_code_of {figures} {
 proc run_deck {body_path name parameters} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
-    compose $body_path $deck $parameters
+    compose $body_path $deck \
+        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"] $parameters
     set status [catch {exec ngspice -b $deck >& $log}]
     set in [open $log]
     set text [read $in]

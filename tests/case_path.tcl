@@ -25,18 +25,6 @@ puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\
 close $init
 set env(SPICE_USERINIT_DIR) $run
 
-# Deck expanded from the copy as the whole-circuit benches expand theirs
-proc write_deck {body_path deck_path} {
-    set in [open $body_path]
-    set lines [split [read -nonewline $in] \n]
-    close $in
-    set out [open $deck_path w]
-    puts $out [lindex $lines 0]
-    puts $out ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $out [join [expand [lrange $lines 1 end]] \n]
-    close $out
-}
-
 # ngspice is stopped at a missing logic file, because d_cosim can wait forever once Icarus has
 # failed to start.
 proc run_case {deck} {
@@ -62,7 +50,8 @@ source [file join $copy benches held_code.tcl]
 
 test logic_runs {the logic holds and then releases the replica reset} -body {
     set deck [file join $run logic.sp]
-    write_deck [file join $copy tests cases case_path logic.sp] $deck
+    compose [file join $copy tests cases case_path logic.sp] $deck \
+        [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"] {}
     cd $run
     set log [run_case $deck]
     cd $here

@@ -18,13 +18,26 @@ tools:
 	@bash scripts/tools.sh
 
 # Calibration logic, for Icarus and for ngspice's d_cosim
-rtl: build/rtl/gmc_cal_cosim.vvp build/rtl/gmc_cal_tb.vvp
+rtl: build/rtl/gmc_cal_cosim.vvp build/rtl/gmc_cal_tb.vvp build/rtl/gmc_lpf_model_tb.vvp \
+     build/rtl/logic_tb.vvp build/rtl/logic_reset.vvp
 
 build/rtl/gmc_cal_cosim.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_cosim.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_tb.sv | tools
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/gmc_lpf_model_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv model/gmc_lpf_model.sv tb/gmc_lpf_model_tb.sv | tools
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/logic_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv model/gmc_lpf_model.sv tb/logic_tb.sv | tools
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/logic_reset.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/logic_reset.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 

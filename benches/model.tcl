@@ -1,0 +1,305 @@
+#!/usr/bin/env tclsh
+# Real-number model fitted from block runs at one corner or mismatch sample
+# usage: tclsh benches/model.tcl model|model_mc
+#
+# model: blocks, noise and the model's calibration, then the transistors' own calibration,
+# and the model's cutoff error against it. model_mc: blocks and the model's calibration only.
+
+set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir held_code.tcl]
+source [file join $bench_dir ac_figures.tcl]
+
+set half_codes 128
+set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+
+proc numbers {values what} {
+    foreach value $values {
+        if {![regexp $::number $value]} {
+            error "$what: '$value' is not a number"
+        }
+    }
+}
+
+# Block run lines, by DAC word:
+#   tail WORD ITAIL REP_DC
+#   admittance WORD GROUP FREQUENCY N1_RE N1_IM OUT_RE OUT_IM REP_RE REP_IM
+# Each word needs its tail line and both frequencies of groups 1 to 3.
+proc core_points {text} {
+    set points [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            tail {
+                if {[llength $fields] != 4} {error "garbled tail line: $line"}
+                numbers [lrange $fields 1 end] "tail line"
+                lassign $fields - word itail rep_dc
+                dict set points [expr {int($word)}] tail [list $itail $rep_dc]
+            }
+            admittance {
+                if {[llength $fields] != 10} {error "garbled admittance line: $line"}
+                numbers [lrange $fields 1 end] "admittance line"
+                set word [expr {int([lindex $fields 1])}]
+                set group [lindex $fields 2]
+                set frequency [lindex $fields 3]
+                set key [expr {$frequency < 1e5 ? "low" : "high"}]
+                dict set points $word $group $key [list $frequency {*}[lrange $fields 4 end]]
+            }
+        }
+    }
+    if {[dict size $points] < 3} {
+        error "block run gave [dict size $points] DAC words, at least 3 are needed"
+    }
+    dict for {word point} $points {
+        foreach key {tail {1 low} {1 high} {2 low} {2 high} {3 low} {3 high}} {
+            if {![dict exists $point {*}$key]} {
+                error "DAC word $word has no '$key' line"
+            }
+        }
+    }
+    return $points
+}
+
+# y / gm = (1 + jw tz) / (1 + jw tp), solved for tp and tz from y at one frequency
+proc pole_zero {gm re im omega} {
+    if {$gm <= 0} {error "transconductance $gm is not positive"}
+    set a [expr {$re / $gm}]
+    set b [expr {$im / $gm}]
+    if {abs($b) < 1e-9} {
+        return {0.0 0.0}
+    }
+    set pole_product [expr {($a - 1.0) / $b}]
+    set zero_product [expr {$b + $a * $pole_product}]
+    return [list [expr {$pole_product / $omega}] [expr {$zero_product / $omega}]]
+}
+
+# Y = g / (1 + jw tp) + jw C, solved for tp and C from Y at one frequency
+proc damped_node {g re im omega} {
+    if {$g <= 0 || $re <= 0} {error "node conductance $g, $re is not positive"}
+    set squared [expr {$g / $re - 1.0}]
+    set product [expr {$squared > 0 ? sqrt($squared) : 0.0}]
+    set capacitance [expr {($im + $g * $product / (1.0 + $product * $product)) / $omega}]
+    return [list [expr {$product / $omega}] $capacitance]
+}
+
+# Model parameters of one DAC word, in the row order of the model's parameter file
+proc word_parameters {point} {
+    set pi [expr {acos(-1)}]
+    lassign [dict get $point tail] itail rep_dc
+    lassign [dict get $point 1 low] - in1_re - - - rep_re
+    lassign [dict get $point 1 high] f1 in1_high_re in1_high_im
+    lassign [dict get $point 2 low] - n1_re - out_re - rep_self_re
+    lassign [dict get $point 2 high] f2 - n1_im out_high_re out_high_im - rep_self_im
+    lassign [dict get $point 3 low] - - - self_re
+    lassign [dict get $point 3 high] f3 - - self_high_re self_high_im
+
+    set gm1 $in1_re
+    lassign [pole_zero $gm1 $in1_high_re $in1_high_im [expr {2 * $pi * $f1}]] pole1 zero1
+    set gm2 $out_re
+    lassign [pole_zero $gm2 $out_high_re $out_high_im [expr {2 * $pi * $f2}]] pole2 zero2
+    set g_out [expr {-$self_re}]
+    lassign [damped_node $g_out [expr {-$self_high_re}] [expr {-$self_high_im}] [expr {2 * $pi * $f3}]] \
+        pole_out c_out
+    set go1 [expr {-$n1_re}]
+    set c_n1 [expr {-$n1_im / (2 * $pi * $f2)}]
+    set gm_rep $rep_re
+    set go_rep [expr {-$rep_self_re}]
+    set c_rep [expr {-$rep_self_im / (2 * $pi * $f2)}]
+    foreach {name value} [list tail $itail ota1 $gm1 ota2 $gm2 ota3 $g_out replica $gm_rep \
+                              "replica output" $go_rep "n1 output" $go1 n1 $c_n1 vout $c_out rep_out $c_rep] {
+        if {$value <= 0} {error "$name figure $value is not positive"}
+    }
+    set vos_rep [expr {$rep_dc / $gm_rep}]
+    return [list $itail $gm1 $pole1 $zero1 $gm2 $pole2 $zero2 $g_out $pole_out \
+                 $go1 $c_n1 $c_out $gm_rep $go_rep $c_rep $vos_rep]
+}
+
+# Straight line through the neighbouring points, extended past either end
+proc interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {error "interpolation needs two or more points"}
+    set segment 1
+    while {$segment < $count - 1 && $x > [lindex $xs $segment]} {incr segment}
+    set x1 [lindex $xs [expr {$segment - 1}]]
+    set x2 [lindex $xs $segment]
+    if {$x2 <= $x1} {error "interpolation points are not rising"}
+    set y1 [lindex $ys [expr {$segment - 1}]]
+    set y2 [lindex $ys $segment]
+    return [expr {$y1 + ($x - $x1) * ($y2 - $y1) / ($x2 - $x1)}]
+}
+
+# Columns interpolated on the logarithm of tail current, and on their own logarithm where positive
+set logarithmic {1 1 0 0 1 0 0 1 0 1 0 0 1 1 0 0}
+
+# One row per half-unit code from the words' rows. The half-unit cell adds half a unit, so a half
+# code h sits at word h / 2 on the DAC's line.
+proc code_table {points} {
+    set words [lsort -integer [dict keys $points]]
+    set rows {}
+    foreach word $words {
+        lappend rows [word_parameters [dict get $points $word]]
+    }
+    set tails [lmap row $rows {lindex $row 0}]
+    set log_tails [lmap tail $tails {expr {log($tail)}}]
+    set table {}
+    for {set half_code 0} {$half_code < $::half_codes} {incr half_code} {
+        set tail [interpolate $words $tails [expr {$half_code / 2.0}]]
+        if {$tail <= 0} {error "tail current at half code $half_code is not positive"}
+        set row [list $tail]
+        for {set column 1} {$column < 16} {incr column} {
+            set values [lmap word_row $rows {lindex $word_row $column}]
+            if {[lindex $::logarithmic $column]} {
+                set values [lmap value $values {expr {log($value)}}]
+                lappend row [expr {exp([interpolate $log_tails $values [expr {log($tail)}]])}]
+            } else {
+                lappend row [interpolate $log_tails $values [expr {log($tail)}]]
+            }
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# Input-referred density S(f) = white + flicker / f, least squares weighted by 1 / S^2
+proc noise_fit {text low high} {
+    set sums {0.0 0.0 0.0 0.0 0.0}
+    set count 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "input_noise"} continue
+        if {[llength $fields] != 3} {error "garbled noise line: $line"}
+        numbers [lrange $fields 1 end] "noise line"
+        lassign $fields - frequency density
+        if {$frequency < $low || $frequency > $high} continue
+        if {$density <= 0} {error "noise density $density is not positive"}
+        set weight [expr {1.0 / ($density * $density)}]
+        set inverse [expr {1.0 / $frequency}]
+        lassign $sums s11 s12 s22 s1y s2y
+        set sums [list [expr {$s11 + $weight}] [expr {$s12 + $weight * $inverse}] \
+                      [expr {$s22 + $weight * $inverse * $inverse}] [expr {$s1y + $weight * $density}] \
+                      [expr {$s2y + $weight * $inverse * $density}]]
+        incr count
+    }
+    if {$count < 3} {error "noise run gave $count points between $low and $high Hz"}
+    lassign $sums s11 s12 s22 s1y s2y
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    set white [expr {($s1y * $s22 - $s2y * $s12) / $determinant}]
+    set flicker [expr {($s11 * $s2y - $s12 * $s1y) / $determinant}]
+    if {$white <= 0} {error "fitted white noise $white is not positive"}
+    return [list $white [expr {max($flicker, 0.0)}]]
+}
+
+proc write_parameters {path scalars table} {
+    set out [open $path w]
+    dict for {name value} $scalars {
+        puts $out "$name $value"
+    }
+    set index 0
+    foreach row $table {
+        puts $out "row $index [join $row { }]"
+        incr index
+    }
+    close $out
+}
+
+# The model's calibration in Icarus, with its figures
+proc run_model {parameters} {
+    set image [file join $::root build rtl gmc_lpf_model_tb.vvp]
+    if {![file exists $image]} {error "$image is missing (make rtl)"}
+    set log [file join $::env(SIGNOFF_DIR) model.log]
+    set status [catch {exec vvp -n $image +parameters=$parameters >& $log}]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status || [regexp {FATAL|ERROR} $text]} {
+        error "model run failed (see $log)"
+    }
+    set figures [figures_of $text]
+    foreach name {code_cal cal_error fc_mhz q} {
+        if {![dict exists $figures $name]} {error "model printed no $name (see $log)"}
+    }
+    return $figures
+}
+
+# A deck that writes its table to a file of its own, so that ngspice's notes can't break its lines
+proc run_table_deck {name} {
+    set path [file join $::env(SIGNOFF_DIR) $name.txt]
+    file delete $path
+    run_deck [file join $::root benches $name.sp] $name {}
+    if {![file exists $path]} {error "$name wrote no $path"}
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc model_parameters {with_noise} {
+    set core [run_table_deck model_core]
+    set table [code_table [core_points $core]]
+    set comparator [figures_of [run_deck [file join $::root benches comparator.sp] comparator {}]]
+    foreach name {vos_hi_mv vos_lo_mv t_dec_ns} {
+        if {![dict exists $comparator $name]} {error "comparator printed no $name"}
+    }
+    set scalars [dict create \
+        vcm 0.875 step_level 0.025 threshold_half 0.1249 \
+        trip_hi [expr {[dict get $comparator vos_hi_mv] / 1e3}] \
+        trip_lo [expr {[dict get $comparator vos_lo_mv] / 1e3}] \
+        decision_ns [dict get $comparator t_dec_ns]]
+
+    # Noise of the replica as a follower at code 20 (half code 40)
+    if {$with_noise} {
+        set noise [run_table_deck model_noise]
+        lassign [noise_fit $noise 1e4 2e6] white flicker
+        dict set scalars noise_white $white
+        dict set scalars noise_flicker $flicker
+        dict set scalars gm_noise [lindex $table 40 12]
+    } else {
+        dict set scalars noise_white 0.0
+        dict set scalars noise_flicker 0.0
+        dict set scalars gm_noise 1.0
+    }
+    set path [file join $::env(SIGNOFF_DIR) model_parameters.txt]
+    write_parameters $path $scalars $table
+    return $path
+}
+
+# The transistors' calibration, as the whole bench runs it
+proc transistor_cutoff {} {
+    set calibration [figures_of [run_deck [file join $::root benches whole.sp] calibration {}]]
+    set held_code [held_code_of $calibration]
+    run_deck [file join $::root benches whole_ac.sp] held [dict create held_code $held_code]
+    lassign [response_figures [read_response [file join $::env(SIGNOFF_DIR) ac_cal.txt]]] fc
+    return [list [expr {$fc / 1e6}] [dict get $calibration code_cal]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    set mode [lindex $argv 0]
+    if {$mode ni {model model_mc}} {
+        puts stderr "usage: model.tcl model|model_mc"
+        exit 2
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            puts stderr "model: $name is not set"
+            exit 1
+        }
+    }
+    cd $env(SIGNOFF_DIR)
+    if {[catch {
+        set model [run_model [model_parameters [expr {$mode eq "model"}]]]
+        if {$mode eq "model"} {
+            lassign [transistor_cutoff] fc_transistor code_transistor
+        }
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+    foreach name {code_cal cal_error fc_mhz q mirror_pole_mhz gm_exponent vos_rep_mv} {
+        puts "$name = [dict get $model $name]"
+    }
+    if {$mode eq "model"} {
+        puts "vn_uv = [dict get $model vn_uv]"
+        puts [format "fc_transistor_mhz = %.5f" $fc_transistor]
+        puts "code_transistor = $code_transistor"
+        puts [format "fc_error_pct = %.3f" [expr {([dict get $model fc_mhz] / $fc_transistor - 1) * 100}]]
+    }
+}

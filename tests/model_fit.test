@@ -1,0 +1,172 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches model.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= abs($tolerance)}
+}
+
+proc read_case {name} {
+    set in [open [file join $::here cases model $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Complex quotient of (a + jb) / (c + jd)
+proc quotient {a b c d} {
+    set scale [expr {$c * $c + $d * $d}]
+    list [expr {($a * $c + $b * $d) / $scale}] [expr {($b * $c - $a * $d) / $scale}]
+}
+
+# Block run lines for one DAC word, written with the deck's signs from known parameters:
+# itail gm1 tp1 tz1 gm2 tp2 tz2 g_out t_out go1 c_n1 c_out gm_rep go_rep c_rep vos_rep
+proc word_lines {word parameters} {
+    lassign $parameters itail gm1 tp1 tz1 gm2 tp2 tz2 g_out t_out go1 c_n1 c_out gm_rep go_rep c_rep vos_rep
+    set pi [expr {acos(-1)}]
+    set low 1000.0
+    set high 2e6
+    set wl [expr {2 * $pi * $low}]
+    set wh [expr {2 * $pi * $high}]
+    lassign [quotient $gm1 [expr {$gm1 * $wh * $tz1}] 1.0 [expr {$wh * $tp1}]] y1_re y1_im
+    lassign [quotient $gm2 [expr {$gm2 * $wh * $tz2}] 1.0 [expr {$wh * $tp2}]] y2_re y2_im
+    lassign [quotient $g_out 0.0 1.0 [expr {$wh * $t_out}]] y3_re y3_im
+    set y3_im [expr {$y3_im + $wh * $c_out}]
+    set lines {}
+    lappend lines "admittance $word 1 $low $gm1 0 0 0 $gm_rep 0"
+    lappend lines "admittance $word 1 $high $y1_re $y1_im 0 0 $gm_rep 0"
+    lappend lines "admittance $word 2 $low [expr {-$go1}] [expr {-$wl * $c_n1}] $gm2 0 [expr {-$go_rep}] [expr {-$wl * $c_rep}]"
+    lappend lines "admittance $word 2 $high [expr {-$go1}] [expr {-$wh * $c_n1}] $y2_re $y2_im [expr {-$go_rep}] [expr {-$wh * $c_rep}]"
+    lappend lines "admittance $word 3 $low [expr {-$gm1}] 0 [expr {-$g_out}] 0 0 0"
+    lappend lines "admittance $word 3 $high [expr {-$gm1}] 0 [expr {-$y3_re}] [expr {-$y3_im}] 0 0"
+    lappend lines "tail $word $itail [expr {$vos_rep * $gm_rep}]"
+    return [join $lines \n]
+}
+
+# Tail current 1 uA a unit on a base of 6, every transconductance rising as I^0.6
+proc word_parameters_of {word} {
+    set itail [expr {1e-6 * (6 + $word)}]
+    set gm [expr {1e-5 * pow($itail / 1e-6, 0.6)}]
+    list $itail $gm 8e-9 -3e-9 [expr {1.02 * $gm}] 7e-9 -2e-9 [expr {1.7 * $gm}] 1e-8 \
+        [expr {$gm / 5000}] 4.4e-12 4.05e-12 [expr {0.98 * $gm}] [expr {$gm / 4000}] 4.7e-12 -1.5e-3
+}
+
+proc synthetic_run {words} {
+    join [lmap word $words {word_lines $word [word_parameters_of $word]}] \n
+}
+
+test pole_zero_known {pole and zero of a transconductance come back from one frequency} -body {
+    set omega [expr {2 * acos(-1) * 2e6}]
+    lassign [quotient 5e-5 [expr {5e-5 * $omega * -3e-9}] 1.0 [expr {$omega * 8e-9}]] re im
+    lassign [pole_zero 5e-5 $re $im $omega] pole zero
+    list [near $pole 8e-9 1e-13] [near $zero -3e-9 1e-13]
+} -result {1 1}
+
+test pole_zero_scale {a transconductance taken at twice its value gives another pole} -body {
+    set omega [expr {2 * acos(-1) * 2e6}]
+    lassign [quotient 5e-5 [expr {5e-5 * $omega * -3e-9}] 1.0 [expr {$omega * 8e-9}]] re im
+    lassign [pole_zero 1e-4 $re $im $omega] pole
+    near $pole 8e-9 1e-10
+} -result 0
+
+test damped_node_known {ota3's pole and the node capacitance come back apart} -body {
+    set omega [expr {2 * acos(-1) * 2e6}]
+    lassign [quotient 8e-5 0.0 1.0 [expr {$omega * 1e-8}]] re im
+    lassign [damped_node 8e-5 $re [expr {$im + $omega * 4e-12}] $omega] pole capacitance
+    list [near $pole 1e-8 1e-13] [near $capacitance 4e-12 1e-17]
+} -result {1 1}
+
+test word_known {one word's parameters come back, signs included} -body {
+    set points [core_points [synthetic_run {0 12 24}]]
+    set row [word_parameters [dict get $points 12]]
+    set expected [word_parameters_of 12]
+    set matched {}
+    foreach value $row want $expected {
+        lappend matched [near $value $want [expr {1e-6 * $want}]]
+    }
+    set matched
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test offset_sign {a positive offset current is a positive offset} -body {
+    set parameters [word_parameters_of 12]
+    set lines [split [synthetic_run {0 12 24}] \n]
+    set index [lsearch -glob $lines "tail 12 *"]
+    set gm_rep [lindex $parameters 12]
+    set lines [lreplace $lines $index $index "tail 12 [lindex $parameters 0] [expr {2e-3 * $gm_rep}]"]
+    set row [word_parameters [dict get [core_points [join $lines \n]] 12]]
+    near [lindex $row 15] 2e-3 1e-9
+} -result 1
+
+test table_between_words {half codes between words follow the power law in both directions} -body {
+    set table [code_table [core_points [synthetic_run {0 12 24 36 48 63}]]]
+    set results {}
+    foreach half_code {0 17 24 51 126 127} {
+        set word [expr {$half_code / 2.0}]
+        set want [word_parameters_of $word]
+        set row [lindex $table $half_code]
+        lappend results [near [lindex $row 0] [lindex $want 0] 1e-12] \
+            [near [lindex $row 1] [lindex $want 1] [expr {1e-6 * [lindex $want 1]}]]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test table_size {every half code has a row of sixteen} -body {
+    set table [code_table [core_points [synthetic_run {0 30 63}]]]
+    list [llength $table] [llength [lindex $table 127]]
+} -result {128 16}
+
+test words_in_any_order {lines in another order give the same table} -body {
+    set forward [code_table [core_points [synthetic_run {0 30 63}]]]
+    set backward [code_table [core_points [synthetic_run {63 30 0}]]]
+    expr {$forward eq $backward}
+} -result 1
+
+test missing_group {a word without one of its lines fails} -body {
+    set lines [split [synthetic_run {0 12 24}] \n]
+    set index [lsearch -glob $lines "admittance 12 3 2e6 *"]
+    core_points [join [lreplace $lines $index $index] \n]
+} -returnCodes error -match glob -result {*DAC word 12 has no '3 high' line*}
+
+test garbled_case {a cut line from a run fails} -body {
+    core_points [read_case garbled_core.txt]
+} -returnCodes error -match glob -result {garbled admittance line*}
+
+test empty_run {a run with no lines fails} -body {
+    core_points ""
+} -returnCodes error -match glob -result {*0 DAC words*}
+
+test negative_gm {a transconductance of the wrong sign fails} -body {
+    set lines [split [synthetic_run {0 12 24}] \n]
+    set index [lsearch -glob $lines "admittance 12 1 1000.0 *"]
+    set fields [lindex $lines $index]
+    lset fields 4 [expr {-[lindex $fields 4]}]
+    word_parameters [dict get [core_points [join [lreplace $lines $index $index $fields] \n]] 12]
+} -returnCodes error -match glob -result {*not positive*}
+
+test interpolate_ends {straight lines past both ends and between points} -body {
+    list [interpolate {1 2 4} {10 20 30} 0] [interpolate {1 2 4} {10 20 30} 3] \
+        [interpolate {1 2 4} {10 20 30} 6]
+} -result {0 25 40}
+
+test noise_known {white and flicker parts of a known density} -body {
+    set lines {}
+    foreach frequency {1e3 1e4 3e4 1e5 3e5 1e6 2e6 5e6} {
+        lappend lines "input_noise $frequency [expr {1.3e-15 + 1.6e-10 / $frequency}]"
+    }
+    lassign [noise_fit [join $lines \n] 1e4 2e6] white flicker
+    list [near $white 1.3e-15 1e-19] [near $flicker 1.6e-10 1e-14]
+} -result {1 1}
+
+test noise_too_few {a noise run with too few points in the band fails} -body {
+    noise_fit "input_noise 1e3 1e-14\ninput_noise 5e6 1e-15" 1e4 2e6
+} -returnCodes error -match glob -result {*0 points*}
+
+test noise_garbled {a noise line without its density fails} -body {
+    noise_fit "input_noise 1e5" 1e4 2e6
+} -returnCodes error -match glob -result {garbled noise line*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -4,8 +4,8 @@ Design review
 The plan of gmc_lpf was reviewed before any circuit was drawn, by working concrete cases through it
 at the worst corner and recomputing its budgets. Each finding below changed the plan. The table keeps
 the failing case, how serious it was, what we did about it and the test or run that now covers it.
-Lines marked *pending* name a bench that does not exist yet. Those benches are on the open list in
-``signoff/pending``.
+The model figures named here come from ``signoff sim`` runs of the model benches on commit da8b851
+with the extracted core (model_fc +1.05% at tt, +1.01% at ss_1v62_m40c, +1.27% at ff_1v98_85c).
 
 First review
 ------------
@@ -37,12 +37,14 @@ First review
        bias, so the frozen code reads up to one LSB low.
      - serious
      - A half-unit DAC cell. The mean is kept in half units with one half unit added.
-     - ``logic_test`` (crossings at c + 0.05 and c + 0.95); model *pending*; ``whole``
+     - ``logic_test`` (crossings at c + 0.05 and c + 0.95); ``logic_tb`` (crossings at c + 0.05,
+       0.5 and 0.95 around the model); ``model`` (model_fc at every corner); ``whole``
    * - 4
      - Averaging codes that are linear in current leaves a second-order offset term of 1.2 to 2.2%.
      - serious
      - Corrected mean F = s + 1 - round(4k d^2 / (2B + s)) with k = 7/32.
-     - ``logic_test`` (every code pair in both orders); model_mc *pending*; ``range_end`` (both
+     - ``logic_test`` (every code pair in both orders); ``logic_tb`` (offsets of each sign around
+       the model); ``model_mc`` (fc_cal_mismatch, 30 samples at tt); ``range_end`` (both
        extreme crossings, offsets of each sign)
    * - 5
      - Mirrors large enough for a 1 mV whole-transconductor offset put the mirror pole near 2 to 4 fc,
@@ -115,7 +117,8 @@ shows it. All three held for the plan as written.
        samples at tt (schematic), so 3 sigma is about 4%, which the budget cannot carry. It stays
        open until the mirrors are resized together with the mirror pole. The mismatch model must
        take separate gm values for ota1, ota2, ota3 and the replica from each sample.
-     - ``tracking`` row tracking_mismatch (open, on the pending list); model_mc *pending*
+     - ``tracking`` row tracking_mismatch (open, on the pending list); ``model_mc`` row
+       fc_cal_mismatch, which takes the four gm values of each sample
    * - 13
      - With a base of 20 units the codes 2 to 61 span only 3.7x in current, against the 4.4x that
        each search's own target needs at the corners with 3-sigma offsets.
@@ -131,8 +134,8 @@ shows it. All three held for the plan as written.
      - The comparator bench reads the trip point at both decision levels. A weak clocked tail keeps
        the kickback, and with it the level dependence, small. The mismatch model must take both
        trip points of each comparator sample.
-     - ``comparator`` row comparator_offset_cm (sigma 0.056 mV over 30 samples at tt); model_mc
-       *pending*
+     - ``comparator`` row comparator_offset_cm (sigma 0.056 mV over 30 samples at tt); ``model_mc``
+       row fc_cal_mismatch, which takes both trip points of each sample
 
 Third review
 ------------
@@ -161,8 +164,8 @@ steps taken on them and their figures are in *Matching of the transconductors*.
        mirrors copy at 3:1, both turn-around copies have cascodes and the NMOS mirror runs at low
        gm/Id. The cutoff against the replica reads 1.94% sigma on the extracted core against the
        project's 1.4%, so the case stays open with its analysis.
-     - ``tracking`` row cutoff_tracking_mismatch (30 samples at tt, on the open list); model_mc
-       *pending*
+     - ``tracking`` row cutoff_tracking_mismatch (30 samples at tt, on the open list); ``model_mc``
+       row fc_cal_mismatch (30 samples at tt)
    * - 16
      - A larger DAC unit fits only the top of the range. Codes 2 to 61 on a base of 15 span 4.47x
        in current, against 5.05x at a 1.5 mV offset sigma and 5.9x to 6.9x with the systematic

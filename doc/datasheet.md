@@ -169,9 +169,72 @@ core, outside CI), every sample calibrated without cal_err and all 30 cutoffs li
 
 The sigma agrees with the tracking bench's 1.94% for the cutoff against the replica, with the
 quantization of each sample's code added. The mean sits 0.4% below the nominal run, as the
-matching study expected, and the lowest sample is only 0.07% inside the limit. The
-specification's own mismatch row is judged by the model fed with block mismatch runs, which is
-not built yet.
+matching study expected, and the lowest sample is only 0.07% inside the limit.
+
+The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
+mismatch runs of the extracted core. The model_mc bench run on commit da8b851 (`signoff sim
+signoff/gmc_lpf.toml model_mc --corner tt --samples 30`) put every one of the 30 samples inside
+1.9 to 2.1 MHz.
+
+| figure | model (model_mc) | transistors (make mismatch) |
+|---|---|---|
+| least and greatest cutoff | 1.914 and 2.064 MHz | 1.901 and 2.063 MHz |
+| mean and sigma | 1.989 MHz and 1.82% | 1.982 MHz and 2.18% |
+| frozen codes | 18 to 20 | 18 to 20 |
+| Q | 0.697 to 0.720 | 0.695 to 0.718 |
+| replica offset sigma | 1.67 mV | 1.49 mV (tracking bench) |
+
+The two runs draw their mismatch in different netlists, so sample n of one is not sample n of the
+other and only the spreads compare. The model's mean sits about 1% above the transistors', the same
+offset that model_fc shows at every corner. Its sigma is lower because the model leaves out the
+mismatch of the multiplexer, the reset switch's charge injection and the ramp's dependence on the
+output level.
+
+## Real-number model
+
+`model/gmc_lpf_model.sv` models the tail DAC, the replica integrator, the comparator and the
+biquad, and runs the real `gmc_cal` in Icarus. Every parameter comes from block runs at the same
+corner (or mismatch sample) through `benches/model.tcl`:
+
+| block run | what the model takes from it |
+|---|---|
+| `model_core.sp`: bias mirror, DAC and extracted gmc_core at 11 DAC words, every output held at vcm | tail current, gm of ota1, ota2 and the replica, ota3's damping conductance, each with its pole and zero from the admittance at 2 MHz, the node capacitances of n1, vout and rep_out, output conductances, the replica offset |
+| `comparator.sp` | trip points at the upper and lower decision level, decision time |
+| `model_noise.sp` (model bench only) | input-referred noise of the replica as a follower, split into white and flicker parts |
+
+Between the sampled words each figure is interpolated on the logarithm of the tail current. The
+replica's held ramp is that of a leaky integrator, C dv/dt = gm (u + Vos) - go (v - vcm), so the
+droop from the finite gain is part of it. The biquad is solved at each frequency from Y1 n1 = g1
+(vin - vout) and Yout vout = g2 n1, where each transconductance carries its mirror pole and zero and
+Yout holds ota3 with the node capacitance. The -3 dB point, Q (read at the -90 degree point, as the
+whole bench reads it) and the output noise from 10 kHz to 10 MHz follow.
+
+The model bench also runs the transistors' calibration (the whole bench's decks) at the same corner,
+and prints the model's error against it. Runs on commit da8b851 (`signoff sim signoff/gmc_lpf.toml
+model --corner C`, extracted core):
+
+| corner | model fc | transistor fc | error | code (model, transistors) | model Q | model noise |
+|---|---|---|---|---|---|---|
+| tt | 2.011 MHz | 1.990 MHz | +1.05% | 19, 19 | 0.711 | 116.0 uV |
+| ss_1v62_m40c | 1.934 MHz | 1.915 MHz | +1.01% | 19.5, 19.5 | 0.700 | 97.6 uV |
+| ff_1v98_85c | 2.040 MHz | 2.015 MHz | +1.27% | 18, 18 | 0.722 | 134.7 uV |
+
+The model freezes the same code as the transistors at each corner, so the error is in the filter
+at a given code. It reads about 1% high everywhere, which points to a term common to the corners,
+most likely the node capacitances taken with n1 and vout held exactly at vcm. The noise is given at
+each corner's own temperature, while the noise row is judged at 85 C on the transistors.
+
+## Calibration logic
+
+`logic_tb` runs `gmc_cal` around the model with an emulated replica whose gm rises as I^0.74. It
+checks crossings at 0.05, 0.5 and 0.95 of every fourth LSB, both rails with cal_err, replica offsets
+of +/-4.5 mV and +/-3 mV with comparator offsets of +/-5 mV, a reset in the middle of the second
+search, and that the frozen code, done and the quiet replica controls hold until the next reset
+(14,166 checks, no failure). `logic_reset` starts the logic with every input unknown, asserts reset
+before the clock runs and counts every unknown output bit on each clock edge through a whole
+calibration and a second reset (391 samples of 13 outputs, none unknown). The sign-off's planted
+logic fault drops the rounding term of the corrected mean. An Icarus run of `logic_tb` on a copy
+of commit da8b851 with that patch applied reported 290 failures.
 
 ## Cutoff budget
 
@@ -235,8 +298,6 @@ filter's w0 at tt.
 
 ## Limitations
 
-The open items are listed in `signoff/pending`. The real-number model, its mismatch run, the
-logic's model bench, reset test and OpenROAD flow are not built yet, so the specification's
-mismatch row has not been judged. Only gmc_core is drawn. The bias mirror, DAC, switches,
+The open items are listed in `signoff/pending`. Only gmc_core is drawn. The bias mirror, DAC, switches,
 multiplexer and comparator are simulated as schematics with estimated wire loads, and the
 block has no top-level layout.

@@ -126,8 +126,9 @@ The project needs these tools on the machine:
 |---|---|
 | `cells/` | one subcircuit per block, and the parent `gmc_lpf` |
 | `rtl/` | calibration sequencer `gmc_cal` and its corrected mean |
-| `tb/` | Icarus testbench of the logic, and the packed wrapper for d_cosim |
-| `benches/` | ngspice decks, the shared fixture and the Tcl measurements |
+| `model/` | real-number SystemVerilog model of the DAC, replica, comparator and biquad |
+| `tb/` | Icarus testbenches of the logic (alone, around the model, reset test), the model's calibration bench, and the packed wrapper for d_cosim |
+| `benches/` | ngspice decks, the shared fixture, the Tcl measurements and the model's fitting script |
 | `signoff/` | sign-off configurations of the whole circuit and of the drawn core, the locked limits and the open items |
 | `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/`, and the sign-off's planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of gmc_core and its size file |
@@ -137,8 +138,7 @@ The project needs these tools on the machine:
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. The model, the mismatch model, the logic's model bench and reset test and the
-logic's OpenROAD flow are not built yet. Only gmc_core is drawn, and the other blocks are
-simulated as schematics. The project's own goals for matching (the cutoff against the replica at
-most 1.4% sigma) and for the spread of Q over the corners are missed, with the analysis in
-*Matching of the transconductors*.
+of every run. Only gmc_core is drawn, and the other blocks are simulated as schematics. The planted
+circuit fault that moves a figure of the model is not built. The project's own goals for matching
+(the cutoff against the replica at most 1.4% sigma) and for the spread of Q over the corners are
+missed, with the analysis in *Matching of the transconductors*.

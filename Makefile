@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 SAMPLES ?= 30
 
-.PHONY: all tools rtl kit calibrate test logic-test measure-test path-test signoff crossings mismatch plots layout clean
+.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch plots layout clean
 
 all: rtl kit layout
 
@@ -37,6 +37,10 @@ build/bench/kit_cells.spice: scripts/kit_cells.tcl | tools
 # Main job: the whole circuit calibrates at the typical corner
 calibrate: tools all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt
+
+# Calibration logic through the OpenROAD flow on sky130hd, into build/flow
+flow: tools
+	tclsh flow/run.tcl
 
 # Tests
 logic-test: build/rtl/gmc_cal_tb.vvp

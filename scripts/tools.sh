@@ -18,10 +18,11 @@ fail() {
 }
 
 # Supplied with the machine
-# Debian has no Magic package, and the sign-off and the kit are not packaged at all.
+# Debian has no Magic package, and the sign-off, the kit and the OpenROAD flow are not packaged at all.
 command -v signoff >/dev/null || fail "signoff is not on PATH; it comes with the machine and cannot be installed"
 command -v magic >/dev/null || fail "magic is not on PATH; it comes with the machine (Debian has no package of it)"
 [[ -d ${PDK_ROOT:-}/sky130A ]] || fail "PDK_ROOT (${PDK_ROOT:-unset}) does not hold sky130A; the kit comes with the machine"
+[[ -f ${FLOW_HOME:-}/Makefile ]] || fail "FLOW_HOME (${FLOW_HOME:-unset}) does not hold the OpenROAD flow scripts; they come with the machine"
 
 # Debian packages
 commands=(tclsh iverilog vvp ngspice "$@")

@@ -92,6 +92,7 @@ tracking rows.
 make calibrate    # builds the logic and bench files, then calibrates the whole circuit at typical
 make test         # logic, measurement and folder-path tests, then signoff on every configuration
 make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
+make flow         # places and routes the calibration logic on sky130hd, into build/flow
 ```
 
 Two longer studies run outside CI. `make crossings` runs each block's shortest bench at the
@@ -104,7 +105,8 @@ Q measured at that code. `make test` is what `.ci/run` calls once make is instal
 
 Both run `make tools` first. It installs Tcl, Icarus Verilog and ngspice from Debian's packages
 where they are missing (through sudo when not run as root), and stops with a message when signoff,
-Magic or the kit under `PDK_ROOT` is missing, because those come with the machine. `make plots`
+Magic, the kit under `PDK_ROOT` or the OpenROAD flow under `FLOW_HOME` is missing, because those
+come with the machine. `make plots`
 adds gnuplot the same way.
 
 The project needs these tools on the machine:
@@ -119,6 +121,7 @@ The project needs these tools on the machine:
 | gnuplot | the datasheet plots (`make plots`) |
 | KLayout's Python module | the layout picture (`make plots`, through `PYTHON_EXE`) |
 | SKY130 under `PDK_ROOT` | device models and the sky130_fd_sc_hd interface cells |
+| OpenROAD flow scripts under `FLOW_HOME`, with their OpenROAD, Yosys and KLayout | the calibration logic from RTL to a routed sky130hd layout (`make flow`, and the sign-off's flow bench) |
 
 ## Layout of the repository
 
@@ -131,14 +134,15 @@ The project needs these tools on the machine:
 | `signoff/` | sign-off configurations of the whole circuit and of the drawn core, the locked limits and the open items |
 | `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/`, and the sign-off's planted faults in `tests/faults/` |
 | `layout/` | Magic Tcl script of gmc_core and its size file |
+| `flow/` | OpenROAD flow settings, constraints and script of the calibration logic |
 | `scripts/` | kit-cell, tool, plot, crossing and mismatch scripts |
 | `doc/` | datasheet, design review, matching study and design failures |
 
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. The model, the mismatch model, the logic's model bench and reset test and the
-logic's OpenROAD flow are not built yet. Only gmc_core is drawn, and the other blocks are
+of every run. The model, the mismatch model and the logic's model bench and reset test are not
+built yet. Only gmc_core is drawn, and the other blocks are
 simulated as schematics. The project's own goals for matching (the cutoff against the replica at
 most 1.4% sigma) and for the spread of Q over the corners are missed, with the analysis in
 *Matching of the transconductors*.

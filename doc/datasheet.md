@@ -233,10 +233,26 @@ extraction as it stands. Without that term the output nodes carry 60 fF (n1), 10
 with that wiring and the lower mirror pole, and C_rep (4.02 pF) puts the replica ramp on the
 filter's w0 at tt.
 
+## Calibration logic layout
+
+gmc_cal is placed and routed on sky130hd by the OpenROAD flow scripts (`make flow`, and the flow
+bench in sign-off). It is timed at 10 MHz with a 5% derate at the kit's slow (ss, 1.60 V, -40 C)
+and fast (ff, 1.95 V, -40 C) Liberty, with port budgets taken from the analog top. The comparator
+strobe cmp_clk leaves on the falling edge and must reach the comparator within 5 ns, so it sets
+the worst setup slack. The worst hold slack is the release of rst_n at the fast corner, which the
+flow repairs with a margin of 0.1 ns. The figures come from `make flow` on commit 180bb54.
+
+| figure | value |
+|---|---|
+| worst setup slack, both corners | 3.41 ns |
+| worst hold slack, both corners | 0.20 ns |
+| routing DRC and antenna violations | 0 |
+| design area as the flow reports it | 7606 um2, 46% of the core |
+
 ## Limitations
 
 The open items are listed in `signoff/pending`. The real-number model, its mismatch run, the
-logic's model bench, reset test and OpenROAD flow are not built yet, so the specification's
-mismatch row has not been judged. Only gmc_core is drawn. The bias mirror, DAC, switches,
+logic's model bench and reset test are not built yet, so the specification's mismatch row has
+not been judged. Only gmc_core is drawn. The bias mirror, DAC, switches,
 multiplexer and comparator are simulated as schematics with estimated wire loads, and the
 block has no top-level layout.

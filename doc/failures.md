@@ -260,3 +260,19 @@ sim` on any corner ran that bench at the corner's own temperature and at both of
 The crossings generator read the first figure line that it found for a crossing, which could
 belong to one of the extra runs, and each crossing cost three whole-circuit runs. The generator
 now pins the temperature of every bench to the crossing's own with `--at temp=`.
+
+## Model parameters left at zero
+
+The first model calibration froze code 34.5 with cal_err at tt, where the transistors freeze 19.
+Icarus 13 compiled the parameter loader's `case` on a string key into a width mismatch, printed
+"VVP ERROR" for each scalar and went on with every bench level, threshold and trip point at zero.
+The loader now tests the names in an if chain and stops on an unknown one, and the model bench
+fails on any "ERROR" in the simulator's log, not only on its exit status.
+
+## Block-run lines broken by ngspice's notes
+
+The model's block deck printed its admittance table to standard output, and a "dynamic gmin
+stepping" note on standard error landed in the middle of one line, which the fitting script then
+rejected as garbled. The deck now appends its table to a file of its own with `echo ... >>`.
+Note also that `ac lin 2` in ngspice 45 gives one point, not two, so the deck sweeps three points
+and reads the first and the last.

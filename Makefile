@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 SAMPLES ?= 30
 
-.PHONY: all tools rtl kit calibrate test logic-test measure-test path-test signoff crossings mismatch plots layout clean
+.PHONY: all tools rtl kit calibrate test logic-test measure-test path-test signoff crossings mismatch code-sweep plots layout clean
 
 all: rtl kit layout
 
@@ -69,6 +69,11 @@ mismatch: all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples $(SAMPLES) -j $(JOBS) \
 	    --out build/mismatch 2>&1 | tee build/mismatch.log || true
 	tclsh scripts/mismatch.tcl build/mismatch $(SAMPLES) tt
+
+# Replica and filter gm at every DAC code, at the locked corners and the two range-end crossings
+code-sweep: all
+	bash scripts/tools.sh gnuplot
+	tclsh scripts/code_sweep.tcl -j $(JOBS) doc/code_sweep.md
 
 # gmc_core drawn from the kit's device generators
 layout: build/layout/gmc_core.gds

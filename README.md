@@ -94,10 +94,12 @@ make test         # logic, measurement and folder-path tests, then signoff on ev
 make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
 ```
 
-Two longer studies run outside CI. `make crossings` runs each block's shortest bench at the
+Three longer studies run outside CI. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and MIM corner that the locked corners leave out, and
 writes *Corner crossings* into `doc/`. `make mismatch` calibrates the whole circuit over 30
-mismatch samples at tt and prints the spread of the calibrated cutoff. Both take `JOBS=N`.
+mismatch samples at tt and prints the spread of the calibrated cutoff. `make code-sweep` steps the
+DAC through all 128 half-unit codes at the locked corners and the two range-end crossings, and
+writes *Code sweep* (with a plot of gm against code) into `doc/`. All three take `JOBS=N`.
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
 Q measured at that code. `make test` is what `.ci/run` calls once make is installed.

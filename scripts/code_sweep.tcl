@@ -281,7 +281,9 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
     puts $out ""
     puts $out "A step is named by the point it reaches, so code 20, half 0 is the step from code\
         19, half 1. A step that does not rise is non-monotonic. The relative step is the rise\
-        over gm before it. The runs have no mismatch samples."
+        over gm before it. The runs have no mismatch samples, so ota1 and the replica are the\
+        same cell at the same bias and read alike. Their matching is in *Matching of the\
+        transconductors*."
     puts $out ""
     puts $out "| Run | Process | Supply (V) | Temperature (C) | MIM | Command |"
     puts $out "|---|---|---|---|---|---|"
@@ -369,12 +371,12 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
         set script {}
         lappend script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced"
         lappend script "set output '$plot'"
-        lappend script "set grid" "set key top left"
+        lappend script "set grid" "set key top left Left reverse"
         lappend script "set xlabel 'code (half units as .5)'" "set ylabel 'replica gm (uS)'"
         lappend script "set xrange \[0:64\]"
         set curves {}
         dict for {name path} $tables {
-            lappend curves "'$path' using (\$2+\$3/2):(\$5*1e6) with lines title '$name'"
+            lappend curves "'$path' using (\$2+\$3/2):(\$5*1e6) with lines linewidth 1.5 title '$name'"
         }
         lappend script "plot [join $curves {, }]"
         set pipe [open |[list gnuplot 2>@ stderr] w]

@@ -236,6 +236,17 @@ calibration and a second reset (391 samples of 13 outputs, none unknown). The si
 logic fault drops the rounding term of the corrected mean. An Icarus run of `logic_tb` on a copy
 of commit da8b851 with that patch applied reported 290 failures.
 
+## Code sweep
+
+`make code-sweep` steps the DAC through every code and both states of the half-unit cell on the
+extracted core and records the tail current, the replica's gm and ota1's gm at each point in
+*Code sweep of the extracted core*. Its runs on commit d9f1793 (tt, ss_1v62_m40c, ff_1v98_85c and
+the two extreme crossings, no mismatch) found gm rising at every one of the 127 steps at every run,
+from 18.0 uS at code 0 to 114.5 uS at code 63 at tt. The relative step shrinks from 7.2% at the
+bottom to 0.36% at the top.
+
+![gm against code](code_sweep.png)
+
 ## Cutoff budget
 
 The cutoff error at a corner is the sum of the lines below. The Q line is computed from the

@@ -240,7 +240,7 @@ of commit da8b851 with that patch applied reported 290 failures.
 
 `make code-sweep` steps the DAC through every code and both states of the half-unit cell on the
 extracted core and records the tail current, the replica's gm and ota1's gm at each point in
-*Code sweep of the extracted core*. Its runs on commit d9f1793 (tt, ss_1v62_m40c, ff_1v98_85c and
+*Code sweep*. Its runs on commit d9f1793 (tt, ss_1v62_m40c, ff_1v98_85c and
 the two extreme crossings, no mismatch) found gm rising at every one of the 127 steps at every run,
 from 18.0 uS at code 0 to 114.5 uS at code 63 at tt. The relative step shrinks from 7.2% at the
 bottom to 0.36% at the top.

@@ -31,8 +31,8 @@ extracted.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit a483c69 on 2026-12-24
-(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF OPEN). In every row gmc_core (the filter
+The table is the sign-off's own `spec/table.md` from the CI run of commit 337c66b on 2026-12-24
+(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF PASS). In every row gmc_core (the filter
 and replica transconductors with their MIM capacitors) is simulated as extracted from its drawn
 layout, with capacitance only. The gain and phase-margin rows run on the drawn core alone and
 are reported as extracted ("met"). The other rows also use the bias mirror, DAC, switches,
@@ -57,13 +57,13 @@ planted layout fault caught.
 | transconductor phase margin in unity feedback on a filter node | at least 60 | 81.677 | deg | ff_1v98_85c | 81.677 | 82.775 | met |
 | comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
 | time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0298 | us | ss_1v62_m40c | 0.99738 | 1.0298 | met on the schematic |
-| model calibrated cutoff against the transistors' | at least -3, at most 3 |  | % |  |  |  | not measured |
-| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 |  | MHz |  |  |  | not measured |
-| self-checking bench of the search around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| model calibrated cutoff against the transistors' | at least -3, at most 3 | 1.265 | % | ff_1v98_85c | 1.009 | 1.265 | met on the schematic |
+| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 1.9139 | MHz | tt sample 28 | 1.9139 | 2.0637 | met on the schematic |
+| self-checking bench of the search around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.4117 | ns | tt | 3.4117 | 3.4117 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1988 | ns | tt | 0.1988 | 0.1988 | met |
+| routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | filter natural frequency against the replica's offset-free ramp at one code | no limit | 0.0033685 | % | tt | -0.20591 | 0.0033685 | measured on the schematic (stretch) |
 | sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.99046 | % | tt, sigma of 30 samples | 0.99046 | 0.99046 | missed on the schematic (stretch) |
 | sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.9418 | % | tt, sigma of 30 samples | 1.9418 | 1.9418 | missed on the schematic (stretch) |
@@ -81,7 +81,8 @@ planted layout fault caught.
 | cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9407 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9407 | 1.9607 | met on the schematic (stretch) |
 | cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0875 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0386 | 2.0875 | met on the schematic (stretch) |
 
-The rows that are not measured belong to parts that are not built yet. The datasheet has the
+The model rows compare the real-number model with the transistors at each corner and over 30
+mismatch samples, and the logic rows come from Icarus and the OpenROAD flow. The datasheet has the
 figures at each corner, the layout and the mismatch run, *Corner crossings* has the crossings of
 the corners, and *Matching of the transconductors* records the matching study behind the missed
 tracking rows.

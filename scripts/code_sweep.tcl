@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches columns.tcl]
+source [file join $root scripts run_source.tcl]
 
 set points 128
 set table_columns {point code half itail gm_replica gm_filter}
@@ -141,13 +142,6 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
     }
     set plot [file rootname $results].png
 
-    proc git_line {args} {
-        if {[catch {exec git {*}$args} output]} {
-            return ""
-        }
-        return [string trim $output]
-    }
-
     # Runs side by side, one core each. The temperature is pinned as in the crossings, so
     # that a row's at key could never add another.
     proc start_run {name} {
@@ -178,10 +172,7 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
 
     if {!$tabulate_only} {
         file mkdir $work
-        set source "commit [git_line rev-parse --short HEAD]"
-        if {[git_line status --porcelain -- cells benches rtl tb signoff scripts layout Makefile] ne ""} {
-            append source " with uncommitted changes"
-        }
+        set source [run_source]
         set running [dict create]
         set waiting [dict keys $runs]
         set started [clock seconds]

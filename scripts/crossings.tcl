@@ -3,6 +3,7 @@
 # usage: tclsh scripts/crossings.tcl ?-j CORES? ?-crossings NAMES? ?-benches NAMES? ?-tabulate? ?RESULTS?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts run_source.tcl]
 cd $root
 
 set config signoff/gmc_lpf.toml
@@ -296,22 +297,10 @@ proc read_run {name bench} {
     return [list failure "no figures printed ($last)"]
 }
 
-proc git_line {args} {
-    if {[catch {exec git {*}$args} output]} {
-        return ""
-    }
-    return [string trim $output]
-}
-
 # Run
 if {!$tabulate_only} {
     write_scratch_config
-    set commit [git_line rev-parse --short HEAD]
-    set changed [git_line status --porcelain -- cells benches rtl tb signoff scripts layout Makefile]
-    set source "commit $commit"
-    if {$changed ne ""} {
-        append source " with uncommitted changes"
-    }
+    set source [run_source]
     dict for {name crossing} $crossings {
         file mkdir [file join $work $name]
         set out [open [file join $work $name source] w]

@@ -25,7 +25,7 @@ build/rtl/gmc_cal_cosim.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_cosim
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_tb.sv | tools
+build/rtl/gmc_cal_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv tb/gmc_cal_reference.sv tb/gmc_cal_tb.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -33,7 +33,7 @@ build/rtl/gmc_lpf_model_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv model/gmc_lpf
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-build/rtl/logic_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv model/gmc_lpf_model.sv tb/logic_tb.sv | tools
+build/rtl/logic_tb.vvp: rtl/gmc_cal_mean.sv rtl/gmc_cal.sv model/gmc_lpf_model.sv tb/gmc_cal_reference.sv tb/logic_tb.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -23,16 +23,7 @@ module gmc_cal_tb;
     always #50 clk = ~clk;
 
     function automatic int reference_frozen(input int up, input int down);
-        real spread, correction;
-        spread = down - up;
-        correction = $floor(7.0 * spread * spread / (8.0 * (2 * BASE + up + down)) + 0.5);
-        return up + down + 1 - int'(correction);
-    endfunction
-
-    function automatic int floor_code(input real crossing);
-        if (crossing < 0.0) return 0;
-        if (crossing >= 63.0) return 63;
-        return int'($floor(crossing));
+        return gmc_cal_reference::frozen(BASE, up, down);
     endfunction
 
     task automatic expect_equal(input string what, input int got, input int want);

@@ -65,17 +65,8 @@ module logic_tb;
         return units(crossing) * $pow(crossing_gm(ramp, drive) / target_gm, 1.0 / EXPONENT) - BASE;
     endfunction
 
-    function automatic int floor_code(input real crossing);
-        if (crossing < 0.0) return 0;
-        if (crossing >= 63.0) return 63;
-        return int'($floor(crossing));
-    endfunction
-
     function automatic int reference_frozen(input int up, input int down);
-        real spread, correction;
-        spread = down - up;
-        correction = $floor(7.0 * spread * spread / (8.0 * (2 * BASE + up + down)) + 0.5);
-        return up + down + 1 - int'(correction);
+        return gmc_cal_reference::frozen(BASE, up, down);
     endfunction
 
     task automatic reset_pulse;
@@ -92,8 +83,8 @@ module logic_tb;
         emulate(crossing, offset, trip_hi, trip_lo);
         up_crossing = search_crossing(crossing, 2.0 * HALF_SPAN + trip_hi, STEP + offset);
         down_crossing = search_crossing(crossing, 2.0 * HALF_SPAN - trip_lo, STEP - offset);
-        up = floor_code(up_crossing);
-        down = floor_code(down_crossing);
+        up = gmc_cal_reference::floor_code(up_crossing);
+        down = gmc_cal_reference::floor_code(down_crossing);
         want = reference_frozen(up, down);
 
         reset_pulse();

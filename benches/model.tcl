@@ -188,6 +188,21 @@ proc noise_fit {text low high} {
     return [list $white [expr {max($flicker, 0.0)}]]
 }
 
+# The whole-circuit benches' own vcm, step and half span, so that the model follows a trim
+proc bench_levels {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set levels [dict create]
+    foreach {name key} {vcm_level vcm step_level step_level threshold_half threshold_half} {
+        if {![regexp -line "^\\.param $name = (\\S+)\\s*\$" $text -> value] || ![regexp $::number $value]} {
+            error "no .param $name in $path"
+        }
+        dict set levels $key $value
+    }
+    return $levels
+}
+
 proc write_parameters {path scalars table} {
     set out [open $path w]
     dict for {name value} $scalars {
@@ -239,11 +254,10 @@ proc model_parameters {with_noise} {
     foreach name {vos_hi_mv vos_lo_mv t_dec_ns} {
         if {![dict exists $comparator $name]} {error "comparator printed no $name"}
     }
-    set scalars [dict create \
-        vcm 0.875 step_level 0.025 threshold_half 0.1249 \
-        trip_hi [expr {[dict get $comparator vos_hi_mv] / 1e3}] \
-        trip_lo [expr {[dict get $comparator vos_lo_mv] / 1e3}] \
-        decision_ns [dict get $comparator t_dec_ns]]
+    set scalars [bench_levels [file join $::root benches gmc_lpf_analog.inc]]
+    dict set scalars trip_hi [expr {[dict get $comparator vos_hi_mv] / 1e3}]
+    dict set scalars trip_lo [expr {[dict get $comparator vos_lo_mv] / 1e3}]
+    dict set scalars decision_ns [dict get $comparator t_dec_ns]
 
     # Noise of the replica as a follower at code 20 (half code 40)
     if {$with_noise} {

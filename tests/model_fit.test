@@ -3,6 +3,8 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches model.tcl]
+file mkdir [file join $here .. build tests]
+configure -tmpdir [file join $here .. build tests]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= abs($tolerance)}
@@ -166,6 +168,22 @@ test noise_too_few {a noise run with too few points in the band fails} -body {
 test noise_garbled {a noise line without its density fails} -body {
     noise_fit "input_noise 1e5" 1e4 2e6
 } -returnCodes error -match glob -result {garbled noise line*}
+
+test bench_levels_known {the model reads the benches' own levels} -body {
+    set path [file join [makeDirectory levels] levels.inc]
+    set out [open $path w]
+    puts $out ".param vcm_level = 0.9\n.param step_level = 0.02\n* trim\n.param threshold_half = 0.12"
+    close $out
+    bench_levels $path
+} -result {vcm 0.9 step_level 0.02 threshold_half 0.12}
+
+test bench_levels_missing {a bench file without the half span fails} -body {
+    set path [file join [makeDirectory levels_missing] levels.inc]
+    set out [open $path w]
+    puts $out ".param vcm_level = 0.9\n.param step_level = 0.02"
+    close $out
+    bench_levels $path
+} -returnCodes error -match glob -result {no .param threshold_half*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

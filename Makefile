@@ -8,6 +8,12 @@ KIT_CELLS := buf_2
 PYTHON_EXE ?= python3
 JOBS ?= 2
 SAMPLES ?= 30
+CORNER ?= tt
+
+# Temperatures of the locked corners
+temp_tt := 27
+temp_ss_1v62_m40c := -40
+temp_ff_1v98_85c := 85
 
 .PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep plots layout clean
 
@@ -80,12 +86,15 @@ test: tools logic-test measure-test path-test signoff
 crossings: all
 	tclsh scripts/crossings.tcl -j $(JOBS) doc/crossings.md
 
-# The whole circuit over mismatch samples at tt; signoff's status is left to the summary,
-# since a missed stretch row alone makes it exit non-zero
+# The whole circuit over mismatch samples at one locked corner (CORNER, tt by default), at the
+# corner's own temperature; signoff's status is left to the summary, since a missed stretch row
+# alone makes it exit non-zero
 mismatch: all
-	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples $(SAMPLES) -j $(JOBS) \
-	    --out build/mismatch 2>&1 | tee build/mismatch.log || true
-	tclsh scripts/mismatch.tcl build/mismatch $(SAMPLES) tt
+	mkdir -p build/mismatch
+	signoff sim $(SIGNOFF_CONFIG) whole --corner $(CORNER) --at temp=$(temp_$(CORNER)) \
+	    --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/$(CORNER) 2>&1 \
+	    | tee build/mismatch/$(CORNER).log || true
+	tclsh scripts/mismatch.tcl build/mismatch/$(CORNER) $(SAMPLES) $(CORNER)_temp_$(temp_$(CORNER)).0
 
 # Replica and filter gm at every DAC code, at the locked corners and the two range-end crossings
 code-sweep: all

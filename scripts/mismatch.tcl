@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # Spread of the calibrated cutoff over the whole bench's mismatch samples
-# usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?CORNER?
+# usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?RUN?
+# RUN is the nominal run's folder name under spec/whole (the corner, with its pinned temperature)
 
-lassign $argv out samples corner
-if {$corner eq ""} {
-    set corner tt
+lassign $argv out samples run
+if {$run eq ""} {
+    set run tt
 }
 if {$out eq "" || ![string is integer -strict $samples] || $samples < 1} {
-    puts stderr "usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?CORNER?"
+    puts stderr "usage: tclsh scripts/mismatch.tcl OUT_FOLDER SAMPLES ?RUN?"
     exit 2
 }
 set low 1.9
@@ -34,7 +35,7 @@ set cutoffs {}
 set failures {}
 puts [format "%-8s %9s %8s %8s %7s %9s %9s" sample fc_mhz q code_cal code_up code_down cal_error]
 for {set sample 1} {$sample <= $samples} {incr sample} {
-    set folder [file join $out spec whole ${corner}_sample_$sample]
+    set folder [file join $out spec whole ${run}_sample_$sample]
     set figures [figures_of [file join $folder command.log]]
     set missing {}
     foreach name $wanted {
@@ -70,10 +71,10 @@ if {$count == 0} {
     set inside [llength [lmap fc $cutoffs {expr {$fc >= $low && $fc <= $high ? 1 : [continue]}}]]
     set sorted [lsort -real $cutoffs]
     puts [format "fc_mhz over %d of %d samples at %s: least %.4f, greatest %.4f, mean %.4f, sigma %.4f (%.2f%%)" \
-        $count $samples $corner [lindex $sorted 0] [lindex $sorted end] $mean $sigma [expr {100 * $sigma / $mean}]]
+        $count $samples $run [lindex $sorted 0] [lindex $sorted end] $mean $sigma [expr {100 * $sigma / $mean}]]
     puts [format "within %.1f to %.1f MHz: %d of %d samples" $low $high $inside $samples]
 }
-set nominal [figures_of [file join $out spec whole $corner command.log]]
+set nominal [figures_of [file join $out spec whole $run command.log]]
 if {[dict exists $nominal fc_mhz]} {
     puts "nominal run without mismatch: fc_mhz [dict get $nominal fc_mhz], code_cal [dict get $nominal code_cal]"
 }

@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 SAMPLES ?= 30
 
-.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep plots layout clean
+.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic plots layout clean
 
 all: rtl kit layout
 
@@ -91,6 +91,11 @@ mismatch: all
 code-sweep: all
 	bash scripts/tools.sh gnuplot
 	tclsh scripts/code_sweep.tcl -j $(JOBS) doc/code_sweep.md
+
+# Cutoff at the continuous frozen code, at the locked corners, the crossings and the range ends;
+# CASES picks some of them while trying the generator
+systematic: all
+	tclsh scripts/systematic.tcl -j $(JOBS) $(if $(CASES),-cases "$(CASES)") doc/systematic.md
 
 # gmc_core drawn from the kit's device generators
 layout: build/layout/gmc_core.gds

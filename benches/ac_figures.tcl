@@ -2,6 +2,7 @@
 # Cutoff, Q and stopband figures from the whole bench's .ac responses
 
 source [file join [file dirname [file normalize [info script]]] columns.tcl]
+source [file join [file dirname [file normalize [info script]]] search_figures.tcl]
 
 # Rows of "frequency magnitude phase" from a complex vector written by wrdata
 proc read_response {path} {
@@ -94,6 +95,53 @@ proc response_figures {rows {stop_frequency 20e6}} {
     return [list $fc $q $attenuation]
 }
 
+# Frozen code and its two neighbours in half units, as the held deck ran them
+proc read_held_codes {path} {
+    set rows [read_columns $path 3 "held code"]
+    if {[llength $rows] != 1} {
+        error "[llength $rows] lines in $path, not 1"
+    }
+    lassign [lindex $rows 0] frozen below above
+    foreach code [list $frozen $below $above] {
+        if {$code != round($code) || $code < 0 || $code > 127} {
+            error "unparsed line in $path: [lindex $rows 0]"
+        }
+    }
+    return [lmap code [list $frozen $below $above] {expr {int($code)}}]
+}
+
+# Cutoff at a continuous code in whole units, linear in code between the frozen code and its
+# neighbour half a code away on the same side. Past the neighbour the same line goes on, because
+# the floors of the searches and the rounding of the mean can leave the continuous code about
+# three quarters of a code from the frozen code.
+proc cutoff_at {code frozen fc_frozen neighbour fc_neighbour} {
+    set step [expr {$neighbour - $frozen}]
+    if {abs(abs($step) - 0.5) > 1e-9} {
+        error "the neighbour $neighbour is not half a code from the frozen code $frozen"
+    }
+    if {($code - $frozen) * $step < 0} {
+        error "code $code is not on the side of the neighbour $neighbour"
+    }
+    if {abs($code - $frozen) > 1.0} {
+        error "code $code is more than a whole code from the frozen code $frozen"
+    }
+    return [expr {$fc_frozen + ($code - $frozen) / $step * ($fc_neighbour - $fc_frozen)}]
+}
+
+# Cutoff at the continuous frozen code, from the responses at the frozen code and its neighbours
+proc continuous_cutoff {folder code fc_frozen} {
+    lassign [read_held_codes [file join $folder held_codes.txt]] frozen below above
+    if {$code >= $frozen / 2.0} {
+        set neighbour $above
+        set response ac_above.txt
+    } else {
+        set neighbour $below
+        set response ac_below.txt
+    }
+    lassign [response_figures [read_response [file join $folder $response]]] fc_neighbour
+    return [cutoff_at $code [expr {$frozen / 2.0}] $fc_frozen [expr {$neighbour / 2.0}] $fc_neighbour]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     if {![info exists env(SIGNOFF_DIR)]} {
         puts stderr "ac_figures: SIGNOFF_DIR is not set"
@@ -102,6 +150,10 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     if {[catch {
         lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_cal.txt]]] fc q attenuation
         lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_uncal.txt]]] fc_uncal
+        set root [file dirname [file dirname [file normalize [info script]]]]
+        set searches [search_figures [file join $env(SIGNOFF_DIR) search_trials.txt] \
+            [dac_base [file join $root rtl gmc_cal.sv]]]
+        set fc_cont [continuous_cutoff $env(SIGNOFF_DIR) [dict get $searches code_cont] $fc]
     } message]} {
         puts stderr "ac_figures: $message"
         exit 1
@@ -110,4 +162,8 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     puts [format "q = %.5f" $q]
     puts [format "atten_20m_db = %.3f" $attenuation]
     puts [format "fc_uncal_mhz = %.5f" [expr {$fc_uncal / 1e6}]]
+    foreach name {code_up_cont code_down_cont code_cont} {
+        puts [format "$name = %.4f" [dict get $searches $name]]
+    }
+    puts [format "fc_cont_mhz = %.5f" [expr {$fc_cont / 1e6}]]
 }

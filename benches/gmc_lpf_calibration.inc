@@ -76,6 +76,43 @@ echo "code_up = $&code_up"
 echo "code_down = $&code_down"
 echo "search_margin = $&search_margin"
 
+* Every trial of both searches, for the continuous crossing codes
+* Columns of search_trials.txt: search, trial, strobe time, code, replica output and threshold at
+* the strobe, comparator output. Trials are ten periods long and end on the edge that takes their
+* decision. cmp_clk rises half a period before that edge, so the levels are read 2 ns earlier.
+let row = 0
+let index = 0
+while index lt 2
+  let trial = 0
+  while trial lt 6
+    let trial_end = search_end[index] - (5 - trial) * 1u
+    let trial_at = trial_end - 500n
+    let strobe_at = trial_end - 52n
+    let decision_at = trial_end - 5n
+    let code = 0
+    let weight = 32
+    foreach pin code5 code4 code3 code2 code1 code0
+      meas tran level find v(d_$pin) at=$&trial_at > /dev/null
+      let code = code + weight * (level gt 0.9)
+      let weight = weight / 2
+    end
+    meas tran replica find v(xdut.rep_out) at=$&strobe_at > /dev/null
+    meas tran threshold find v(xdut.vth) at=$&strobe_at > /dev/null
+    meas tran decision find v(cmp_out) at=$&decision_at > /dev/null
+    let search = index + 1
+    let number = trial + 1
+    let high = decision gt 0.9
+    if row eq 0
+      echo "$&search $&number $&strobe_at $&code $&replica $&threshold $&high" > search_trials.txt
+    else
+      echo "$&search $&number $&strobe_at $&code $&replica $&threshold $&high" >> search_trials.txt
+    end
+    let row = row + 1
+    let trial = trial + 1
+  end
+  let index = index + 1
+end
+
 * Ramps and trial codes for the datasheet's plot
 wrdata calibration.txt v(xdut.rep_out) v(xdut.vth) v(d_code5) v(d_code4) v(d_code3) v(d_code2) v(d_code1) v(d_code0) v(d_half)
 .endc

@@ -50,6 +50,39 @@ set own_bounds {
     whole.search_margin {name "the range-end rows' bound, here without offsets" min 2}
 }
 
+# Scratch configuration with every crossing as a corner. It is written whole and renamed into
+# place, so that runs of single crossings side by side never read a partial file.
+proc write_scratch_config {} {
+    global work scratch_config config all_crossings
+    file mkdir $work
+    set partial $scratch_config.[pid]
+    set out [open $partial w]
+    puts $out "# Written by scripts/crossings.tcl"
+    puts $out "include = \"$config\""
+    dict for {name crossing} $all_crossings {
+        puts $out ""
+        puts $out {[[corner]]}
+        puts $out "name = \"$name\""
+        puts $out "process = \"[dict get $crossing process]\""
+        puts $out "vdd = [dict get $crossing vdd]"
+        puts $out "temp = [dict get $crossing temp]"
+        puts $out "res = \"[dict get $crossing res]\""
+        puts $out "cap = \"[dict get $crossing cap]\""
+    }
+    close $out
+    file rename -force $partial $scratch_config
+    if {[catch {exec signoff validate $scratch_config 2>@1} message]} {
+        puts stderr "crossings: $scratch_config is not valid: $message"
+        exit 1
+    }
+}
+
+# The crossings and their scratch configuration serve other studies too, which source this file
+set all_crossings $crossings
+if {![info exists argv0] || [file tail $argv0] ne "crossings.tcl"} {
+    return
+}
+
 # Options
 set cores 2
 set only_crossings {}
@@ -88,7 +121,6 @@ foreach name $only_benches {
         exit 2
     }
 }
-set all_crossings $crossings
 if {[llength $only_crossings]} {
     set crossings [dict filter $crossings script {name value} {expr {$name in $only_crossings}}]
 }
@@ -215,33 +247,6 @@ proc misses {row value} {
         return 1
     }
     return 0
-}
-
-# Scratch configuration with every crossing as a corner. It is written whole and renamed into
-# place, so that runs of single crossings side by side never read a partial file.
-proc write_scratch_config {} {
-    global work scratch_config config all_crossings
-    file mkdir $work
-    set partial $scratch_config.[pid]
-    set out [open $partial w]
-    puts $out "# Written by scripts/crossings.tcl"
-    puts $out "include = \"$config\""
-    dict for {name crossing} $all_crossings {
-        puts $out ""
-        puts $out {[[corner]]}
-        puts $out "name = \"$name\""
-        puts $out "process = \"[dict get $crossing process]\""
-        puts $out "vdd = [dict get $crossing vdd]"
-        puts $out "temp = [dict get $crossing temp]"
-        puts $out "res = \"[dict get $crossing res]\""
-        puts $out "cap = \"[dict get $crossing cap]\""
-    }
-    close $out
-    file rename -force $partial $scratch_config
-    if {[catch {exec signoff validate $scratch_config 2>@1} message]} {
-        puts stderr "crossings: $scratch_config is not valid: $message"
-        exit 1
-    }
 }
 
 proc log_path {name bench} {

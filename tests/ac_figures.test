@@ -77,20 +77,120 @@ test truncated {a file with two columns fails} -body {
     read_response [file join $here cases ac two_columns.txt]
 } -returnCodes error -match glob -result {unparsed line*}
 
-# The command as signoff runs it: cal and uncal files kept apart
+# Cutoff between codes
+test cutoff_above {19.3 between 19.0 at 1.990 MHz and 19.5 at 2.035 MHz} -body {
+    format %.4f [expr {[cutoff_at 19.3 19.0 1.990e6 19.5 2.035e6] / 1e6}]
+} -result 2.0170
+
+test cutoff_below {18.8 between 19.0 at 1.990 MHz and 18.5 at 1.946 MHz} -body {
+    format %.4f [expr {[cutoff_at 18.8 19.0 1.990e6 18.5 1.946e6] / 1e6}]
+} -result 1.9724
+
+test cutoff_past {the line goes on past the neighbour} -body {
+    format %.4f [expr {[cutoff_at 19.7 19.0 1.990e6 19.5 2.035e6] / 1e6}]
+} -result 2.0530
+
+test cutoff_side {a code on the other side of the neighbour fails} -body {
+    cutoff_at 18.8 19.0 1.990e6 19.5 2.035e6
+} -returnCodes error -match glob -result {code 18.8 is not on the side*}
+
+test cutoff_step {a neighbour a whole code away fails} -body {
+    cutoff_at 19.3 19.0 1.990e6 20.0 2.080e6
+} -returnCodes error -match glob -result {the neighbour 20.0 is not half a code*}
+
+test cutoff_far {a code more than a whole code away fails} -body {
+    cutoff_at 20.2 19.0 1.990e6 19.5 2.035e6
+} -returnCodes error -match glob -result {code 20.2 is more than a whole code*}
+
+# Responses at the frozen code 19.0 (2.0 MHz), at 18.5 (1.95 MHz) and at 19.5 (2.05 MHz)
+proc neighbour_folder {name held_codes} {
+    set folder [makeDirectory $name]
+    write_rows [file join $folder ac_below.txt] [biquad_rows 1.95e6 0.70711]
+    write_rows [file join $folder ac_above.txt] [biquad_rows 2.05e6 0.70711]
+    set out [open [file join $folder held_codes.txt] w]
+    puts $out $held_codes
+    close $out
+    return $folder
+}
+
+proc read_fc {folder name} {
+    lindex [response_figures [read_response [file join $folder $name]]] 0
+}
+
+test continuous_sides {each side reads its own neighbour} -body {
+    set folder [neighbour_folder neighbours {38 37 39}]
+    set above [read_fc $folder ac_above.txt]
+    set below [read_fc $folder ac_below.txt]
+    list [near [continuous_cutoff $folder 19.3 2.0e6] [expr {2.0e6 + 0.6 * ($above - 2.0e6)}] 1] \
+        [near [continuous_cutoff $folder 18.8 2.0e6] [expr {2.0e6 + 0.4 * ($below - 2.0e6)}] 1] \
+        [near [continuous_cutoff $folder 19.0 2.0e6] 2.0e6 1] \
+        [near $above 2.05e6 3e3] [near $below 1.95e6 3e3]
+} -result {1 1 1 1 1}
+
+test continuous_clipped {a neighbour clipped at the rail fails} -body {
+    continuous_cutoff [neighbour_folder clipped {0 0 1}] -0.2 2.0e6
+} -returnCodes error -match glob -result {the neighbour 0.0 is not half a code*}
+
+test held_garbled {a garbled held-code line fails} -body {
+    read_held_codes [file join $here cases ac held_codes_garbled.txt]
+} -returnCodes error -match glob -result {unparsed line*}
+
+test held_missing {a missing held-code file fails} -body {
+    read_held_codes [file join $::scratch absent_held_codes.txt]
+} -returnCodes error -match glob -result {no held code file*}
+
+# The command as signoff runs it: cal and uncal files kept apart, the searches' table from the
+# calibration, the neighbours from the held deck
+proc command_folder {name} {
+    set folder [neighbour_folder $name {37 36 38}]
+    write_rows [file join $folder ac_cal.txt] [biquad_rows 2.0e6 0.72]
+    write_rows [file join $folder ac_uncal.txt] [biquad_rows 1.5e6 0.70711]
+    file copy -force [file join $::here cases search known.txt] [file join $folder search_trials.txt]
+    return $folder
+}
+
+proc command_figures {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set output [exec tclsh [file join $::here .. benches ac_figures.tcl]]
+    unset ::env(SIGNOFF_DIR)
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 test command {the command prints both cutoffs from their own files} -body {
-    write_rows [file join $::scratch ac_cal.txt] [biquad_rows 2.05e6 0.72]
-    write_rows [file join $::scratch ac_uncal.txt] [biquad_rows 1.5e6 0.70711]
-    set env(SIGNOFF_DIR) $::scratch
-    set output [exec tclsh [file join $here .. benches ac_figures.tcl]]
-    regexp {fc_mhz = ([0-9.]+)} $output -> fc
-    regexp {fc_uncal_mhz = ([0-9.]+)} $output -> fc_uncal
-    regexp {(?n)^q = ([0-9.]+)} $output -> q
-    list [near $fc [expr {[biquad_fc 2.05e6 0.72] / 1e6}] 0.003] \
-        [near $fc_uncal 1.5 0.003] [near $q 0.72 0.003]
+    set figures [command_figures [command_folder command]]
+    list [near [dict get $figures fc_mhz] [expr {[biquad_fc 2.0e6 0.72] / 1e6}] 0.003] \
+        [near [dict get $figures fc_uncal_mhz] 1.5 0.003] [near [dict get $figures q] 0.72 0.003]
+} -result {1 1 1}
+
+# The known table freezes near 18.95 with the logic's base, nine tenths of the way from the
+# frozen 18.5 to its neighbour 19.0
+test command_continuous {the command prints the continuous codes and the cutoff there} -body {
+    set folder [command_folder command_continuous]
+    set figures [command_figures $folder]
+    set code [continuous_frozen 19.3 18.6 [dac_base [file join $here .. rtl gmc_cal.sv]]]
+    set frozen [read_fc $folder ac_cal.txt]
+    set above [read_fc $folder ac_above.txt]
+    set fc [expr {($frozen + ($code - 18.5) / 0.5 * ($above - $frozen)) / 1e6}]
+    list [dict get $figures code_up_cont] [dict get $figures code_down_cont] \
+        [near [dict get $figures code_cont] $code 1e-4] [near [dict get $figures fc_cont_mhz] $fc 2e-5] \
+        [lrange [dict keys $figures] 0 3]
+} -result {19.3000 18.6000 1 1 {fc_mhz q atten_20m_db fc_uncal_mhz}}
+
+test command_rail {the command fails on a search that ends on the rail} -body {
+    set folder [command_folder command_rail]
+    file copy -force [file join $here cases search rail.txt] [file join $folder search_trials.txt]
+    set env(SIGNOFF_DIR) $folder
+    catch {exec tclsh [file join $here .. benches ac_figures.tcl]} output options
+    list [dict get $options -code] [regexp {fc_mhz =} $output] [regexp {rail} $output]
 } -cleanup {
     unset env(SIGNOFF_DIR)
-} -result {1 1 1}
+} -result {1 0 1}
 
 test command_missing {the command fails with no uncalibrated response} -body {
     set folder [makeDirectory ac_only_cal]

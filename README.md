@@ -96,12 +96,15 @@ make layout       # draws gmc_core in Magic from the kit's device generators, in
 make flow         # places and routes the calibration logic on sky130hd, into build/flow
 ```
 
-Three longer studies run outside CI. `make crossings` runs each block's shortest bench at the
+Four longer studies run outside CI. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and MIM corner that the locked corners leave out, and
 writes *Corner crossings* into `doc/`. `make mismatch` calibrates the whole circuit over 30
 mismatch samples at tt and prints the spread of the calibrated cutoff. `make code-sweep` steps the
 DAC through all 128 half-unit codes at the locked corners and the two range-end crossings, and
-writes *Code sweep* (with a plot of gm against code) into `doc/`. All three take `JOBS=N`.
+writes *Code sweep* (with a plot of gm against code) into `doc/`. `make systematic` calibrates the
+whole circuit at the locked corners, the six crossings and the four emulated-offset cases of the
+range_end bench, reads each at its continuous frozen code (without the searches' quantization),
+and writes *Systematic cutoff error* into `doc/`. All four take `JOBS=N`.
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
 Q measured at that code. `make test` is what `.ci/run` calls once make is installed.

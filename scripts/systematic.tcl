@@ -126,6 +126,7 @@ proc finish_run {name channel log} {
 
 if {!$tabulate_only} {
     write_scratch_config
+    file mkdir $study
     set source [run_source]
     set running [dict create]
     set waiting [dict keys $cases]

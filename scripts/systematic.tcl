@@ -256,7 +256,7 @@ if {[dict size $cases] < $case_count} {
     puts $out "Only [dict size $cases] of the $case_count cases were run for this file."
 }
 puts $out ""
-puts $out "| Case | Frozen code | Searches | Continuous crossings | Continuous frozen code | fc at the frozen code (MHz) | fc at the continuous code (MHz) | Quantization (%) |"
+puts $out "| Case | Frozen code | Searches, up and down | Continuous crossings, up and down | Continuous frozen code | fc at the frozen code (MHz) | fc at the continuous code (MHz) | Quantization (%) |"
 puts $out "|---|---|---|---|---|---|---|---|"
 dict for {name case} $cases {
     if {![dict exists $figures $name]} {

@@ -276,3 +276,15 @@ stepping" note on standard error landed in the middle of one line, which the fit
 rejected as garbled. The deck now appends its table to a file of its own with `echo ... >>`.
 Note also that `ac lin 2` in ngspice 45 gives one point, not two, so the deck sweeps three points
 and reads the first and the last.
+
+## Crossings of the held level outside the comparator's codes
+
+The first trial table of the whole bench at tt (commit 7e2c461, extracted gmc_core and the other
+blocks as schematics) held the replica 0.38 mV above vth_hi at code 19 in the first search and
+0.46 mV above vth_lo at code 19 in the second, where the comparator judged both below its
+threshold. The held levels alone put the crossings at 18.950 and 19.063, just outside the codes
+that the comparator chose (19 and 20, 18 and 19), so a reading that demanded a sign change
+between them would have failed. The line through the two trials is now followed up to half a
+code past them, and only a crossing beyond that fails. The comparator's offset enters the two
+searches with opposite signs and cancels in the continuous frozen code (19.006 against the
+frozen 19.0).

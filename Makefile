@@ -15,7 +15,7 @@ temp_tt := 27
 temp_ss_1v62_m40c := -40
 temp_ff_1v98_85c := 85
 
-.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep plots layout clean
+.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic plots layout clean
 
 all: rtl kit layout
 
@@ -100,6 +100,11 @@ mismatch: all
 code-sweep: all
 	bash scripts/tools.sh gnuplot
 	tclsh scripts/code_sweep.tcl -j $(JOBS) doc/code_sweep.md
+
+# Cutoff at the continuous frozen code, at the locked corners, the crossings and the range ends;
+# CASES picks some of them while trying the generator
+systematic: all
+	tclsh scripts/systematic.tcl -j $(JOBS) $(if $(CASES),-cases "$(CASES)") doc/systematic.md
 
 # gmc_core drawn from the kit's device generators
 layout: build/layout/gmc_core.gds

@@ -87,11 +87,15 @@ proc search_crossing {trials direction} {
     }
     set crossing [expr {$result - $below / ($above - $below)}]
 
-    # The comparator's own offset can put the crossing of the held level just outside the two
-    # codes that it chose. Half a code or more means that the table does not hold the strobes.
-    if {$crossing < $result - 0.5 || $crossing > $result + 1.5} {
+    # The comparator's own offset (about 3 mV, and up to 10 mV at three sigma) can put the
+    # crossing of the held level a few codes outside the two codes that it chose, and it cancels
+    # between the searches. A held level more than 20 mV past the threshold on the wrong side
+    # means that the table does not hold the strobes.
+    set contradiction [expr {max($below, -$above)}]
+    if {$contradiction > 0.02} {
         error "the $direction search's held level crosses the threshold at code\
-            [format %.3f $crossing], far outside codes $result and [expr {$result + 1}]"
+            [format %.3f $crossing], [format %.1f [expr {1e3 * $contradiction}]] mV\
+            against the comparator, far outside codes $result and [expr {$result + 1}]"
     }
     return [list $result $crossing]
 }

@@ -69,9 +69,17 @@ test level_backwards {a held level that falls with code in the up search fails} 
     search_crossing [trials_with {32 1.1 1 16 0.98 0 24 1.05 1 20 0.995 1 18 0.99 0 19 0.999 0}] up
 } -returnCodes error -match glob -result {*does not move past the threshold from code 19 to 20}
 
-test level_far {a crossing far from the comparator's codes fails} -body {
-    search_crossing [trials_with {32 1.1 1 16 0.98 0 24 1.05 1 20 1.001 1 18 0.99 0 19 1.0008 0}] up
-} -returnCodes error -match glob -result {*far outside codes 19 and 20}
+test comparator_offset_three_sigma {a crossing three codes outside, 9 mV against the comparator, is kept} -body {
+    format %.3f [lindex [search_crossing [trials_with {32 1.1 1 16 0.98 0 24 1.05 1 20 1.012 1 18 0.99 0 19 1.009 0}] up] 1]
+} -result 16.000
+
+test level_far {a held level 25 mV past the threshold against the comparator fails} -body {
+    search_crossing [trials_with {32 1.1 1 16 0.98 0 24 1.05 1 20 1.03 1 18 0.99 0 19 1.025 0}] up
+} -returnCodes error -match glob -result {*25.0 mV against the comparator, far outside codes 19 and 20}
+
+test level_far_down {the same contradiction in the down search fails} -body {
+    search_crossing [trials_with {32 0.9 0 16 1.02 1 24 0.95 0 20 0.97 0 18 1.01 1 19 0.975 1}] down
+} -returnCodes error -match glob -result {*25.0 mV against the comparator, far outside codes 19 and 20}
 
 test missing {a missing table fails} -body {
     read_trials [file join $cases absent.txt]

@@ -284,7 +284,9 @@ blocks as schematics) held the replica 0.38 mV above vth_hi at code 19 in the fi
 0.46 mV above vth_lo at code 19 in the second, where the comparator judged both below its
 threshold. The held levels alone put the crossings at 18.950 and 19.063, just outside the codes
 that the comparator chose (19 and 20, 18 and 19), so a reading that demanded a sign change
-between them would have failed. The line through the two trials is now followed up to half a
-code past them, and only a crossing beyond that fails. The comparator's offset enters the two
-searches with opposite signs and cancels in the continuous frozen code (19.006 against the
-frozen 19.0).
+between them would have failed. The line through the two trials is now followed past them, and
+only a held level more than 20 mV past the threshold against the comparator's decision fails.
+A first cut allowed half a code, but a comparator offset of three sigma (about 10 mV with its
+systematic part) is two to five codes of held level, so mismatch samples would have failed. The
+comparator's offset enters the two searches with opposite signs and cancels in the continuous
+frozen code (19.006 against the frozen 19.0).

@@ -150,10 +150,6 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     if {[catch {
         lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_cal.txt]]] fc q attenuation
         lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_uncal.txt]]] fc_uncal
-        set root [file dirname [file dirname [file normalize [info script]]]]
-        set searches [search_figures [file join $env(SIGNOFF_DIR) search_trials.txt] \
-            [dac_base [file join $root rtl gmc_cal.sv]]]
-        set fc_cont [continuous_cutoff $env(SIGNOFF_DIR) [dict get $searches code_cont] $fc]
     } message]} {
         puts stderr "ac_figures: $message"
         exit 1
@@ -162,6 +158,19 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     puts [format "q = %.5f" $q]
     puts [format "atten_20m_db = %.3f" $attenuation]
     puts [format "fc_uncal_mhz = %.5f" [expr {$fc_uncal / 1e6}]]
+
+    # A search that ends on a rail has no continuous crossing. The rows then judge the figures
+    # above and the search margin, so the run is kept and only the continuous figures are left
+    # out, with the reason on standard error.
+    if {[catch {
+        set root [file dirname [file dirname [file normalize [info script]]]]
+        set searches [search_figures [file join $env(SIGNOFF_DIR) search_trials.txt] \
+            [dac_base [file join $root rtl gmc_cal.sv]]]
+        set fc_cont [continuous_cutoff $env(SIGNOFF_DIR) [dict get $searches code_cont] $fc]
+    } message]} {
+        puts stderr "ac_figures: no continuous figures: $message"
+        exit 0
+    }
     foreach name {code_up_cont code_down_cont code_cont} {
         puts [format "$name = %.4f" [dict get $searches $name]]
     }

@@ -182,15 +182,16 @@ test command_continuous {the command prints the continuous codes and the cutoff 
         [lrange [dict keys $figures] 0 3]
 } -result {19.3000 18.6000 1 1 {fc_mhz q atten_20m_db fc_uncal_mhz}}
 
-test command_rail {the command fails on a search that ends on the rail} -body {
+test command_rail {a search on the rail keeps the cutoff and leaves out the continuous figures, saying why} -body {
     set folder [command_folder command_rail]
     file copy -force [file join $here cases search rail.txt] [file join $folder search_trials.txt]
     set env(SIGNOFF_DIR) $folder
-    catch {exec tclsh [file join $here .. benches ac_figures.tcl]} output options
-    list [dict get $options -code] [regexp {fc_mhz =} $output] [regexp {rail} $output]
+    catch {exec tclsh [file join $here .. benches ac_figures.tcl] 2>@1} output options
+    list [dict get $options -code] [regexp {fc_mhz =} $output] [regexp {fc_cont_mhz} $output] \
+        [regexp {no continuous figures: .*rail} $output]
 } -cleanup {
     unset env(SIGNOFF_DIR)
-} -result {1 0 1}
+} -result {0 1 0 1}
 
 test command_missing {the command fails with no uncalibrated response} -body {
     set folder [makeDirectory ac_only_cal]

@@ -29,11 +29,14 @@ proc figures_of {path} {
     return $figures
 }
 
-# Per sample
+# Per sample. The continuous figures are missing where a search ended on a rail.
 set wanted {fc_mhz q code_cal code_up code_down cal_error}
 set cutoffs {}
+set continuous_cutoffs {}
+set without_continuous {}
 set failures {}
-puts [format "%-8s %9s %8s %8s %7s %9s %9s" sample fc_mhz q code_cal code_up code_down cal_error]
+puts [format "%-8s %9s %8s %8s %7s %9s %9s %9s %11s" sample fc_mhz q code_cal code_up code_down cal_error \
+    code_cont fc_cont_mhz]
 for {set sample 1} {$sample <= $samples} {incr sample} {
     set folder [file join $out spec whole ${run}_sample_$sample]
     set figures [figures_of [file join $folder command.log]]
@@ -49,7 +52,32 @@ for {set sample 1} {$sample <= $samples} {incr sample} {
         continue
     }
     lappend cutoffs [dict get $figures fc_mhz]
-    puts [format "%-8s %9.4f %8.4f %8s %7s %9s %9s" $sample {*}[lmap name $wanted {dict get $figures $name}]]
+    set continuous {- -}
+    if {[dict exists $figures fc_cont_mhz] && [dict exists $figures code_cont]} {
+        set continuous [list [dict get $figures code_cont] [dict get $figures fc_cont_mhz]]
+        lappend continuous_cutoffs [dict get $figures fc_cont_mhz]
+    } else {
+        lappend without_continuous $sample
+    }
+    puts [format "%-8s %9.4f %8.4f %8s %7s %9s %9s %9s %11s" $sample {*}[lmap name $wanted {dict get $figures $name}] \
+        {*}$continuous]
+}
+
+# Least, greatest, mean and sigma of a list of cutoffs
+proc spread {values} {
+    set count [llength $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end] $mean $sigma]
 }
 
 # Spread
@@ -58,20 +86,18 @@ puts ""
 if {$count == 0} {
     puts "No sample gave a calibrated cutoff."
 } else {
-    set sum 0.0
-    foreach fc $cutoffs {
-        set sum [expr {$sum + $fc}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach fc $cutoffs {
-        set squares [expr {$squares + ($fc - $mean) ** 2}]
-    }
-    set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]
+    lassign [spread $cutoffs] least greatest mean sigma
     set inside [llength [lmap fc $cutoffs {expr {$fc >= $low && $fc <= $high ? 1 : [continue]}}]]
-    set sorted [lsort -real $cutoffs]
     puts [format "fc_mhz over %d of %d samples at %s: least %.4f, greatest %.4f, mean %.4f, sigma %.4f (%.2f%%)" \
-        $count $samples $run [lindex $sorted 0] [lindex $sorted end] $mean $sigma [expr {100 * $sigma / $mean}]]
+        $count $samples $run $least $greatest $mean $sigma [expr {100 * $sigma / $mean}]]
+    if {[llength $continuous_cutoffs]} {
+        lassign [spread $continuous_cutoffs] least greatest mean sigma
+        puts [format "fc_cont_mhz over %d samples: least %.4f, greatest %.4f, mean %.4f, sigma %.4f (%.2f%%)" \
+            [llength $continuous_cutoffs] $least $greatest $mean $sigma [expr {100 * $sigma / $mean}]]
+    }
+    if {[llength $without_continuous]} {
+        puts "no continuous figures (a search on a rail): samples [join $without_continuous {, }]"
+    }
     puts [format "within %.1f to %.1f MHz: %d of %d samples" $low $high $inside $samples]
 }
 set nominal [figures_of [file join $out spec whole $run command.log]]

@@ -7,7 +7,7 @@ Vss vss 0 0
 Vcm vcm_src vss 0.875
 Rcm vcm_src vcm 100
 
-* tail-line current at the typical calibrated code (19.5), 10 MOhm || 1 pF source
+* tail-line current near the typical calibrated code (about 20.5), 10 MOhm || 1 pF source
 Itail vdd itail 23.9u
 Rtail vdd itail 10meg
 Ctail vdd itail 1p

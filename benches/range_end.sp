@@ -7,8 +7,11 @@ range end: whole-circuit calibration with replica and comparator offsets emulate
 * Emulated offsets, three sigma of the 30-sample runs at tt
 .param replica_sigma3 = 4.5m
 .param comparator_sigma3 = 6.7m
-.param replica_vos = {offset_sign * replica_sigma3}
-.param comparator_vos = {-offset_sign * comparator_sigma3}
+
+* Offsets go 15% above three sigma, because a sigma from 30 samples is itself good to about 13%
+.param offset_scale = 1.15
+.param replica_vos = {offset_sign * offset_scale * replica_sigma3}
+.param comparator_vos = {-offset_sign * offset_scale * comparator_sigma3}
 
 * A replica offset adds to the step of the first search and takes from that of the second. A
 * comparator offset moves the threshold that each search compares with, not its reset level.

@@ -24,7 +24,7 @@ Ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 xbuf_en en_src vss vss vddd vddd en sky130_fd_sc_hd__buf_2
 
 * Code 14 (001110) leaves reset together with en. It is below the typical calibrated code of
-* 19.5, so the tail line settles on less current than in use.
+* 20, so the tail line settles on less current than in use.
 Vcode5 code5_src 0 0
 Vcode4 code4_src 0 0
 Vcode3 code3_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})

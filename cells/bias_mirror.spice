@@ -19,8 +19,8 @@ Xcopy_1 vbp ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 Xcopy_2 vbp ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcopy_3 vbp ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS diode, 16 DAC units
-Xdiode_01 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit: 16 of them set u = 3 iref/16
+* PMOS diode, 23 DAC units
+Xdiode_01 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit: 23 of them set u = 3 iref/23, 0.65 uA
 Xdiode_02 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
 Xdiode_03 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
 Xdiode_04 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
@@ -36,12 +36,19 @@ Xdiode_13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd
 Xdiode_14 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
 Xdiode_15 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
 Xdiode_16 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_17 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_19 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_20 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_21 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_22 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
+Xdiode_23 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ DAC unit
 
 * off state
 Xpull_up vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: only has to hold vbp at vdd
 
 Cw_en_b en_b vss 2f $ estimated wire load
-Cw_vbp vbp vss 5f $ estimated wire load
+Cw_vbp vbp vss 7f $ estimated wire load
 Cw_iref iref vss 3f $ estimated wire load
 Cw_ref_gate ref_gate vss 3f $ estimated wire load
 .ends bias_mirror

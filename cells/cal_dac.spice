@@ -1,4 +1,4 @@
-* Tail current DAC, 6 base units, 6 binary bits and a half unit, steered into itail
+* Tail current DAC, 16 base units, 6 binary bits and a half unit, steered into itail
 .subckt cal_dac vbp code5 code4 code3 code2 code1 code0 half itail vdd vss
 
 * code drivers
@@ -53,7 +53,7 @@ Xdumph vss dump_bh cell_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 
 Xtail_base itail vss cell_base vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always on, gives the base units the same drain level as the bits
 
 * bit 5, 32 units
-Xb5_01 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit: L 6 gives 1.8% sigma, 0.14 LSB at the bit 5 edge
+Xb5_01 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit: L 6 gives about 2.1% sigma at 0.65 uA, 0.17 LSB at the bit 5 edge
 Xb5_02 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xb5_03 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xb5_04 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
@@ -129,16 +129,29 @@ Xb0_01 cell0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=
 Xhalf_top half_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xhalf_bot cell_half vbp half_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 
-* base, 6 units
+* base, 16 units
+* The range-end searches with offsets at 1.15 times three sigma need 14.5 to 51.5 units of
+* 3 iref/16. On units of 3 iref/23 a base of 16 puts them on codes 4 to 57, and a whole code
+* moves fc by about 2% at tt.
 Xbase_01 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_02 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_03 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_04 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_05 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_06 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_07 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_08 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_09 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_10 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_11 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_12 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_13 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_14 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_15 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+Xbase_16 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 
 * wiring
-Cw_vbp vbp vss 20f $ estimated wire load
+Cw_vbp vbp vss 23f $ estimated wire load
 Cw_itail itail vss 8f $ estimated wire load
 Cw_tail_b5 tail_b5 vss 2f $ estimated wire load
 Cw_tail_b4 tail_b4 vss 2f $ estimated wire load
@@ -162,5 +175,5 @@ Cw_cell1 cell1 vss 2f $ estimated wire load
 Cw_cell0 cell0 vss 2f $ estimated wire load
 Cw_half_mid half_mid vss 1f $ estimated wire load
 Cw_cell_half cell_half vss 2f $ estimated wire load
-Cw_cell_base cell_base vss 5f $ estimated wire load
+Cw_cell_base cell_base vss 6f $ estimated wire load
 .ends cal_dac

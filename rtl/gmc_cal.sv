@@ -6,7 +6,7 @@
 // search ended on a rail.
 `timescale 1ns/1ps
 module gmc_cal #(
-    parameter int BASE = 6
+    parameter int BASE = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,7 +1,7 @@
 // Corrected mean of the two search codes, in half units
 `timescale 1ns/1ps
 module gmc_cal_mean #(
-    parameter int BASE = 6
+    parameter int BASE = 16
 ) (
     input  logic [5:0] code_up,
     input  logic [5:0] code_down,

@@ -1,7 +1,7 @@
 // Self-checking Icarus bench of the calibration sequencer
 `timescale 1ns/1ps
 module gmc_cal_tb;
-    localparam int BASE = 6;
+    localparam int BASE = 16;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

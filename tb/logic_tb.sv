@@ -1,7 +1,7 @@
 // Self-checking bench of the calibration search around the real-number model
 `timescale 1ns/1ps
 module logic_tb;
-    localparam int BASE = 6;
+    localparam int BASE = 16;
     localparam real EXPONENT = 0.74;
     localparam real CAPACITANCE = 4.7e-12;
     localparam real STEP = 0.025;

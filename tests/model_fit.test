@@ -47,9 +47,9 @@ proc word_lines {word parameters} {
     return [join $lines \n]
 }
 
-# Tail current 1 uA a unit on a base of 6, every transconductance rising as I^0.6
+# Tail current 0.65 uA a unit on a base of 16, every transconductance rising as I^0.6
 proc word_parameters_of {word} {
-    set itail [expr {1e-6 * (6 + $word)}]
+    set itail [expr {0.65e-6 * (16 + $word)}]
     set gm [expr {1e-5 * pow($itail / 1e-6, 0.6)}]
     list $itail $gm 8e-9 -3e-9 [expr {1.02 * $gm}] 7e-9 -2e-9 [expr {1.7 * $gm}] 1e-8 \
         [expr {$gm / 5000}] 4.4e-12 4.05e-12 [expr {0.98 * $gm}] [expr {$gm / 4000}] 4.7e-12 -1.5e-3

@@ -1,6 +1,6 @@
 replica tracking: ramp-derived gm/C of the replica against the filter's natural frequency at one code
 .option num_threads=1
-.param held_code = 39
+.param held_code = 40
 .include $ROOT/benches/gmc_lpf_analog.inc
 .include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_held.inc

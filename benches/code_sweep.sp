@@ -41,9 +41,9 @@ xbuf_half half_src vss vss vddd vddd half sky130_fd_sc_hd__buf_2
 
 * Bias, DAC and the core, with the tail line sensed by Vsense
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail_dac vdda vss cal_dac
+xdac vbp code5 code4 code3 code2 code1 code0 half vss itail_dac rep_tail vdda vss cal_dac
 Vsense itail_dac itail 0
-xcore vin vout vcm rep_p rep_n rep_out itail vdda vss gmc_core
+xcore vin vout vcm rep_p rep_n rep_out itail rep_tail vdda vss gmc_core
 
 * Replica: AC on rep_p, output held at vcm
 Vrep_p rep_p 0 dc {vcm_level} ac 1

@@ -37,9 +37,9 @@ Rhalf half_src half 100
 
 * Bias, DAC and the core's tail line, sensed by Vsense
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail_dac vdda vss cal_dac
+xdac vbp code5 code4 code3 code2 code1 code0 half vss itail_dac rep_tail vdda vss cal_dac
 Vsense itail_dac itail 0
-xcore vin vout vcm vcm vcm rep_out itail vdda vss gmc_core
+xcore vin vout vcm vcm vcm rep_out itail rep_tail vdda vss gmc_core
 
 * Core inputs at vcm; the replica output is held by a stand-in for the closed reset switch
 Vcm vcm_src 0 {vcm_level}

@@ -35,7 +35,7 @@ xbuf_en en_src vss vss vddd vddd en sky130_fd_sc_hd__buf_2
 
 * Device under test
 xdut vdda vss vin vout vcm vstep vth_hi vth_lo iref en
-+ code5 code4 code3 code2 code1 code0 half rep_rst step pol cmp_clk cmp_out gmc_lpf
++ code5 code4 code3 code2 code1 code0 half rep_rst step pol cmp_clk done_pin cmp_out gmc_lpf
 
 * Next stage: one unit transconductor input, as a follower into 1 pF, biased from the filter's tail line
 Vddl vddl 0 {vdd}

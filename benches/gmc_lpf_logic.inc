@@ -33,4 +33,5 @@ xbuf_rep_rst d_rep_rst vss vss vddd vddd rep_rst sky130_fd_sc_hd__buf_2
 xbuf_step d_step vss vss vddd vddd step sky130_fd_sc_hd__buf_2
 xbuf_pol d_pol vss vss vddd vddd pol sky130_fd_sc_hd__buf_2
 xbuf_cmp_clk d_cmp_clk vss vss vddd vddd cmp_clk sky130_fd_sc_hd__buf_2
+xbuf_done done vss vss vddd vddd done_pin sky130_fd_sc_hd__buf_2
 xbuf_cmp_out cmp_out vss vss vddd vddd cmp_b sky130_fd_sc_hd__buf_2

@@ -34,7 +34,7 @@ xbuf_half half_src vss vss vddd vddd half sky130_fd_sc_hd__buf_2
 
 * DAC into the core's tail diode, sensed by a zero source
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail_dac vdda vss cal_dac
+xdac vbp code5 code4 code3 code2 code1 code0 half vss itail_dac rep_tail vdda vss cal_dac
 Vsense itail_dac itail 0
 Cw_itail itail vss 20f $ estimated wire load, as in gmc_lpf
 
@@ -47,7 +47,7 @@ Vout vout 0 dc {vcm_level} ac 0
 Vrep_p rep_p 0 dc {vcm_level} ac 0
 Vrep_n rep_n 0 {vcm_level}
 Vrep_out rep_out 0 dc {vcm_level} ac 0
-xcore vin vout vcm rep_p rep_n rep_out itail vdda vss gmc_core
+xcore vin vout vcm rep_p rep_n rep_out itail rep_tail vdda vss gmc_core
 
 * rep_out also carries the reset switch (open) and the comparator (strobe low), as in gmc_lpf
 Vrst_level vrst 0 {vcm_level}

@@ -27,14 +27,14 @@ xbuf_code0 code_low vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbuf_half code_low vss vss vddd vddd half sky130_fd_sc_hd__buf_2
 
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail vdda vss cal_dac
+xdac vbp code5 code4 code3 code2 code1 code0 half vss itail rep_tail vdda vss cal_dac
 Cw_itail itail vss 20f $ estimated wire load, as in gmc_lpf
 
 * Filter at rest, replica as a unity-gain follower driven from vcm
 Vcm vcm 0 {vcm_level}
 Rin vcm vin 1k
 Vrep_p rep_p 0 dc {vcm_level} ac 1
-xcore vin vout vcm rep_p rep_out rep_out itail vdda vss gmc_core
+xcore vin vout vcm rep_p rep_out rep_out itail rep_tail vdda vss gmc_core
 Vddl vddl 0 {vdd}
 xload vout load_out load_out itail vddl vss ota
 Cload_out load_out 0 1p

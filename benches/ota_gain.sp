@@ -26,7 +26,7 @@ Rservo servo vcm_src 1e15
 
 * filter input at vcm, vout loaded by the next stage
 Rin vcm_src vin 1k
-Xcore vin vout vcm rep_p rep_n rep_out itail vdd vss gmc_core
+Xcore vin vout vcm rep_p rep_n rep_out itail itail vdd vss gmc_core
 Xnext vout vcm next itail vdd vss ota
 Vnext next vss 0.875
 

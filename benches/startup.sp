@@ -42,8 +42,8 @@ Rhalf half_src half 100
 
 * Bias, DAC and the core's tail line
 xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half itail vdda vss cal_dac
-xcore vin vout vcm vcm vcm rep_out itail vdda vss gmc_core
+xdac vbp code5 code4 code3 code2 code1 code0 half vss itail rep_tail vdda vss cal_dac
+xcore vin vout vcm vcm vcm rep_out itail rep_tail vdda vss gmc_core
 
 * The tail line settles after the DAC current does, because its gates charge through the
 * diode, so one more tail part on the line is sensed (drain near a tail's own level).

@@ -15,6 +15,7 @@ Vpol pol_src 0 pwl(0 {vdd} 3.95u {vdd} 3.951u 0)
 Vrep_rst rep_rst_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.95u 0 3.951u {vdd} 5u {vdd} 5.001u 0)
 Vstep_on step_src 0 pwl(0 0 3u 0 3.001u {vdd} 3.8u {vdd} 3.801u 0 5u 0 5.001u {vdd} 5.8u {vdd} 5.801u 0)
 Vcmp_clk cmp_clk_src 0 0
+Vdone done_src 0 0
 .include $ROOT/benches/gmc_lpf_control.inc
 
 .control

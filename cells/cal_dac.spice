@@ -1,39 +1,67 @@
-* Tail current DAC, 6 base units, 6 binary bits and a half unit, steered into itail
-.subckt cal_dac vbp code5 code4 code3 code2 code1 code0 half itail vdd vss
+* Tail current DAC, 6 base units, 6 binary bits and a half unit, steered into itail, and the
+* replica's tail line
+.subckt cal_dac vbp code5 code4 code3 code2 code1 code0 half done itail rep_tail vdd vss
 
 * code drivers
 Xinv5_n tail_b5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv5_p tail_b5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf5_n dump_b5 tail_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf5_p dump_b5 tail_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand5_n1 dump_b5 tail_b5 nand_mid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand5_n2 nand_mid5 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand5_p1 dump_b5 tail_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand5_p2 dump_b5 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv4_n tail_b4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv4_p tail_b4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf4_n dump_b4 tail_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf4_p dump_b4 tail_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand4_n1 dump_b4 tail_b4 nand_mid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand4_n2 nand_mid4 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand4_p1 dump_b4 tail_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand4_p2 dump_b4 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv3_n tail_b3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv3_p tail_b3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf3_n dump_b3 tail_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf3_p dump_b3 tail_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand3_n1 dump_b3 tail_b3 nand_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand3_n2 nand_mid3 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand3_p1 dump_b3 tail_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand3_p2 dump_b3 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv2_n tail_b2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv2_p tail_b2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf2_n dump_b2 tail_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf2_p dump_b2 tail_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand2_n1 dump_b2 tail_b2 nand_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand2_n2 nand_mid2 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand2_p1 dump_b2 tail_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand2_p2 dump_b2 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv1_n tail_b1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv1_p tail_b1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf1_n dump_b1 tail_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf1_p dump_b1 tail_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand1_n1 dump_b1 tail_b1 nand_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand1_n2 nand_mid1 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand1_p1 dump_b1 tail_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand1_p2 dump_b1 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv0_n tail_b0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinv0_p tail_b0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbuf0_n dump_b0 tail_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbuf0_p dump_b0 tail_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnand0_n1 dump_b0 tail_b0 nand_mid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnand0_n2 nand_mid0 done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnand0_p1 dump_b0 tail_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnand0_p2 dump_b0 done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinvh_n tail_bh half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
 Xinvh_p tail_bh half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-Xbufh_n dump_bh tail_bh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: one switch gate of load
-Xbufh_p dump_bh tail_bh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+Xnandh_n1 dump_bh tail_bh nand_midh vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, so twice the inverter's NMOS
+Xnandh_n2 nand_midh done_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnandh_p1 dump_bh tail_bh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter's PMOS
+Xnandh_p2 dump_bh done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Every unit stays on and is steered to itail or dumped to vss, so a code change puts no swing
-* on vbp. The switch gates go to 0 V and the larger bits run saturated, so the unit drains move
-* little when a bit changes side.
+* done inverter
+Xdone_n done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: seven NAND gates and one switch gate
+Xdone_p done_b done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+
+* replica tail line
+* The replica's and the dummies' tails hang on rep_tail, which follows itail through this gate
+* during calibration and is pulled to vss once done is high. No current flows in the gate, so
+* the replica's tail sees the filter's tail voltage exactly.
+Xrep_tail_n rep_tail done_b itail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: passes itail near 0.7 V at ss, 1.62 V
+Xrep_tail_p rep_tail done itail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt PMOS floor is L 0.35; carries itail where the NMOS is weak at ss
+Xrep_tail_off rep_tail done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: only discharges the tail gates
+
+* During calibration every unit stays on and is steered to itail or dumped to vss, so a code
+* change puts no swing on vbp. The switch gates go to 0 V and the larger bits run saturated, so
+* the unit drains move little when a bit changes side. Once done is high the code no longer
+* moves and the dump switches open, so the unused units stop drawing current.
 
 * steering switches
 Xtail5 itail tail_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 uA at 1.15 V source-gate at ss, 0.2 V above unit saturation
@@ -163,4 +191,6 @@ Cw_cell0 cell0 vss 2f $ estimated wire load
 Cw_half_mid half_mid vss 1f $ estimated wire load
 Cw_cell_half cell_half vss 2f $ estimated wire load
 Cw_cell_base cell_base vss 5f $ estimated wire load
+Cw_done_b done_b vss 4f $ estimated wire load
+Cw_rep_tail rep_tail vss 10f $ estimated wire load
 .ends cal_dac

@@ -1,6 +1,6 @@
 * gm-C biquad core with its replica integrator
 
-.subckt gmc_core vin vout vcm rep_p rep_n rep_out itail vdd vss
+.subckt gmc_core vin vout vcm rep_p rep_n rep_out itail rep_tail vdd vss
 
 * tail diode, same parts as every tail
 Xdiode_1 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ nine parts, as in a unit tail, which therefore draws I(itail)
@@ -21,7 +21,8 @@ Xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=44.87 l=44.87 $ 4.03 pF; the ratio to C2
 Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 $ 3.59 pF; vout also carries ota3, eight input gates and the next stage
 
 * replica integrator
-Xrep rep_p rep_n rep_out itail vdd vss ota
+* Its tail line is switched off by the DAC once the code is frozen
+Xrep rep_p rep_n rep_out rep_tail vdd vss ota
 Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=44.82 l=44.82 $ 4.02 pF; replica ramp equal to the filter w0 at tt, drawn and extracted
 
 * dummy input pairs on rep_out
@@ -31,28 +32,28 @@ Xdummy1_p_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 
 Xdummy1_n_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy1_n_2 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy1_n_3 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
-Xdummy1_tail_1 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit tail part, nine as in the filter
-Xdummy1_tail_2 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_3 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_4 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_5 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_6 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_7 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_8 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy1_tail_9 dummy1 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_1 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16 $ unit tail part, nine as in the filter
+Xdummy1_tail_2 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_3 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_4 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_5 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_6 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_7 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_8 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy1_tail_9 dummy1 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 Xdummy2_p_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_p_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_p_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_n_1 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_n_2 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
 Xdummy2_n_3 vdd rep_out dummy2 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78
-Xdummy2_tail_1 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_2 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_3 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_4 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_5 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_6 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_7 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_8 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xdummy2_tail_9 dummy2 itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_1 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_2 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_3 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_4 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_5 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_6 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_7 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_8 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+Xdummy2_tail_9 dummy2 rep_tail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 .ends gmc_core

@@ -28,15 +28,17 @@ set row_indent 3.0
 set unit_gap 1.5
 set cap_strap_width 1.0
 
-set ports {vin vout vcm rep_p rep_n rep_out itail vdd vss}
+set ports {vin vout vcm rep_p rep_n rep_out itail rep_tail vdd vss}
 set supplies {vdd vss}
 
 # A transconductor with flip 1 has its PMOS and NMOS rows below the input row, upside down.
+# The replica's tail line is switched off once the code is frozen, so its tails and bias sink
+# take their gate from rep_tail.
 set otas {
-    ota1 {kind unit inp vin   inn vout  out n1      flip 1}
-    ota2 {kind unit inp n1    inn vcm   out vout    flip 0}
-    rep  {kind unit inp rep_p inn rep_n out rep_out flip 0}
-    ota3 {kind damp inp vcm   inn vout  out vout    flip 0}
+    ota1 {kind unit inp vin   inn vout  out n1      vtail itail    flip 1}
+    ota2 {kind unit inp n1    inn vcm   out vout    vtail itail    flip 0}
+    rep  {kind unit inp rep_p inn rep_n out rep_out vtail rep_tail flip 0}
+    ota3 {kind damp inp vcm   inn vout  out vout    vtail itail    flip 0}
 }
 set row_order {tail_1 tail_2 tail_3 n_ota1 p_ota1 input p_ota2 n_ota2 p_rep n_rep p_ota3 n_ota3}
 
@@ -270,11 +272,11 @@ foreach row {tail_1 tail_2 tail_3} index {0 1 2} {
     dict for {ota info} $otas {
         set kind [dict get $info kind]
         add_group $row $ota.tail tail $kind [lindex [row_split tail $kind] $index] \
-            [list d $ota.tail g itail s vss] {d} 0
+            [list d $ota.tail g [dict get $info vtail] s vss] {d} 0
     }
     foreach dummy {dummy1 dummy2} {
         add_group $row $dummy.tail dummy_tail unit [lindex [row_split dummy_tail unit] $index] \
-            [list d $dummy g itail s vss] {d} 0
+            [list d $dummy g rep_tail s vss] {d} 0
     }
     add_group $row diode diode unit [lindex [row_split diode unit] $index] \
         {d itail g itail s vss} {} 0
@@ -311,7 +313,8 @@ dict for {ota info} $otas {
         [list d $ota.turn_drain_n g $ota.mirror s vss] {} 1
     add_group $n $ota.out_n mirror $kind [part_count mirror $kind] \
         [list d $ota.casn g $ota.mirror s vss] {} 1
-    add_group $n $ota.bias_sink bias_sink unit 1 [list d $ota.pbias g itail s vss] {g} 2
+    add_group $n $ota.bias_sink bias_sink unit 1 \
+        [list d $ota.pbias g [dict get $info vtail] s vss] {g} 2
     add_group $n $ota.bias_n bias_n unit 1 [list d $ota.nbias g $ota.nbias s vss] {d g} 2
 }
 

@@ -276,3 +276,13 @@ stepping" note on standard error landed in the middle of one line, which the fit
 rejected as garbled. The deck now appends its table to a file of its own with `echo ... >>`.
 Note also that `ac lin 2` in ngspice 45 gives one point, not two, so the deck sweeps three points
 and reads the first and the last.
+
+## Sensed currents ringing in the power-edge bench
+
+The first run of the power-edge bench stopped on its own check that the tail lines had come to
+rest before the next edge (power_edges, tt, extracted core). With trapezoidal integration the
+current of the sense part on rep_tail alternated by about 0.6% from one time step to the next
+after the reset edge, and the sense part on itail by about 0.05%. The alternation decayed with a
+time constant near 5 us, while the gate voltages of both lines agreed within a few microvolts.
+The bench now uses gear integration, as the start-up bench does, and reads both lines back
+within 0.31 us of reset at every locked corner (power_edges, extracted core, commit 6b4e45e).

@@ -290,3 +290,13 @@ A first cut allowed half a code, but a comparator offset of three sigma (about 1
 systematic part) is two to five codes of held level, so mismatch samples would have failed. The
 comparator's offset enters the two searches with opposite signs and cancels in the continuous
 frozen code (19.006 against the frozen 19.0).
+
+## Sensed currents ringing in the power-edge bench
+
+The first run of the power-edge bench stopped on its own check that the tail lines had come to
+rest before the next edge (power_edges, tt, extracted core). With trapezoidal integration the
+current of the sense part on rep_tail alternated by about 0.6% from one time step to the next
+after the reset edge, and the sense part on itail by about 0.05%. The alternation decayed with a
+time constant near 5 us, while the gate voltages of both lines agreed within a few microvolts.
+The bench now uses gear integration, as the start-up bench does, and reads both lines back
+within 0.31 us of reset at every locked corner (power_edges, extracted core, commit 6b4e45e).

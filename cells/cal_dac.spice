@@ -64,21 +64,24 @@ Xrep_tail_off rep_tail done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * moves and the dump switches open, so the unused units stop drawing current.
 
 * steering switches
-Xtail5 itail tail_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 uA at 1.15 V source-gate at ss, 0.2 V above unit saturation
-Xdump5 vss dump_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches its tail switch
-Xtail4 itail tail_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA, same drop as bit 5
-Xdump4 vss dump_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches its tail switch
-Xtail3 itail tail_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 7.5 uA, same drop as bit 5
-Xdump3 vss dump_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ matches its tail switch
-Xtail2 itail tail_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: 3.8 uA or less
-Xdump2 vss dump_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xtail1 itail tail_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xdump1 vss dump_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xtail0 itail tail_b0 cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xdump0 vss dump_b0 cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xtailh itail tail_bh cell_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xdumph vss dump_bh cell_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xtail_base itail vss cell_base vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always on, gives the base units the same drain level as the bits
+* L 0.25 rather than the minimum, because once done is high an unused unit floats up to vdd
+* behind its off tail switch, and at L 0.15 the switches leaked about 94 nA into itail at ff,
+* 85 C, which moved the cutoff by +0.34%.
+Xtail5 itail tail_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 21 uA at 1.15 V source-gate at ss, 0.2 V above unit saturation
+Xdump5 vss dump_b5 cell5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches its tail switch
+Xtail4 itail tail_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 uA, same drop as bit 5
+Xdump4 vss dump_b4 cell4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches its tail switch
+Xtail3 itail tail_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 5 uA, same drop as bit 5
+Xdump3 vss dump_b3 cell3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ matches its tail switch
+Xtail2 itail tail_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: 2.6 uA or less
+Xdump2 vss dump_b2 cell2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xtail1 itail tail_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xdump1 vss dump_b1 cell1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xtail0 itail tail_b0 cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xdump0 vss dump_b0 cell0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xtailh itail tail_bh cell_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xdumph vss dump_bh cell_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xtail_base itail vss cell_base vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always on, gives the base units the same drain level as the bits
 
 * bit 5, 32 units
 Xb5_01 cell5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit: L 6 gives about 2.1% sigma at 0.65 uA, 0.17 LSB at the bit 5 edge

@@ -300,3 +300,14 @@ after the reset edge, and the sense part on itail by about 0.05%. The alternatio
 time constant near 5 us, while the gate voltages of both lines agreed within a few microvolts.
 The bench now uses gear integration, as the start-up bench does, and reads both lines back
 within 0.31 us of reset at every locked corner (power_edges, extracted core, commit 6b4e45e).
+
+## Tail current shifted by leaking DAC switches after done
+
+With the dump switches opened at done, the whole bench at ff_1v98_85c froze the same code as
+before (18) but read 2.0218 MHz against 2.015 MHz, and the power-edge bench saw the filter tail
+current rise by 0.39% when done rose (extracted core, commit 6b4e45e). Each unused DAC unit then
+floats up to vdd behind its off tail switch, and the steering switches at L 0.15 um leaked about
+94 nA into itail at that corner. Every steering switch went to L 0.25 um with the same width,
+which brings the shift to -0.001% (power_edges, ff_1v98_85c, extracted core) and leaves the DAC
+monotonic at ss_1v62_m40c (least step 0.969 LSB, dac_sweep, schematic).
+

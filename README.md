@@ -99,7 +99,9 @@ make flow         # places and routes the calibration logic on sky130hd, into bu
 Four longer studies run outside CI. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and MIM corner that the locked corners leave out, and
 writes *Corner crossings* into `doc/`. `make mismatch` calibrates the whole circuit over 30
-mismatch samples at tt and prints the spread of the calibrated cutoff. `make code-sweep` steps the
+mismatch samples at one locked corner (`CORNER=tt` by default, or `ss_1v62_m40c` and
+`ff_1v98_85c`) at that corner's own temperature, and prints the spread of the calibrated cutoff at
+the frozen code and at the continuous code. `make code-sweep` steps the
 DAC through all 128 half-unit codes at the locked corners and the two range-end crossings, and
 writes *Code sweep* (with a plot of gm against code) into `doc/`. `make systematic` calibrates the
 whole circuit at the locked corners, the six crossings and the four emulated-offset cases of the

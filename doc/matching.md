@@ -101,14 +101,50 @@ is 0.07% inside the limit, so the row sits at its edge as expected.
 
 ## Q over the corners
 
-The design review asked for the systematic Q spread to shrink by at least 1.3 times. Q after
-calibration reads 0.694 (ss, 1.62 V, 85 C) to 0.722 (ff, 1.62 V, -40 C) over the locked corners and
-the crossings, against 0.686 to 0.722 in the first build, so that goal is not met either. The
-mirror pole at the typical calibrated current is 14.1 to 15.4 MHz over the locked corners
-(ota_loop), a little lower than the first build's 17.0 to 17.8 MHz, and its ratio to w0 moves
-with the MIM corner and with the input pair's gm/Id against the mirrors'. The damping
-transconductor's extra tail part centres Q at tt but does not narrow its spread. A compensation
-zero that tracks the mirror pole was not tried. On the extracted core Q reads 0.691 (ff, 1.98 V,
--40 C, MIM high) to 0.723 (ss, 1.62 V, 85 C, MIM low) over the locked corners and the crossings
-(CI run of commit 5f246b3 and `make crossings` on commit d11d3bc), with the mirror pole at 11.8
-to 14.7 MHz.
+The design review asked for the systematic Q spread to shrink by at least 1.3 times. On the
+extracted core Q after calibration reads 0.691 (ff, 1.98 V, -40 C, MIM high) to 0.723 (ss, 1.62 V,
+85 C, MIM low) over the locked corners and the crossings (CI run of commit 5f246b3 and `make
+crossings` on commit d11d3bc), against 0.686 to 0.722 in the first build, so that goal is not met.
+
+*Systematic cutoff error* (`make systematic` on commit f0261d7) reads every case at its
+continuous frozen code, without the searches' quantization, and shows where the spread comes from.
+The MIM corner alone moves the calibrated cutoff by more than 5%:
+
+| process, supply, temperature | MIM low | MIM high | difference |
+|---|---|---|---|
+| ff, 1.98 V, -40 C | 2.0569 MHz | 1.9427 MHz | 5.7% |
+| ss, 1.62 V, 85 C | 2.0459 MHz | 1.9443 MHz | 5.1% |
+
+Process, supply and temperature at one MIM corner move it much less, by 0.5% over the four
+MIM-high cases (1.9344 to 1.9447 MHz) and 1.4% over the four MIM-low ones (2.0293 to 2.0569 MHz). The mechanism is the
+mirror pole. The kit moves the MIM capacitance by +/-11.5% between its corners, and the
+calibration moves gm with it to hold gm/C. The tail current then moves by more than gm does,
+because gm rises as about I^0.74, and the PMOS mirrors' gm follows the current, while the mirror
+node's own capacitance stays put. So wp/w0 rises with the MIM capacitance, Q falls, and the -3 dB
+point falls with it. The measured sensitivity is about -0.25% of cutoff for +1% of MIM.
+
+We worked through the levers on paper before spending a run on them, and none of them reaches the
+review's goal without losing another row.
+
+- A compensation zero from a device in series with each integrating capacitor adds a lead of
+  w0 R C. With R following 1/gm of the mirror, the lead grows slightly with the MIM capacitance
+  while the mirror's lag shrinks, so the two move the same way and the spread grows. A fixed
+  resistor is worse, and R following 1/gm of the transconductor gives a constant lead that only
+  shifts Q. The lag's spread can only be cancelled by a lead that shrinks as the capacitance
+  grows, and no bias available here does that.
+- A MIM share on the mirror node makes wp follow the capacitance. The sensitivity falls as
+  (0.84 - f)/(1 - f), with f the MIM's share of the mirror node and 0.84 the measured ratio of
+  the pole's shift to the capacitance's. It only vanishes at f = 0.84, where the pole falls about
+  six times to near fc. At f = 0.5 the MIM term falls by a fifth, but the pole halves and the
+  process and temperature terms double.
+- A replica node with a larger MIM share than the filter nodes would move the calibrated w0 up
+  with the capacitance and offset the Q term. It needs about 38% of each filter node in a
+  capacitance that follows no corner (about 2.8 pF a node), which the kit does not offer on this
+  area and which would bring its own corner.
+- A higher mirror pole shrinks the Q term as 1/wp, but at a fixed inversion level and branch
+  current the mirrors' sigma^2 rises with wp. Doubling wp would halve the Q term and raise the
+  cutoff's sigma at tt from about 2.2% to about 2.8%, which puts the specification's own
+  mismatch row (every one of 30 samples at tt inside 1.9 to 2.1 MHz) at risk.
+
+The spread stays on the open list with this analysis. The threshold trim is already centred on
+the continuous line (centre 2.0017 MHz, half spread 3.37%), so the trim cannot narrow it either.

@@ -202,3 +202,77 @@ steps taken on them and their figures are in *Matching of the transconductors*.
        kept design does not do (0.691 to 0.723 on the extracted core), so the case stays open.
      - ``whole`` (q_cal) at the locked corners and rows fc_cal_slow_hot and fc_cal_fast_cold;
        the other crossings outside CI (``make crossings``)
+
+Fourth review
+-------------
+
+The third-round plan (a part at every corner with its own mismatch, a cutoff budget for it and a
+list of levers) was reviewed by reading and hand calculation. These cases changed it. The
+figures below come from ``make systematic`` on commit f0261d7 (*Systematic cutoff error*) and the
+runs that the rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At ss, 1.62 V, -40 C both searches ended on code 19. Searches of seven trials resolved to a
+       half unit would ask the mean for a quarter unit that the DAC cannot make, and spend 2.0 us
+       of the 2.4 us left inside the 16 us row.
+     - serious
+     - Quantization is cut by the DAC base instead: 16 units of 3 iref/23 in place of 6 units of
+       3 iref/16. A whole code now moves gm by about 2.05% at tt (against about 3% before), so an
+       offset-free part is within +/-1.0% of its continuous cutoff, against the plan's +/-0.8%.
+       That line stays open. The quarter-unit cell, the only way finer, would need an 8-bit frozen
+       code and 156 clock periods, and was not taken. The logic cases with equal searches that
+       the review named belong to that option, so ``logic_tb`` keeps its crossings at 0.05, 0.5
+       and 0.95 of a code against the reference mean.
+     - ``dac_sweep`` (monotonic in half units); quantization column of *Systematic cutoff error*
+       (+1.5% at most, at the range-end case that freezes on 11.5); ``whole`` at ss_1v62_m40c
+   * - 21
+     - Freed current was counted as a matching lever, but Gm = (gm/Id)_in x Io fixes the branch
+       current. The base of 20 was sized on today's span with 7% spare, and offsets 13% above the
+       estimates need a span of 3.8.
+     - serious
+     - Freed current counts as supply margin only. The base is sized from the searches that the
+       range_end bench measures with the offsets at 1.15 times three sigma (codes 45 and 8 on the
+       old DAC, 14.5 and 51.5 old units): (16 + 61)/(16 + 2) = 4.28 against the 4.1 that the
+       measured span needs with 20% spare.
+     - ``range_end`` rows range_end_high and range_end_low with the offsets at 1.15 times three
+       sigma (every search at least 4 codes from a rail); ``make code-sweep``
+   * - 22
+     - The systematic line, the trim and the nominal cutoffs were read from quantized figures, so a
+       corner's error was partly one quantization draw (ss_1v62_m40c at -4.3%).
+     - serious
+     - The whole and range_end benches print the continuous crossing of each search, the
+       continuous frozen code and the cutoff there, and ``make systematic`` tabulates them for
+       the locked corners, the six crossings and the four offset cases. The line spans 1.934 to
+       2.069 MHz and its centre is 2.0017 MHz, so the trim of 124.9 mV stays. Its half spread of
+       3.37% is over the plan's 1.5%, mostly the MIM corner acting through the mirror pole (see
+       *Matching of the transconductors*), so the line stays open.
+     - ``whole`` and ``range_end`` (code_cont, fc_cont_mhz); *Systematic cutoff error*
+   * - 23
+     - Model mismatch rows at ss_1v62_m40c and ff_1v98_85c would stand for the transistors while
+       the model reads about 1% high and its sigma at tt is lower than theirs.
+     - serious
+     - The corner mismatch runs are made on the whole circuit (``make mismatch CORNER=...``) and
+       recorded in the datasheet. The model's corner rows are not added until its run at tt agrees
+       with the whole circuit's, and that item is on the open list.
+     - ``make mismatch`` at ss_1v62_m40c and ff_1v98_85c; ``model_mc`` (fc_cal_mismatch, tt)
+   * - 24
+     - Dummy pairs at a fraction of the tail current would no longer load rep_out like a filter
+       node, and the replica, both dummy pairs and the DAC's dump idle after done.
+     - serious
+     - The dummies keep their size. The replica's tail, its cascode-bias sink and both dummy tails
+       hang on rep_tail, which follows itail through an lvt transmission gate in cal_dac and is
+       pulled to vss once done is high, and the dump switches open at done. At done the filter
+       tail is back within 0.2% in 0.34 us, and after reset both tail lines are back in 0.30 us,
+       inside the 16-cycle wait. The DAC's steering switches went to L 0.25 um so that the
+       floating unused units do not leak into itail.
+     - ``power_edges`` rows done_settle, reset_settle and power_ramp_change at every corner;
+       ``whole`` (idd at tt)

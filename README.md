@@ -151,6 +151,9 @@ The project needs these tools on the machine:
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
 of every run. Only gmc_core is drawn, and the other blocks are simulated as schematics. The planted
-circuit fault that moves a figure of the model is not built. The project's own goals for matching
-(the cutoff against the replica at most 1.4% sigma) and for the spread of Q over the corners are
-missed, with the analysis in *Matching of the transconductors*.
+circuit fault that moves a figure of the model is not built, and neither are the matched I/Q pair
+and the second range near 10 MHz. The project's own goals for matching (the cutoff against the
+replica at most 1.4% sigma), for the spread of Q and of the calibrated cutoff over the corners,
+and for a part with its own mismatch at every corner are missed. At ss, 1.62 V, -40 C 22 of 30
+mismatch samples calibrate inside 5%, because the MIM corner moves the mirror pole against w0
+and puts the nominal part there 2.8% low. The analysis is in *Matching of the transconductors*.

@@ -10,11 +10,9 @@ gmc_core (the three filter transconductors, the replica, the dummies and the thr
 capacitors) is drawn, and every figure below simulates it as extracted from its layout, with
 capacitance only. The other blocks (bias mirror, DAC, switches, multiplexer and comparator) are
 simulated as schematics with estimated junction areas and wire loads. Unless a row says
-otherwise, the figures come from the sign-off runs that CI made of commits 5f246b3, d11d3bc and
-a483c69 on 2026-12-24 (`signoff run signoff/gmc_lpf.toml`), read from their `spec/values.csv` and
-the run logs beside them. The three commits have the same circuits, and their figures agree
-except for the range_end bench, whose emulated replica offset went from 4.3 to 4.5 mV after
-5f246b3.
+otherwise, the figures come from the sign-off run that CI made of commit d74b438 on 2026-12-24
+(`signoff run signoff/gmc_lpf.toml`), read from its `spec/values.csv` and the run logs beside
+it.
 
 ## How it works
 
@@ -40,11 +38,18 @@ successive-approximation searches run, the first with a rising ramp and the seco
 one, and the logic freezes their corrected mean in half units. The replica's and the comparator's
 offsets cancel to first order between the two searches.
 
+Once done rises, the replica and both dummy pairs are switched off and the DAC stops drawing the
+current of its unused units. Their tails hang on their own line, rep_tail, which the DAC connects
+to itail through an lvt transmission gate while done is low and pulls to vss once it is high. No
+current flows in that gate, so during calibration the replica's tails see exactly the filter's
+tail voltage. A reset of the logic clears done, and both tail lines are back within 0.2% of their
+current in about 0.3 us, well inside the 16-cycle wait before the first trial.
+
 ![Calibration at tt](calibration.png)
 
 The plot shows the replica node and the threshold during both searches at tt, and the DAC code
-of each trial (CI run of commit 5f246b3, extracted core). The searches end on codes 19 and 18, and
-the frozen code is 19.
+of each trial (CI run of commit d74b438, extracted core). The searches end on codes 20 and 19, and
+the frozen code is 20. After done the replica is held at the reset level with its tails off.
 
 ## Pins
 
@@ -59,6 +64,7 @@ the frozen code is 19.
 | en | in | bias enable, raised with rst_n of the logic |
 | code5 to code0, half | in | DAC code and its half-unit cell, from gmc_cal |
 | rep_rst, step, pol, cmp_clk | in | replica reset, step, polarity and comparator strobe, from gmc_cal |
+| done | in | calibration done, from gmc_cal; high turns the replica, its dummies and the DAC's unused units off |
 | cmp_out | out | comparator decision, to gmc_cal |
 
 The logic gmc_cal has the inputs clk (10 MHz), rst_n and cmp_out, and the outputs code, half,
@@ -66,65 +72,73 @@ rep_rst, step, pol, cmp_clk, done and cal_err. cal_err is set when either search
 or 63. done rises 13.6 us (136 clock periods) after rst_n is released, and the code stays frozen
 until the next reset.
 
-The thresholds are 249.8 mV apart, 0.6% narrower than the 251.3 mV of an ideal 2.0 MHz ramp. The
-trim was set from whole-circuit runs of the extracted core with the thresholds 0.6% wide, at the
-three locked corners and at ss, 1.62 V, 85 C, ff, 1.98 V, -40 C and ff, 1.62 V, -40 C. Those read
-1.961 MHz at the slowest point (ss, 1.62 V, 85 C) and 2.087 MHz at the fastest (ff, 1.98 V,
--40 C), so the thresholds were narrowed by 1.2% to put the two evenly about 2.0 MHz. Because
-each search lands on a whole code, a corner's cutoff moves in steps of 2 to 4% as the thresholds
-move, and the result is read again from the sign-off run below.
+The thresholds are 249.8 mV apart, 0.6% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
+The trim is checked against the cutoff read without quantization (*Systematic cutoff error*, `make
+systematic` on commit f0261d7). Over the locked corners, the six crossings and the four
+emulated-offset cases of the range_end bench, the cutoff at each case's continuous frozen code
+spans 1.934 to 2.069 MHz, and its centre is 2.0017 MHz. The trim is therefore already centred,
+and it was left as it was, because every change of the thresholds also draws each corner's
+quantization again.
 
-The DAC sources (6 + code + half/2) units of 3 iref/16 into the tail line, about 0.94 uA a unit,
-and every transconductor's tail copies that current part for part. Its range is sized so that
-each search, with a three-sigma replica and comparator offset, ends at least 8 codes from a rail
-at the crossings that need the least and the most current (range_end bench, see below).
+The DAC sources (16 + code + half/2) units of 3 iref/23 into the tail line, 0.636 uA a unit at tt
+(dac_sweep), and every transconductor's tail copies that current part for part. The base was
+sized from the range_end bench with the offsets at 1.15 times their three-sigma values, and every
+search there ends at least 4 codes from a rail (see *Range ends*). A whole code moves gm by about
+2.05% near the typical code 20, so a part whose two searches end on the same code sits up to
++/-1.0% from the cutoff of its continuous code. A part with offsets has searches that differ by a
+few codes, and their mean then errs by about 0.2 code rms.
 
 ## Performance
 
 The last two columns are the crossings that need the most and the least tail current, which the
-sign-off also runs.
+sign-off also runs. The continuous code and the cutoff there are read without the searches'
+quantization, as *Systematic cutoff error* explains.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C | limit |
 |---|---|---|---|---|---|---|
-| frozen code | 19.0 | 19.5 | 18.0 | 28.0 | 12.5 | |
-| codes of the two searches | 19, 18 | 19, 19 | 18, 17 | 28, 27 | 12, 12 | |
-| cutoff after calibration (MHz) | 1.990 | 1.915 | 2.015 | 1.941 | 2.039 | 1.9 to 2.1 |
-| Q after calibration | 0.707 | 0.696 | 0.717 | 0.695 | 0.722 | 0.65 to 0.78 |
-| cutoff at code 32, before calibration (MHz) | 2.721 | 2.573 | 2.872 | 2.102 | 3.609 | reported |
+| frozen code | 20.0 | 21.0 | 19.0 | 32.5 | 11.0 | |
+| codes of the two searches | 20, 19 | 20, 21 | 19, 18 | 32, 32 | 11, 10 | |
+| continuous frozen code | 19.86 | 21.14 | 18.78 | 32.81 | 10.82 | |
+| cutoff after calibration (MHz) | 1.996 | 1.939 | 2.040 | 1.935 | 2.069 | 1.9 to 2.1 |
+| cutoff at the continuous code (MHz) | 1.989 | 1.945 | 2.029 | 1.944 | 2.057 | |
+| Q after calibration | 0.707 | 0.696 | 0.718 | 0.695 | 0.722 | 0.65 to 0.78 |
+| cutoff at code 32, before calibration (MHz) | 2.482 | 2.359 | 2.611 | 1.921 | 3.281 | reported |
 | reset release to done (us) | 13.60 | 13.60 | 13.60 | 13.60 | 13.60 | 16 |
-| supply current, code held (uA) | 264.5 | 254.9 | 264.2 | 328.8 | 215.1 | 280 at tt |
-| output noise, 10 kHz to 10 MHz, at 85 C (uV rms) | 123.0 | 115.5 | 131.6 | | | 200 |
-| THD, 50 mVpp at 400 kHz (%) | 0.57 | 0.82 | 0.47 | | | 1 |
-| attenuation at 20 MHz (dB) | 34.6 | 35.2 | 34.0 | 35.7 | 33.5 | 38 (stretch) |
+| supply current, code held (uA) | 150.2 | 146.6 | 150.9 | 196.0 | 115.6 | 280 at tt |
+| output noise, 10 kHz to 10 MHz, at 85 C (uV rms) | 123.0 | 115.6 | 131.5 | | | 200 |
+| THD, 50 mVpp at 400 kHz (%) | 0.57 | 0.80 | 0.46 | | | 1 |
+| attenuation at 20 MHz (dB) | 34.6 | 35.2 | 33.9 | 35.8 | 33.4 | 38 (stretch) |
 
 The noise figure is an estimate from .noise at the frozen code, with the calibration clock and
-the comparator idle, because ngspice has no periodic noise analysis. About 40 uA of the supply
-current at tt is DAC current steered to ground, because every DAC unit stays on.
+the comparator idle, because ngspice has no periodic noise analysis. The supply current is
+averaged over a transient window after done, with the replica, its dummies and the DAC's unused
+units off. The power-edge bench reads 250.0 uA before done and 148.3 uA after it at tt.
 
 ![Response](response.png)
 
 The response plot shows vout/vin at the frozen code at each corner and at code 32 at tt (CI run of
-commit 5f246b3, extracted core). Above 15 MHz the response flattens near -40 dB, because vin reaches
+commit d74b438, extracted core). Above 15 MHz the response flattens near -40 dB, because vin reaches
 vout through the input pairs' gate capacitance, and that floor limits the attenuation at 20 MHz.
 
 ## Range ends
 
 The range_end bench calibrates the whole circuit with the replica's and the comparator's
-offsets emulated by the step and threshold levels, at three sigma of their 30-sample runs at tt
-(4.5 mV and 6.7 mV) and in both pairings of sign.
+offsets emulated by the step and threshold levels, at 1.15 times three sigma of their 30-sample
+runs at tt (5.2 mV and 7.7 mV, since a sigma from 30 samples is itself good to about 13%), in
+both pairings of sign.
 
-| crossing | offsets | codes of the two searches | frozen code | cutoff (MHz) |
-|---|---|---|---|---|
-| ss, 1.62 V, 85 C | replica -, comparator + | 42, 19 | 28.0 | 1.941 |
-| ss, 1.62 V, 85 C | replica +, comparator - | 20, 42 | 28.5 | 1.961 |
-| ff, 1.98 V, -40 C | replica -, comparator + | 18, 8 | 12.5 | 2.039 |
-| ff, 1.98 V, -40 C | replica +, comparator - | 9, 18 | 13.0 | 2.087 |
+| crossing | offsets | codes of the two searches | frozen code | cutoff (MHz) | cutoff at the continuous code (MHz) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | replica -, comparator + | 57, 19 | 32.5 | 1.935 | 1.957 |
+| ss, 1.62 V, 85 C | replica +, comparator - | 20, 57 | 33.5 | 1.964 | 1.960 |
+| ff, 1.98 V, -40 C | replica -, comparator + | 21, 4 | 11.0 | 2.069 | 2.067 |
+| ff, 1.98 V, -40 C | replica +, comparator - | 5, 20 | 11.5 | 2.101 | 2.069 |
 
-Every search ends at least 8 codes from a rail (rows range_end_high and range_end_low, at least
-2), so the DAC's span covers three-sigma offsets at both ends of the calibrated range. These
-figures come from the CI run of commit d11d3bc, the first with the offsets at 4.5 mV. Without
-emulated offsets the same two crossings read 1.941 and 2.039 MHz (rows fc_cal_slow_hot and
-fc_cal_fast_cold in the table above).
+Every search ends at least 4 codes from a rail (rows range_end_high and range_end_low, at least
+2), so the DAC's span covers the offsets at both ends of the calibrated range. The last case
+misses its stretch row by 0.7 kHz, because its frozen code lands half a code above its
+continuous code on top of the high end of the systematic line. The figures come from `make
+systematic` on commit f0261d7 and agree with the CI run named above.
 
 ## Blocks
 
@@ -133,43 +147,59 @@ fc_cal_fast_cold in the table above).
 | transconductor DC gain, least over vcm -120 to +130 mV (dB) | 75.6 | 73.8 | 75.1 | 50 |
 | replica phase margin in unity feedback (deg) | 82.2 | 82.8 | 81.7 | 60 |
 | mirror pole at the typical calibrated current (MHz) | 13.1 | 13.8 | 12.5 | |
-| tail current settled to 0.2% after en (us) | 1.03 | 1.03 | 1.00 | 1.5 |
-| one tail part at code 14 (uA) | 1.90 | 1.83 | 1.92 | |
-| DAC current at codes 0 and 63 (uA) | 5.47, 62.90 | 5.30, 60.90 | 5.55, 63.81 | |
-| DAC least and largest step (LSB) | 0.998, 1.001 | 0.995, 1.001 | 0.999, 1.000 | monotonic |
-| replica offset from its two ramps (mV) | 0.03 | 0.12 | -0.07 | -0.5 to 0.5 |
-| filter w0 against the replica's gm/C at code 19.5 (%) | 0.00 | -0.21 | -0.16 | |
-| cutoff against the replica's ramp at code 19.5 (%) | 0.08 | -2.25 | 2.27 | |
+| tail current settled to 0.2% after en (us) | 1.03 | 1.02 | 1.00 | 1.5 |
+| one tail part at code 14 (uA) | 1.98 | 1.93 | 2.00 | |
+| DAC current at codes 0 and 63 (uA) | 10.16, 50.18 | 9.89, 48.82 | 10.31, 50.89 | |
+| DAC least and largest step (LSB) | 0.993, 1.001 | 0.969, 1.003 | 0.994, 1.001 | monotonic |
+| filter tail settled to 0.2% after done rises (us) | 0.32 | 0.29 | 0.34 | 1 (project) |
+| both tail lines settled to 0.2% after reset (us) | 0.30 | 0.32 | 0.29 | 1.6 (project) |
+| replica ramp after reset against before done (%) | 0.0002 | 0.0005 | 0.0004 | 0.1 (project) |
+| replica offset from its two ramps (mV) | 0.03 | 0.15 | -0.07 | -0.5 to 0.5 |
+| filter w0 against the replica's gm/C at code 20 (%) | 0.01 | -0.22 | -0.15 | |
+| cutoff against the replica's ramp at code 20 (%) | 0.03 | -2.30 | 2.20 | |
 | comparator decision time, 1 mV overdrive (ns) | 8.98 | 10.57 | 7.56 | 30 (plan) |
 | worst switch R_on times load (ns) | 0.49 | 1.22 | 0.22 | 2 (plan) |
 
-The start-up bench now holds the replica output through the reset switch itself, and the tail
-line of the drawn core settles about 0.12 us later than the schematic's did.
-
 Mismatch runs of 30 samples at tt give a comparator offset sigma of 2.22 mV (limit 5 mV), a sigma
 of 0.056 mV for the change of that offset between the two decision levels, a replica offset
-sigma of 1.49 mV (mean 0.11 mV), a sigma of 0.99% for the replica-to-filter tracking, and a sigma
-of 1.94% for the cutoff against the replica's ramp with the Q error included (mean -0.10%, from
--3.68% to +3.91%).
+sigma of 2.45 mV, a sigma of 1.08% for the replica-to-filter tracking, and a sigma of 1.66% for
+the cutoff against the replica's ramp with the Q error included. The replica offset sigma read
+1.49 mV on the netlist before the DAC and the tail switch were changed. Those changes reassign
+every later device's mismatch draw, and the same circuit as before with its draws shifted by 40
+unconnected devices reads 2.26 mV, so the earlier figure was one draw (see *Matching of the
+transconductors*).
 
 ## Mismatch
 
-`make mismatch` calibrates the whole circuit over 30 fixed-seed mismatch samples at tt. Run on
-commit 5f246b3 (`signoff sim signoff/gmc_lpf.toml whole --corner tt --samples 30`, extracted
-core, outside CI), every sample calibrated without cal_err and all 30 cutoffs lie within 1.9 to
-2.1 MHz.
+`make mismatch CORNER=...` calibrates the whole circuit over 30 fixed-seed mismatch samples at
+one locked corner, at that corner's own temperature (`signoff sim signoff/gmc_lpf.toml whole
+--corner C --at temp=T --samples 30`, extracted core, outside CI). The specification checks
+mismatch at tt only, but a part at another corner has its own mismatch too, so the runs below
+cover all three. Every sample calibrated without cal_err.
 
-| figure | value |
-|---|---|
-| least and greatest cutoff | 1.901 and 2.063 MHz |
-| mean and sigma of the cutoff | 1.982 MHz and 2.18% |
-| frozen codes | 18 to 20 |
-| Q | 0.695 to 0.718 |
-| nominal run, no mismatch | 1.990 MHz, code 19 |
+| figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
+|---|---|---|---|
+| samples within 1.9 to 2.1 MHz | TT_INSIDE | 22 of 30 | 30 of 30 |
+| least and greatest cutoff (MHz) | TT_RANGE | 1.833 and 2.031 | 1.978 and 2.097 |
+| mean and sigma of the cutoff | TT_MEAN | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
+| the same at the continuous code | TT_CONT | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
+| nominal run, no mismatch | TT_NOMINAL | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
 
-The sigma agrees with the tracking bench's 1.94% for the cutoff against the replica, with the
-quantization of each sample's code added. The mean sits 0.4% below the nominal run, as the
-matching study expected, and the lowest sample is only 0.07% inside the limit.
+TT_SOURCE The ss and ff runs are on the design of commit f0261d7.
+
+At the slow cold corner the nominal part sits at 1.945 MHz at its continuous code, 2.8% low,
+because the MIM capacitance is at its high corner there (see *Systematic cutoff error*). With a
+sigma near 2.3% a quarter of the parts fall below 1.9 MHz, as the run shows. The fast hot corner
+sits 1.5% high with a smaller sigma, and its greatest sample is 0.13% inside the limit. Moving the
+threshold trim up by the 1% that four more slow cold samples need would put three fast hot
+samples above 2.1 MHz, so the trim stays centred on the systematic line.
+
+At the slow cold corner the samples' frozen codes sit on average 0.18 code below their
+continuous codes, which costs 0.38% of cutoff. The fast hot run (-0.02 code) and the offset-free
+cases of *Systematic cutoff error* show no such shift. In sample 20 the comparator took a held
+level 1.5 mV above vth_lo as below it, in the circuit, while its own bench reads a sigma of
+0.06 mV for the change of its offset between the two levels at that corner. The cause is not yet
+found and the finding is on the open list.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
 mismatch runs of the extracted core. The model_mc bench run on commit da8b851 (`signoff sim
@@ -210,19 +240,19 @@ Yout holds ota3 with the node capacitance. The -3 dB point, Q (read at the -90 d
 whole bench reads it) and the output noise from 10 kHz to 10 MHz follow.
 
 The model bench also runs the transistors' calibration (the whole bench's decks) at the same corner,
-and prints the model's error against it. Runs on commit da8b851 (`signoff sim signoff/gmc_lpf.toml
-model --corner C`, extracted core):
+and prints the model's error against it (CI run of commit d74b438, extracted core):
 
 | corner | model fc | transistor fc | error | code (model, transistors) | model Q | model noise |
 |---|---|---|---|---|---|---|
-| tt | 2.011 MHz | 1.990 MHz | +1.05% | 19, 19 | 0.711 | 116.0 uV |
-| ss_1v62_m40c | 1.934 MHz | 1.915 MHz | +1.01% | 19.5, 19.5 | 0.700 | 97.6 uV |
-| ff_1v98_85c | 2.040 MHz | 2.015 MHz | +1.27% | 18, 18 | 0.722 | 134.7 uV |
+| tt | 1.995 MHz | 1.996 MHz | -0.04% | 19.5, 20 | 0.711 | 116.0 uV |
+| ss_1v62_m40c | 1.959 MHz | 1.939 MHz | +1.01% | 21, 21 | 0.701 | 97.5 uV |
+| ff_1v98_85c | 2.042 MHz | 2.040 MHz | +0.13% | 18.5, 19 | 0.722 | 134.7 uV |
 
-The model freezes the same code as the transistors at each corner, so the error is in the filter
-at a given code. It reads about 1% high everywhere, which points to a term common to the corners,
-most likely the node capacitances taken with n1 and vout held exactly at vcm. The noise is given at
-each corner's own temperature, while the noise row is judged at 85 C on the transistors.
+At tt and ff the model freezes half a code below the transistors, which is about 1% of cutoff,
+so at equal codes it still reads about 1% high at every corner, as it did before the DAC was
+resized. That points to a term common to the corners, most likely the node capacitances taken
+with n1 and vout held exactly at vcm. The noise is given at each corner's own temperature, while
+the noise row is judged at 85 C on the transistors.
 
 ## Calibration logic
 
@@ -234,52 +264,55 @@ search, and that the frozen code, done and the quiet replica controls hold until
 before the clock runs and counts every unknown output bit on each clock edge through a whole
 calibration and a second reset (391 samples of 13 outputs, none unknown). The sign-off's planted
 logic fault drops the rounding term of the corrected mean. An Icarus run of `logic_tb` on a copy
-of commit da8b851 with that patch applied reported 290 failures.
+of commit b9d457a (base of 16 units) with that patch applied reported 289 failures.
 
 ## Code sweep
 
 `make code-sweep` steps the DAC through every code and both states of the half-unit cell on the
 extracted core and records the tail current, the replica's gm and ota1's gm at each point in
-*Code sweep*. Its runs on commit d9f1793 (tt, ss_1v62_m40c, ff_1v98_85c and
-the two extreme crossings, no mismatch) found gm rising at every one of the 127 steps at every run,
-from 18.0 uS at code 0 to 114.5 uS at code 63 at tt. The relative step shrinks from 7.2% at the
+*Code sweep*. Its runs on commit 26c7515 (tt, ss_1v62_m40c, ff_1v98_85c and the two extreme
+crossings, no mismatch) found gm rising at every one of the 127 steps at every run, from 31.1 uS
+at code 0 to 101.0 uS at code 63 at tt. The relative step of a half code shrinks from 2.7% at the
 bottom to 0.36% at the top.
 
 ![gm against code](code_sweep.png)
 
 ## Cutoff budget
 
-The cutoff error at a corner is the sum of the lines below. The Q line is computed from the
-measured Q, the tracking line is read from the tracking bench, and the rest is what remains of the
-measured error.
+The cutoff error of a part at a corner is the systematic error of the calibration, read at the
+continuous frozen code, plus the quantization of its frozen code and its own mismatch. The
+systematic part at the locked corners splits as below. The Q line is computed from the measured
+Q, the tracking line is read from the tracking bench at code 20, and the rest is what remains.
 
 | contributor | tt | ss | ff |
 |---|---|---|---|
-| Q away from 0.707, seen in the -3 dB point | -0.1% | -1.6% | +1.4% |
-| replica-to-filter tracking at code 19.5 | 0.0% | -0.2% | -0.2% |
-| threshold trim | -0.6% | -0.6% | -0.6% |
-| the rest (quantization, offset residual, exponent of gm), by difference | +0.2% | -1.9% | +0.1% |
-| measured cutoff error | -0.5% | -4.3% | +0.7% |
+| Q away from 0.707, seen in the -3 dB point | -0.05% | -1.53% | +1.46% |
+| replica-to-filter tracking at code 20 | +0.01% | -0.22% | -0.15% |
+| threshold trim | -0.60% | -0.60% | -0.60% |
+| the rest (offset residue, exponent of gm, the tracking away from code 20), by difference | +0.09% | -0.42% | +0.75% |
+| cutoff at the continuous code | -0.55% | -2.76% | +1.46% |
+| quantization of the frozen code | +0.33% | -0.28% | +0.52% |
+| cutoff after calibration | -0.22% | -3.03% | +1.99% |
 
-At ss, 1.62 V, -40 C both searches end on code 19, just below the crossing, so the quantization
-takes most of a half code there. A code step moves the cutoff by 2 to 4% (more at the low codes of
-the fast cold corner), and the corrected mean in half units halves that. Over the locked corners
-and the six crossings of *Corner crossings* (`make crossings` on commit d11d3bc, extracted core) the
-calibrated cutoff spans 1.915 to 2.041 MHz (-4.3% to +2.0%), or up to 2.087 MHz with the emulated
-offsets of the range_end bench, and Q spans 0.691 to 0.723. Every binding row holds at every
-crossing. Random mismatch adds to this, and its spread at tt is given above.
+Over the locked corners, the six crossings and the four offset cases the cutoff at the continuous
+code spans 1.934 to 2.069 MHz (-3.3% to +3.5%). The budget asked for +/-1.5%, and most of the
+difference is the MIM corner, which moves the mirror pole against w0 (*Matching of the
+transconductors*, section Q over the corners). Random mismatch adds a sigma of 1.8 to 2.4% at the
+locked corners (see *Mismatch*).
 
 ## Layout
 
 gmc_core is drawn by `layout/gmc_core.tcl` in Magic from the kit's device generators, with every
-size read from `layout/gmc_core_sizes.tcl` (`make layout`). The block measures 205.8 by 283.6 um
-(58,405 um2). Devices that must match across transconductors share rows: the tails and the tail
+size read from `layout/gmc_core_sizes.tcl` (`make layout`). The block measures 206.7 by 286.6 um
+(59,226 um2). Devices that must match across transconductors share rows: the tails and the tail
 diode are spread over three tail rows, and every input pair and both dummy pairs sit in one input
 row. Each transconductor has its own PMOS and NMOS rows, because a mirror ratio depends only on
 the devices inside one transconductor. Every matched group has its centroid on the block's axis,
 and the outer tail rows hold equal counts, so the groups are centred vertically on the middle one.
 C1, C2 and C_rep are drawn as two units each in one row (c1 c2 c_rep c_rep c2 c1) above the
-transistors. Ports are labelled on a metal2 spine at the left edge.
+transistors. Ports are labelled on a metal2 spine at the left edge. The replica's tail parts, its
+cascode-bias sink and the dummy tails share the tail rows with the filter's, but their gates are
+wired to rep_tail, a port of their own, so that they can be switched off after calibration.
 
 ![Layout of gmc_core](layout.png)
 
@@ -298,6 +331,9 @@ The figures sum every wiring capacitance on a net, to ground and coupling, from
 `signoff extract signoff/gmc_core.toml gmc_core` on commit 5f246b3. About 34 fF of each unit
 dp and dn and 14 fF of each mirror node is inside the device cells (poly heads, contacts and the
 metal1 on each strip). The drawn mirror nodes moved the mirror pole from 14.7 to 13.1 MHz at tt.
+Since rep_tail was drawn (commit 6b4e45e), the same extraction gives 234.7 fF of wiring on
+rep_tail, 61.4 fF of it coupling to itail, and 310.6 fF on itail, against 404.8 fF on itail
+before.
 
 Magic also reports about 0.089 fF per um2 of MIM area between the two plates of each capacitor,
 on top of the MIM device, which is 4.4% of its value. All three capacitors carry the same share,
@@ -325,6 +361,9 @@ flow repairs with a margin of 0.1 ns. The figures come from `make flow` on commi
 
 ## Limitations
 
-The open items are listed in `signoff/pending`. Only gmc_core is drawn. The bias mirror, DAC, switches,
-multiplexer and comparator are simulated as schematics with estimated wire loads, and the
-block has no top-level layout.
+The open items are listed in `signoff/pending`. Only gmc_core is drawn. The bias mirror, DAC,
+switches, multiplexer and comparator are simulated as schematics with estimated wire loads, and
+the block has no top-level layout. The specification's mismatch row at tt (fc_cal_mismatch) puts
+28 of 30 model samples inside 1.9 to 2.1 MHz on the present draws and stands on the open list
+with the analysis in *Matching of the transconductors*. A part away from tt with its own
+mismatch does not always stay within 5%: 22 of 30 samples do at ss, 1.62 V, -40 C.

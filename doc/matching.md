@@ -64,6 +64,32 @@ output copy used to sit 22 mV above its Vdsat at ss, so its current followed the
 whose small diode then held 62% of sigma(gm)^2 at that corner. With each copy at its twin's Vds
 and more room under the cascode, that share fell to 4%.
 
+## How far 30 samples can be trusted
+
+Every device of a netlist draws its mismatch in netlist order, so adding or removing a device
+before the core gives every later device a new draw and the 30 samples become another set. The
+changes to the DAC (ten more base units, seven more diode units) and the replica's tail switch
+did that, and two rows that the old draws had met by a small margin missed on the new ones. To
+tell a draw from a design change, the circuit of commit c9cd31b was run again with 40 unconnected
+devices placed at the top of the bias mirror, which changes nothing but the draws (tracking and
+model_mc at tt, 30 samples, extracted core).
+
+| figure | circuit of c9cd31b, its own draws (CI runs of 5f246b3 and 337c66b) | circuit of c9cd31b, draws shifted | d74b438, its own draws (CI run) |
+|---|---|---|---|
+| replica offset sigma | 1.49 mV | 2.26 mV | 2.45 mV |
+| cutoff against the replica, sigma | 1.94% | 1.56% | 1.66% |
+| model_mc cutoff, least and greatest | 1.914 and 2.064 MHz | 1.882 and 2.118 MHz | 1.913 and 2.114 MHz |
+| model_mc samples inside 1.9 to 2.1 MHz | 30 of 30 | 28 of 30 | 28 of 30 |
+
+The old circuit misses both rows on shifted draws, just as the new one does, so the earlier
+passes were single draws. On the new netlist the replica's tail switch was also bypassed (the
+core's rep_tail tied to itail) with the draws left as they were, and the tracking figures came out
+the same to three digits (2.45 mV, 1.66%), so the switch adds no error of its own. With a cutoff
+sigma near 2% and its mean at 1.998 MHz, one sample leaves 1.9 to 2.1 MHz with a probability of
+about 1.4%, and a set of 30 lands whole about two times in three. The specification's mismatch row
+at tt therefore rests on the floor of the random line described above, and it is on the open list
+with these records.
+
 ## Range at the slow hot end
 
 The step that gave the best matching (1.50%) failed the range-end check. At ss, 1.62 V, 85 C its

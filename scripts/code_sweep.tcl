@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches columns.tcl]
 source [file join $root scripts run_source.tcl]
+source [file join $root scripts side_by_side.tcl]
 
 set points 128
 set table_columns {point code half itail gm_replica gm_filter}
@@ -142,52 +143,14 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
     }
     set plot [file rootname $results].png
 
-    # Runs side by side, one core each. The temperature is pinned as in the crossings, so
-    # that a row's at key could never add another.
-    proc start_run {name} {
-        global runs work config running
-        set run [dict get $runs $name]
-        set command [list signoff sim $config code_sweep --corner [dict get $run corner] \
-            --samples 0 -j 1 --at temp=[dict get $run temp] --out [file join $work $name]]
-        set log [open [file join $work $name.log] w]
-        set channel [open |[concat $command {2>@1}] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finish_run $name $channel $log]
-        dict set running $name [clock seconds]
-        puts "$name started"
-    }
-
-    proc finish_run {name channel log} {
-        global running
-        puts -nonewline $log [read $channel]
-        if {![eof $channel]} return
-        fconfigure $channel -blocking 1
-        # signoff's status decides nothing; the printout and the table do
-        catch {close $channel}
-        close $log
-        puts "$name done in [expr {[clock seconds] - [dict get $running $name]}] s"
-        dict unset running $name
-        set ::finished 1
-    }
-
+    # The temperature is pinned as in the crossings, so that a row's at key could never add another
     if {!$tabulate_only} {
-        file mkdir $work
-        set source [run_source]
-        set running [dict create]
-        set waiting [dict keys $runs]
-        set started [clock seconds]
-        while {[llength $waiting] || [dict size $running]} {
-            while {[llength $waiting] && [dict size $running] < $cores} {
-                set name [lindex $waiting 0]
-                set waiting [lrange $waiting 1 end]
-                set out [open [file join $work $name.source] w]
-                puts $out $source
-                close $out
-                start_run $name
-            }
-            vwait ::finished
+        set commands [dict create]
+        dict for {name run} $runs {
+            dict set commands $name [list signoff sim $config code_sweep --corner [dict get $run corner] \
+                --samples 0 -j 1 --at temp=[dict get $run temp] --out [file join $work $name]]
         }
-        puts "code_sweep: every run done in [expr {[clock seconds] - $started}] s"
+        run_side_by_side $commands $work $cores [run_source] code_sweep
     }
 
     # Tables, figures and failures

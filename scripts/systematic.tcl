@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts run_source.tcl]
+source [file join $root scripts side_by_side.tcl]
 source [file join $root scripts crossings.tcl]
 source [file join $root benches model.tcl]
 cd $root
@@ -99,51 +100,13 @@ proc run_figures {text bench corner} {
     error "no figures printed ($last)"
 }
 
-# Runs side by side, each on one core. signoff's status decides nothing, since a missed stretch row
-# alone makes it exit non-zero; the printout does.
-proc start_run {name} {
-    global cases study running
-    set command [concat [command_of [dict get $cases $name]] [list --out [file join $study $name]]]
-    set log [open [file join $study $name.log] w]
-    set channel [open |[concat $command {2>@1}] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finish_run $name $channel $log]
-    dict set running $name [clock seconds]
-    puts "$name started"
-}
-
-proc finish_run {name channel log} {
-    global running
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    close $log
-    puts "$name done in [expr {[clock seconds] - [dict get $running $name]}] s"
-    dict unset running $name
-    set ::finished 1
-}
-
 if {!$tabulate_only} {
     write_scratch_config
-    file mkdir $study
-    set source [run_source]
-    set running [dict create]
-    set waiting [dict keys $cases]
-    set started [clock seconds]
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $cores} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            file delete -force [file join $study $name]
-            set out [open [file join $study $name.source] w]
-            puts $out $source
-            close $out
-            start_run $name
-        }
-        vwait ::finished
+    set commands [dict create]
+    dict for {name case} $cases {
+        dict set commands $name [concat [command_of $case] [list --out [file join $study $name]]]
     }
-    puts "systematic: every run done in [expr {[clock seconds] - $started}] s"
+    run_side_by_side $commands $study $cores [run_source] systematic
 }
 
 # Figures and failures

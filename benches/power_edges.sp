@@ -1,9 +1,9 @@
-power-down edges: tail lines after done rises and after reset, and the replica ramp across them, code 19.5
+power-down edges: tail lines after done rises and after reset, and the replica ramp across them, code 20
 .option num_threads=1
 * Trapezoidal integration leaves a step-to-step ringing of up to 0.6% on the sensed currents,
 * three times the settling band, so gear is used here.
 .option method=gear
-.param held_code = 39
+.param held_code = 40
 .include $ROOT/benches/gmc_lpf_analog.inc
 .include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_held.inc

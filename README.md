@@ -6,7 +6,9 @@ calibration holds within 5% over process, supply (1.62 to 1.98 V) and temperatur
 The biquad has three symmetrical current-mirror transconductors and two MIM capacitors near 4 pF. A
 replica gm-C integrator is timed against the 10 MHz clock, a StrongARM comparator judges its ramp,
 and a successive-approximation search in SystemVerilog sets one 6-bit tail DAC that feeds every
-transconductor, so Q stays put while the cutoff moves. Every analog block is one SPICE subcircuit
+transconductor, so Q stays put while the cutoff moves. Once the code is frozen the replica, its
+dummy loads and the DAC's unused units are switched off, and the filter draws about 150 uA at tt.
+Every analog block is one SPICE subcircuit
 in `cells/`, and the filter core with its replica is drawn in Magic (`layout/`) and signed off as
 extracted.
 
@@ -25,7 +27,7 @@ extracted.
   └─────▲─────┘                       │                    │ cmp_out
         │ step, pol            ┌──────┴───────────────┐    │
         └──────────────────────┤ gmc_cal (SystemVerilog)◄──┘
-          rep_rst, cmp_clk     └──────▲───────────────┘
+    rep_rst, cmp_clk, done └──────▲───────────────┘
                                       clk, rst_n
 ```
 

@@ -179,13 +179,13 @@ cover all three. Every sample calibrated without cal_err.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
-| samples within 1.9 to 2.1 MHz | TT_INSIDE | 22 of 30 | 30 of 30 |
-| least and greatest cutoff (MHz) | TT_RANGE | 1.833 and 2.031 | 1.978 and 2.097 |
-| mean and sigma of the cutoff | TT_MEAN | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
-| the same at the continuous code | TT_CONT | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
-| nominal run, no mismatch | TT_NOMINAL | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
+| samples within 1.9 to 2.1 MHz | 30 of 30 | 22 of 30 | 30 of 30 |
+| least and greatest cutoff (MHz) | 1.930 and 2.055 | 1.833 and 2.031 | 1.978 and 2.097 |
+| mean and sigma of the cutoff | 1.984 MHz and 1.74% | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
+| the same at the continuous code | 1.984 MHz and 1.67% | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
+| nominal run, no mismatch | 1.996 MHz, code 20 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
 
-TT_SOURCE The ss and ff runs are on the design of commit f0261d7.
+All three runs are on the circuits of commit f0261d7, which later commits leave unchanged.
 
 At the slow cold corner the nominal part sits at 1.945 MHz at its continuous code, 2.8% low,
 because the MIM capacitance is at its high corner there (see *Systematic cutoff error*). With a
@@ -202,23 +202,25 @@ level 1.5 mV above vth_lo as below it, in the circuit, while its own bench reads
 found and the finding is on the open list.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
-mismatch runs of the extracted core. The model_mc bench run on commit da8b851 (`signoff sim
-signoff/gmc_lpf.toml model_mc --corner tt --samples 30`) put every one of the 30 samples inside
-1.9 to 2.1 MHz.
+mismatch runs of the extracted core. In the CI run of commit d74b438 it put 28 of the 30 samples
+inside 1.9 to 2.1 MHz, and the row is on the open list (see *Matching of the transconductors*
+for why a set of 30 samples lands whole only about two times in three at this sigma).
 
-| figure | model (model_mc) | transistors (make mismatch) |
+| figure | model (model_mc, CI run of d74b438) | transistors (make mismatch at tt) |
 |---|---|---|
-| least and greatest cutoff | 1.914 and 2.064 MHz | 1.901 and 2.063 MHz |
-| mean and sigma | 1.989 MHz and 1.82% | 1.982 MHz and 2.18% |
-| frozen codes | 18 to 20 | 18 to 20 |
-| Q | 0.697 to 0.720 | 0.695 to 0.718 |
-| replica offset sigma | 1.67 mV | 1.49 mV (tracking bench) |
+| samples within 1.9 to 2.1 MHz | 28 of 30 | 30 of 30 |
+| least and greatest cutoff | 1.913 and 2.114 MHz | 1.930 and 2.055 MHz |
+| mean and sigma | 1.998 MHz and 2.05% | 1.984 MHz and 1.74% |
+| frozen codes | 18 to 21 | 18.5 to 21 |
+| Q | 0.695 to 0.729 | 0.694 to 0.716 |
+| replica offset sigma | 2.10 mV | 2.45 mV (tracking bench) |
 
 The two runs draw their mismatch in different netlists, so sample n of one is not sample n of the
-other and only the spreads compare. The model's mean sits about 1% above the transistors', the same
-offset that model_fc shows at every corner. Its sigma is lower because the model leaves out the
-mismatch of the multiplexer, the reset switch's charge injection and the ramp's dependence on the
-output level.
+other and only the spreads compare. The model's mean sits 0.7% above the transistors', close to
+the offset that model_fc shows at equal codes. Its sigma is now the larger of the two, where it
+was the smaller on the earlier draws (1.82% against 2.18%), so on 30 samples the two sigmas agree
+only to their sampling spread. The model leaves out the mismatch of the multiplexer, the reset
+switch's charge injection and the ramp's dependence on the output level.
 
 ## Real-number model
 

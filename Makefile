@@ -106,11 +106,17 @@ code-sweep: all
 systematic: all
 	tclsh scripts/systematic.tcl -j $(JOBS) $(if $(CASES),-cases "$(CASES)") doc/systematic.md
 
-# gmc_core drawn from the kit's device generators
-layout: build/layout/gmc_core.gds
+# Drawn blocks, each from its own script in layout/ on the kit's device generators and the
+# Magic calls of layout/common.tcl
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,\
+    $(filter-out layout/common.tcl layout/%_sizes.tcl,$(wildcard layout/*.tcl)))
 
-build/layout/gmc_core.gds: layout/gmc_core.tcl layout/gmc_core_sizes.tcl | tools
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_core.tcl
+layout: $(LAYOUTS)
+
+build/layout/gmc_core.gds: layout/gmc_core_sizes.tcl
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl | tools
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # Datasheet plots from the last sign-off run, and the drawn core
 plots: build/layout/gmc_core.gds

@@ -157,8 +157,8 @@ systematic` on commit f0261d7 and agree with the CI run named above.
 | replica offset from its two ramps (mV) | 0.03 | 0.15 | -0.07 | -0.5 to 0.5 |
 | filter w0 against the replica's gm/C at code 20 (%) | 0.01 | -0.22 | -0.15 | |
 | cutoff against the replica's ramp at code 20 (%) | 0.03 | -2.30 | 2.20 | |
-| comparator decision time, 1 mV overdrive (ns) | 8.98 | 10.57 | 7.56 | 30 (plan) |
-| worst switch R_on times load (ns) | 0.49 | 1.22 | 0.22 | 2 (plan) |
+| comparator decision time, 1 mV overdrive (ns) | 8.98 | 10.57 | 7.56 | 30 (project) |
+| worst switch R_on times load (ns) | 0.49 | 1.22 | 0.22 | 2 (project) |
 
 Mismatch runs of 30 samples at tt give a comparator offset sigma of 2.22 mV (limit 5 mV), a sigma
 of 0.056 mV for the change of that offset between the two decision levels, a replica offset

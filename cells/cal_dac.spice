@@ -181,32 +181,4 @@ Xbase_14 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.4
 Xbase_15 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 Xbase_16 cell_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 
-* wiring
-Cw_vbp vbp vss 23f $ estimated wire load
-Cw_itail itail vss 8f $ estimated wire load
-Cw_tail_b5 tail_b5 vss 2f $ estimated wire load
-Cw_tail_b4 tail_b4 vss 2f $ estimated wire load
-Cw_tail_b3 tail_b3 vss 2f $ estimated wire load
-Cw_tail_b2 tail_b2 vss 2f $ estimated wire load
-Cw_tail_b1 tail_b1 vss 2f $ estimated wire load
-Cw_tail_b0 tail_b0 vss 2f $ estimated wire load
-Cw_tail_bh tail_bh vss 2f $ estimated wire load
-Cw_dump_b5 dump_b5 vss 2f $ estimated wire load
-Cw_dump_b4 dump_b4 vss 2f $ estimated wire load
-Cw_dump_b3 dump_b3 vss 2f $ estimated wire load
-Cw_dump_b2 dump_b2 vss 2f $ estimated wire load
-Cw_dump_b1 dump_b1 vss 2f $ estimated wire load
-Cw_dump_b0 dump_b0 vss 2f $ estimated wire load
-Cw_dump_bh dump_bh vss 2f $ estimated wire load
-Cw_cell5 cell5 vss 10f $ estimated wire load
-Cw_cell4 cell4 vss 6f $ estimated wire load
-Cw_cell3 cell3 vss 4f $ estimated wire load
-Cw_cell2 cell2 vss 3f $ estimated wire load
-Cw_cell1 cell1 vss 2f $ estimated wire load
-Cw_cell0 cell0 vss 2f $ estimated wire load
-Cw_half_mid half_mid vss 1f $ estimated wire load
-Cw_cell_half cell_half vss 2f $ estimated wire load
-Cw_cell_base cell_base vss 6f $ estimated wire load
-Cw_done_b done_b vss 4f $ estimated wire load
-Cw_rep_tail rep_tail vss 10f $ estimated wire load
 .ends cal_dac

@@ -393,6 +393,24 @@ foreach band $bands {
     append_to riser_ys $supply $ty
 }
 
+# Substrate ring around the block, strapped in metal1 and tied to the NMOS row's tap strip
+set rx1 [expr {[dict get $supply_x vss] - 1.2}]
+set ry1 -0.7
+set rx2 [expr {$right_edge + 1.2}]
+set ry2 [expr {$top_y + 1.2}]
+set_box $rx1 $ry1 $rx2 $ry2
+sky130::subconn_guard_draw
+foreach {x1 y1 x2 y2} [list $rx1 $ry1 $rx2 $ry1  $rx1 $ry2 $rx2 $ry2  $rx1 $ry1 $rx1 $ry2 \
+        $rx2 $ry1 $rx2 $ry2] {
+    draw m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+    if {$y1 == $y2} {
+        draw mcon [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
+    } else {
+        draw mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
+    }
+}
+draw m1 $rx1 [expr {$tap_y(n_row) - 0.2}] [expr {$rx1 + 1.2}] [expr {$tap_y(n_row) + 0.2}]
+
 foreach link $links {
     lassign $link band x1 x2 y
     draw m1 $x1 [expr {$tap_y($band) + 0.1}] $x2 [expr {$device_y($band) + $y + 0.01}]

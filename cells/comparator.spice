@@ -2,6 +2,7 @@
 .subckt comparator inp inn clk out vdd vss
 
 * input pair and tail
+* Each side is drawn as two parts of two fingers, interleaved ABBA between dummies.
 * The tail is long and narrow, so the pair integrates in weak inversion at a few uA. We do this
 * to keep kickback small: a strong tail put about 9 mV onto the 4.6 pF replica node and a larger
 * dip onto the resistive threshold side, which gave an offset that moved with common mode.
@@ -38,15 +39,4 @@ Xnor_outb_n1 outb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 Xnor_outb_n2 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the out gate
 Xnor_outb_p1 nor_outb_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the out gate
 Xnor_outb_p2 outb out nor_outb_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the out gate
-
-Cw_dp dp vss 2f $ estimated wire load
-Cw_dn dn vss 2f $ estimated wire load
-Cw_outp outp vss 3f $ estimated wire load
-Cw_outn outn vss 3f $ estimated wire load
-Cw_tail tail vss 2f $ estimated wire load
-Cw_outb outb vss 2f $ estimated wire load
-Cw_set set vss 1f $ estimated wire load
-Cw_reset reset vss 1f $ estimated wire load
-Cw_nor_out_mid nor_out_mid vss 0.5f $ estimated wire load
-Cw_nor_outb_mid nor_outb_mid vss 0.5f $ estimated wire load
 .ends comparator

@@ -126,3 +126,238 @@ proc write_layout {name} {
     puts [format "%s: %.2f x %.2f um, %d DRC errors" $name $width $height $errors]
     return [list $width $height $errors]
 }
+
+# Rows of generator devices wired through channels
+# A row item is {id device params nets}: nets names each source and drain strip from left to
+# right, then the gate; {- width} leaves a space. Gates face one channel and strips the other. A pin on the row's ring
+# net runs straight to the ring in metal1; every other pin drops a metal2 stub to its net's
+# metal3 track, and a net in several channels is joined by a metal4 riser.
+set tracks [dict create]
+set track_span [dict create]
+set stubs [dict create]
+
+proc device_cell {device params} {
+    global device_info
+    set name $device
+    foreach {key value} $params {append name _$key[string map {. p} $value]}
+    if {[info exists device_info($name)]} {return $name}
+    set layers [generator_cell $name $device [dict merge {guard 0} $params]]
+
+    # an mcon within the channel's height sits on a strip, any other on a gate
+    set gate_rects {}
+    foreach layer {nmos pmos nmoslvt pmoslvt} {
+        if {[dict exists $layers $layer]} {lappend gate_rects {*}[dict get $layers $layer]}
+    }
+    lassign [bounds $gate_rects] cx1 cy1 cx2 cy2
+    set strips {}
+    set gates {}
+    foreach rect [dict get $layers viali] {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 > $cy1 && $y2 < $cy2} {
+            lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        } else {
+            lappend gates $rect
+        }
+    }
+    set device_info($name) [dict create bounds [cell_bounds $layers] \
+        strips [lsort -real -index 0 $strips] gate [bounds $gates]]
+    return $name
+}
+
+# Width and height range of a row with gap between its devices
+proc row_extent {items gap} {
+    global device_info
+    set width [expr {-$gap}]
+    set low 0
+    set high 0
+    foreach item $items {
+        lassign $item id device params
+        if {$id eq "-"} {
+            set width [expr {$width + $device}]
+            continue
+        }
+        lassign [dict get $device_info([device_cell $device $params]) bounds] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+        set low [expr {min($low, $y1)}]
+        set high [expr {max($high, $y2)}]
+    }
+    return [list $width $low $high]
+}
+
+# Places a row centred on x at height y; returns its pins {net x y side kind}, side up or down
+# and kind strip or gate
+proc place_row {items x y gap gate_side} {
+    global device_info
+    set strip_side [expr {$gate_side eq "up" ? "down" : "up"}]
+    set x [expr {$x - [lindex [row_extent $items $gap] 0] / 2.0}]
+    set pins {}
+    foreach item $items {
+        lassign $item id device params nets
+        if {$id eq "-"} {
+            set x [expr {$x + $device}]
+            continue
+        }
+        set cell [device_cell $device $params]
+        set info $device_info($cell)
+        lassign [dict get $info bounds] bx1 by1 bx2 by2
+        set x0 [on_grid [expr {$x - $bx1}]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${x0}um [on_grid $y]um
+        identify $id
+        set x [expr {$x0 + $bx2 + $gap}]
+
+        foreach strip [dict get $info strips] net [lrange $nets 0 end-1] {
+            lassign $strip sx sy1 sy2
+            set sy [expr {$strip_side eq "up" ? $sy2 - 0.13 : $sy1 + 0.13}]
+            lappend pins [list $net [expr {$x0 + $sx}] [expr {$y + $sy}] $strip_side strip]
+        }
+
+        # one metal1 bar across the finger gates
+        lassign [dict get $info gate] gx1 gy1 gx2 gy2
+        draw m1 [expr {$x0 + $gx1 - 0.06}] [expr {$y + $gy1 - 0.03}] \
+            [expr {$x0 + $gx2 + 0.06}] [expr {$y + $gy2 + 0.03}]
+        lappend pins [list [lindex $nets end] [expr {$x0 + ($gx1 + $gx2) / 2.0}] \
+            [expr {$y + ($gy1 + $gy2) / 2.0}] $gate_side gate]
+    }
+    return $pins
+}
+
+# A new cell with the rows stacked from the bottom, each row in a ring of its own width
+# {x1 x2} and with a channel below it and one or more above. A row is {items gate_side
+# ring_net type below above}. Returns the rings' x1 x2 and then each ring's y1 y2.
+proc stack_rows {cell rows channel_nets gap margin pitch} {
+    set half_width 0
+    foreach row $rows {
+        set half_width [expr {max($half_width, [lindex [row_extent [lindex $row 0] $gap] 0] / 2.0)}]
+    }
+    set x1 [expr {-$half_width - $margin}]
+    set x2 [expr {$half_width + $margin}]
+
+    # vertical plan; device cells are all made before the top cell is opened
+    set first [lindex $rows 0 4]
+    set y [channel $first [dict get $channel_nets $first] 0 $pitch]
+    set rings {}
+    set centres {}
+    foreach row $rows {
+        lassign $row items gate_side ring_net type below above
+        lassign [row_extent $items $gap] width low high
+        lappend centres [expr {$y + $margin - $low}]
+        lappend rings [list $y [expr {$y + $high - $low + 2 * $margin}]]
+        set y [lindex $rings end 1]
+        foreach channel $above {
+            set y [channel $channel [dict get $channel_nets $channel] $y $pitch]
+        }
+    }
+
+    fresh_cell $cell
+    foreach row $rows ring $rings centre $centres {
+        lassign $row items gate_side ring_net type below above
+        ring $x1 [lindex $ring 0] $x2 [lindex $ring 1] $type
+        wire_pins [place_row $items 0 $centre $gap $gate_side] [list $below [lindex $above 0]] \
+            $ring_net $ring
+    }
+    return [list $x1 $x2 {*}$rings]
+}
+
+# Tap ring on the edges of the box, from the kit's tap and well procedures, strapped in metal1;
+# type pfet puts the box in an n-well
+proc ring {x1 y1 x2 y2 type} {
+    set_box $x1 $y1 $x2 $y2
+    if {$type eq "pfet"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        draw m1 [expr {$u1 - 0.115}] [expr {$v1 - 0.115}] [expr {$u2 + 0.115}] [expr {$v2 + 0.115}]
+    }
+    foreach {u1 v1 u2 v2} [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1 \
+            [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2 \
+            $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}] \
+            $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]] {
+        draw mcon [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+}
+
+# Tracks of a channel, bottom to top from y with the given pitch; returns the channel's top
+proc channel {name nets y pitch} {
+    global tracks
+    foreach net $nets {
+        set y [expr {$y + $pitch}]
+        dict set tracks $name $net [on_grid $y]
+    }
+    return [expr {$y + $pitch}]
+}
+
+# Pins of a row to their channels, the ring net to the ring at ring_y {down up}
+proc wire_pins {pins channels ring_net ring_y} {
+    global tracks track_span stubs
+    foreach pin $pins {
+        lassign $pin net x y side kind
+        set index [expr {$side eq "up"}]
+        if {$net eq $ring_net} {
+            draw m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex $ring_y $index]
+            continue
+        }
+        set channel [lindex $channels $index]
+        set ty [dict get $tracks $channel $net]
+        if {$kind eq "gate"} {
+            via via1 $x $y
+        } else {
+            # upright pads, so that strips 0.44 um apart can both take one at the same height
+            draw m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+            paint m2
+            draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+        via via2 $x $ty
+        append_to track_span "$channel $net" $x
+        if {![dict exists $stubs $channel]} {dict set stubs $channel {}}
+        foreach stub [dict get $stubs $channel] {
+            lassign $stub other ox oy1 oy2
+            if {$other ne $net && abs($ox - $x) < 0.42 &&
+                    min($oy2, max($y, $ty)) > max($oy1, min($y, $ty)) - 0.52} {
+                error "stubs of $net and $other cross in $channel near x $x"
+            }
+        }
+        dict lappend stubs $channel [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+    }
+}
+
+# A metal4 riser at x through every track of net
+proc riser {net x} {
+    global tracks track_span
+    set ys {}
+    dict for {channel nets} $tracks {
+        if {![dict exists $nets $net]} continue
+        set ty [dict get $nets $net]
+        via via3 $x $ty
+        lappend ys $ty
+        append_to track_span "$channel $net" $x
+    }
+    draw m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# Tracks on metal3; the nets of each pair in pairs run over the same span
+proc draw_tracks {pairs} {
+    global tracks track_span
+    dict for {channel nets} $tracks {
+        dict for {net ty} $nets {
+            set xs [dict get $track_span "$channel $net"]
+            foreach pair $pairs {
+                if {$net ni $pair} continue
+                foreach other $pair {
+                    if {[dict exists $track_span "$channel $other"]} {
+                        lappend xs {*}[dict get $track_span "$channel $other"]
+                    }
+                }
+            }
+            draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+        }
+    }
+}
+
+# A port label on a small box of metal
+proc port_label {net layer x y index} {
+    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+    port make $index
+}

@@ -19,7 +19,4 @@ Xinv_p rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * directly it would fill its channel from the level source and compensate nothing.
 Xlate_n rst_late rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the PMOS dummy gate
 Xlate_p rst_late rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for a balanced edge
-
-Cw_rst_b rst_b vss 3f $ estimated wire load
-Cw_rst_late rst_late vss 2f $ estimated wire load
 .ends reset_switch

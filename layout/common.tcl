@@ -150,18 +150,29 @@ proc device_cell {device params} {
     }
     lassign [bounds $gate_rects] cx1 cy1 cx2 cy2
     set strips {}
-    set gates {}
+    set gates [dict create up {} down {}]
     foreach rect [dict get $layers viali] {
         lassign $rect x1 y1 x2 y2
         if {$y1 > $cy1 && $y2 < $cy2} {
             lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
         } else {
-            lappend gates $rect
+            dict lappend gates [expr {$y1 > $cy2 ? "up" : "down"}] $rect
         }
     }
-    set device_info($name) [dict create bounds [cell_bounds $layers] \
-        strips [lsort -real -index 0 $strips] gate [bounds $gates]]
+    set info [dict create bounds [cell_bounds $layers] strips [lsort -real -index 0 $strips]]
+    dict for {side rects} $gates {
+        if {[llength $rects]} {dict set info gate_$side [bounds $rects]}
+    }
+    set device_info($name) $info
     return $name
+}
+
+# Short multi-finger devices get gate contacts on both sides from the generator. Both are
+# joined in metal1 just beyond the device's right end, which needs this much more room.
+proc loop_room {cell} {
+    global device_info
+    expr {[dict exists $device_info($cell) gate_up] && [dict exists $device_info($cell) gate_down]
+        ? 0.4 : 0.0}
 }
 
 # Width and height range of a row with gap between its devices
@@ -176,8 +187,9 @@ proc row_extent {items gap} {
             set width [expr {$width + $device}]
             continue
         }
-        lassign [dict get $device_info([device_cell $device $params]) bounds] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap}]
+        set cell [device_cell $device $params]
+        lassign [dict get $device_info($cell) bounds] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap + [loop_room $cell]}]
         set low [expr {min($low, $y1)}]
         set high [expr {max($high, $y2)}]
     }
@@ -186,7 +198,7 @@ proc row_extent {items gap} {
 
 # Places a row centred on x at height y; returns its pins {net x y side kind}, side up or down
 # and kind strip or gate
-proc place_row {items x y gap gate_side} {
+proc place_row {items x y gap gate_side ring_net} {
     global device_info
     set strip_side [expr {$gate_side eq "up" ? "down" : "up"}]
     set x [expr {$x - [lindex [row_extent $items $gap] 0] / 2.0}]
@@ -204,7 +216,7 @@ proc place_row {items x y gap gate_side} {
         box values 0 0 0 0
         getcell $cell child 0 0 parent ${x0}um [on_grid $y]um
         identify $id
-        set x [expr {$x0 + $bx2 + $gap}]
+        set x [expr {$x0 + $bx2 + $gap + [loop_room $cell]}]
 
         foreach strip [dict get $info strips] net [lrange $nets 0 end-1] {
             lassign $strip sx sy1 sy2
@@ -212,12 +224,27 @@ proc place_row {items x y gap gate_side} {
             lappend pins [list $net [expr {$x0 + $sx}] [expr {$y + $sy}] $strip_side strip]
         }
 
-        # one metal1 bar across the finger gates
-        lassign [dict get $info gate] gx1 gy1 gx2 gy2
-        draw m1 [expr {$x0 + $gx1 - 0.06}] [expr {$y + $gy1 - 0.03}] \
-            [expr {$x0 + $gx2 + 0.06}] [expr {$y + $gy2 + 0.03}]
-        lappend pins [list [lindex $nets end] [expr {$x0 + ($gx1 + $gx2) / 2.0}] \
-            [expr {$y + ($gy1 + $gy2) / 2.0}] $gate_side gate]
+        # one metal1 bar across the finger gates on each side that has them
+        set loop [expr {[loop_room $cell] > 0}]
+        set loop_x [expr {$x0 + $bx2 + 0.3}]
+        set bars {}
+        foreach side {down up} {
+            if {![dict exists $info gate_$side]} continue
+            if {$loop && $side ne $gate_side && $ring_net in [lrange $nets 0 end-1]} {
+                error "$id: a strip on $ring_net would cross the gate bar on the strip side"
+            }
+            lassign [dict get $info gate_$side] gx1 gy1 gx2 gy2
+            set bar_x2 [expr {$loop ? $loop_x + 0.115 : $x0 + $gx2 + 0.06}]
+            draw m1 [expr {$x0 + $gx1 - 0.06}] [expr {$y + $gy1 - 0.03}] $bar_x2 [expr {$y + $gy2 + 0.03}]
+            lappend bars [expr {$y + ($gy1 + $gy2) / 2.0}]
+            if {$side eq $gate_side} {
+                lappend pins [list [lindex $nets end] [expr {$x0 + ($gx1 + $gx2) / 2.0}] \
+                    [expr {$y + ($gy1 + $gy2) / 2.0}] $gate_side gate]
+            }
+        }
+        if {$loop} {
+            draw m1 [expr {$loop_x - 0.115}] [lindex $bars 0] [expr {$loop_x + 0.115}] [lindex $bars 1]
+        }
     }
     return $pins
 }
@@ -253,7 +280,7 @@ proc stack_rows {cell rows channel_nets gap margin pitch} {
     foreach row $rows ring $rings centre $centres {
         lassign $row items gate_side ring_net type below above
         ring $x1 [lindex $ring 0] $x2 [lindex $ring 1] $type
-        wire_pins [place_row $items 0 $centre $gap $gate_side] [list $below [lindex $above 0]] \
+        wire_pins [place_row $items 0 $centre $gap $gate_side $ring_net] [list $below [lindex $above 0]] \
             $ring_net $ring
     }
     return [list $x1 $x2 {*}$rings]

@@ -80,7 +80,7 @@ foreach x [list $x1 $x2] {
 }
 
 # Risers, each pair mirrored about the axis
-foreach {net x} {tail 0 dp -2.0 dn 2.0 outn -1.0 outp 1.0 set -4.0 reset 4.0 outb -6.0 out 6.0} {
+foreach {net x} {tail 0 outn -1.2 outp 1.2 dp -3.4 dn 3.4 set -5.6 reset 5.6 outb -7.8 out 7.8} {
     riser $net $x
 }
 draw_tracks {{dp dn} {outp outn} {set reset} {out outb} {inp inn}}

@@ -128,10 +128,11 @@ proc write_layout {name} {
 }
 
 # Rows of generator devices wired through channels
-# A row item is {id device params nets}: nets names each source and drain strip from left to
-# right, then the gate; {- width} leaves a space. Gates face one channel and strips the other. A pin on the row's ring
-# net runs straight to the ring in metal1; every other pin drops a metal2 stub to its net's
-# metal3 track, and a net in several channels is joined by a metal4 riser.
+# A row item is {id device params nets}, where nets names each source and drain strip from
+# left to right and then the gate, and {- width} leaves a space. Gates face one channel and
+# strips the other. A pin on the row's ring net runs straight to the ring in metal1. Every
+# other pin drops a metal2 stub to its net's metal3 track, and a net in several channels is
+# joined by a metal4 riser.
 set tracks [dict create]
 set track_span [dict create]
 set stubs [dict create]
@@ -196,8 +197,8 @@ proc row_extent {items gap} {
     return [list $width $low $high]
 }
 
-# Places a row centred on x at height y; returns its pins {net x y side kind}, side up or down
-# and kind strip or gate
+# Places a row centred on x at height y and returns its pins {net x y side kind}, where side
+# is up or down and kind is strip or gate
 proc place_row {items x y gap gate_side ring_net} {
     global device_info
     set strip_side [expr {$gate_side eq "up" ? "down" : "up"}]
@@ -260,7 +261,8 @@ proc stack_rows {cell rows channel_nets gap margin pitch} {
     set x1 [expr {-$half_width - $margin}]
     set x2 [expr {$half_width + $margin}]
 
-    # vertical plan; device cells are all made before the top cell is opened
+    # Vertical plan. Every device cell is made here, before the top cell is opened, because
+    # making one loads it in place of the top cell.
     set first [lindex $rows 0 4]
     set y [channel $first [dict get $channel_nets $first] 0 $pitch]
     set rings {}
@@ -286,8 +288,8 @@ proc stack_rows {cell rows channel_nets gap margin pitch} {
     return [list $x1 $x2 {*}$rings]
 }
 
-# Tap ring on the edges of the box, from the kit's tap and well procedures, strapped in metal1;
-# type pfet puts the box in an n-well
+# Tap ring on the edges of the box, from the kit's tap and well procedures, strapped in
+# metal1. Type pfet puts the box in an n-well.
 proc ring {x1 y1 x2 y2 type} {
     set_box $x1 $y1 $x2 $y2
     if {$type eq "pfet"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
@@ -302,7 +304,7 @@ proc ring {x1 y1 x2 y2 type} {
     }
 }
 
-# Tracks of a channel, bottom to top from y with the given pitch; returns the channel's top
+# Tracks of a channel, bottom to top from y at the given pitch, and the channel's top
 proc channel {name nets y pitch} {
     global tracks
     foreach net $nets {
@@ -335,6 +337,8 @@ proc wire_pins {pins channels ring_net ring_y} {
         draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
         via via2 $x $ty
         append_to track_span "$channel $net" $x
+
+        # no other net's stub beside this one
         if {![dict exists $stubs $channel]} {dict set stubs $channel {}}
         foreach stub [dict get $stubs $channel] {
             lassign $stub other ox oy1 oy2
@@ -362,7 +366,7 @@ proc riser {net x} {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
-# Tracks on metal3; the nets of each pair in pairs run over the same span
+# Tracks on metal3, with both nets of each pair in pairs over the same span
 proc draw_tracks {pairs} {
     global tracks track_span
     dict for {channel nets} $tracks {

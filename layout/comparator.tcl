@@ -18,8 +18,8 @@ set small_p {w 0.42 l 0.15 nf 1 topc 0 botc 1}
 
 # Rows, left to right, nets as strips then gate
 # The input parts go ABBA between lvt dummies. The latch, precharge, buffer and NOR halves
-# mirror about the axis, outn's side on the left; the tail sits on the axis. Spaces put each
-# NMOS buffer and NOR gate under its PMOS twin, so that their gate stubs meet.
+# mirror about the axis with outn's side on the left, and the tail sits on the axis. Spaces
+# put each NMOS buffer and NOR gate under its PMOS twin, so that their gate stubs meet.
 set input_row [list \
     [list dummy_1 nfet_01v8_lvt $input_dummy {vss vss vss}] \
     [list in_p_1 nfet_01v8_lvt $input_part {tail dp tail inp}] \
@@ -61,6 +61,10 @@ set pmos_row [list \
 ]
 
 # Channels, bottom to top
+# Every channel is a palindrome of mirror nets, so that each net of a pair has the mirror
+# image of its twin's neighbours. The input drains have a channel of their own, joined to
+# the latch's by risers, because the ABBA pair does not mirror and its stubs would run
+# beside the latch's.
 set channel_nets {
     inputs {inn inp}
     pair {dp tail dn}
@@ -69,7 +73,7 @@ set channel_nets {
     pmos {nor_outb_mid outb set dp outn outp dn reset out nor_out_mid}
 }
 
-# Rows in their rings; the two NMOS rings join down both sides
+# Rows in their rings, the two NMOS rings joined down both sides
 lassign [stack_rows comparator [list \
     [list $input_row down vss nfet inputs {pair drains}] \
     [list $nmos_row up vss nfet drains gates] \

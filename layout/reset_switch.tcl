@@ -6,7 +6,7 @@ file mkdir build/layout
 cd build/layout
 
 # Device sizes, w per finger
-# Pass devices and dummies keep the schematic's 5 um fingers; only the drivers are single.
+# Pass devices and dummies keep the schematic's 5 um fingers, and each driver has one.
 set pass_n {w 5 l 0.15 nf 6 topc 1 botc 0}
 set dummy_n {w 5 l 0.15 nf 4 topc 1 botc 0}
 set driver_n {w 1 l 0.15 nf 1 topc 1 botc 0}

@@ -46,9 +46,4 @@ Xdiode_23 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd
 
 * off state
 Xpull_up vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: only has to hold vbp at vdd
-
-Cw_en_b en_b vss 2f $ estimated wire load
-Cw_vbp vbp vss 7f $ estimated wire load
-Cw_iref iref vss 3f $ estimated wire load
-Cw_ref_gate ref_gate vss 3f $ estimated wire load
 .ends bias_mirror

@@ -126,3 +126,228 @@ proc write_layout {name} {
     puts [format "%s: %.2f x %.2f um, %d DRC errors" $name $width $height $errors]
     return [list $width $height $errors]
 }
+
+# Rows and channels
+# The smaller blocks place kit devices in rows, each row inside a tap ring. Every pin reaches a
+# metal3 track in the channel above or below its row through a metal2 stub, and a metal2 spine
+# at the left joins a net's tracks in different channels and carries the port labels.
+set track_pitch 0.8
+set ring_margin 0.6
+set device_gap 0.4
+set pin_tracks [dict create]
+set spine_points [dict create]
+
+# A device from the kit's generator without a guard ring, with the metal1 of its pins in cell
+# um: strips {x y1 y2} from left to right and gate pads {x1 y1 x2 y2}.
+proc mos_cell {name device params} {
+    global mos_cells
+    set layers [generator_cell $name $device [dict merge $params {guard 0}]]
+    set gate_rects {}
+    foreach layer {nmos pmos nmoslvt pmoslvt} {
+        if {[dict exists $layers $layer]} {lappend gate_rects {*}[dict get $layers $layer]}
+    }
+    lassign [bounds $gate_rects] cx1 cy1 cx2 cy2
+    set strips {}
+    set pads {}
+    foreach rect [dict get $layers viali] {
+        lassign $rect x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$y > $cy1 && $y < $cy2} {
+            lappend strips [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
+        } else {
+            lappend pads [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] \
+                [expr {$y2 + 0.03}]]
+        }
+    }
+    set mos_cells($name) [dict create bounds [cell_bounds $layers] \
+        strips [lsort -real -index 0 $strips] pads [lsort -real -index 0 $pads]]
+    return $name
+}
+
+# Room left of a device: a device with several gate pads joins them left of its diffusion
+proc lead_space {cell} {
+    global mos_cells device_gap
+    expr {$device_gap + ([llength [dict get $mos_cells($cell) pads]] > 1 ? 0.6 : 0)}
+}
+
+# Places {id cell} items left to right from x, centred on one line, inside a tap ring on net
+# whose lower side is at y. Returns the y of the ring's upper side.
+proc place_row {net x y items} {
+    global mos_cells placed ring_margin ring_of
+    set height 0
+    foreach {id cell} $items {
+        lassign [dict get $mos_cells($cell) bounds] bx1 by1 bx2 by2
+        set height [expr {max($height, $by2 - $by1)}]
+    }
+    set middle [expr {$y + $ring_margin + $height / 2.0}]
+    set x1 $x
+    set x [expr {$x + $ring_margin}]
+    foreach {id cell} $items {
+        set info $mos_cells($cell)
+        lassign [dict get $info bounds] bx1 by1 bx2 by2
+        set x [expr {$x + [lead_space $cell]}]
+        set dx [on_grid [expr {$x - $bx1}]]
+        set dy [on_grid [expr {$middle - ($by1 + $by2) / 2.0}]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${dx}um ${dy}um
+        identify $id
+        set strips [lmap s [dict get $info strips] {
+            lassign $s sx sy1 sy2
+            list [expr {$sx + $dx}] [expr {$sy1 + $dy}] [expr {$sy2 + $dy}]
+        }]
+        set pads [lmap p [dict get $info pads] {
+            lassign $p px1 py1 px2 py2
+            list [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]
+        }]
+        set placed($id) [dict create strips $strips pads $pads middle $middle \
+            bounds [list [expr {$bx1 + $dx}] [expr {$by1 + $dy}] [expr {$bx2 + $dx}] [expr {$by2 + $dy}]]]
+        set x [expr {$bx2 + $dx}]
+    }
+    set box [list $x1 $y [expr {$x + $ring_margin}] [expr {$y + 2 * $ring_margin + $height}]]
+    foreach {id cell} $items {set ring_of($id) $box}
+    tap_ring $net {*}$box
+    return [lindex $box 3]
+}
+
+# Tap ring strapped in metal1; an nwell ring for vdd, a substrate ring otherwise. The middle of
+# its left side joins the spine.
+proc tap_ring {net x1 y1 x2 y2} {
+    global spine_points
+    set_box $x1 $y1 $x2 $y2
+    if {$net eq "vdd"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        draw m1 [expr {$u1 - 0.115}] [expr {$v1 - 0.115}] [expr {$u2 + 0.115}] [expr {$v2 + 0.115}]
+    }
+    foreach {u1 v1 u2 v2} [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1 \
+            [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2 \
+            $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}] $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]] {
+        draw mcon [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+    set y [on_grid [expr {($y1 + $y2) / 2.0}]]
+    via via1 $x1 $y
+    via via2 $x1 $y
+    append_to spine_points $net [list $x1 $y]
+}
+
+# Tracks of a channel from the lower ring at y, listed bottom up; returns the upper ring's y
+proc channel {name y nets} {
+    global track_pitch tracks
+    foreach net $nets {
+        set y [expr {$y + $track_pitch}]
+        dict set tracks $name $net [on_grid $y]
+    }
+    return [expr {$y + $track_pitch}]
+}
+
+# Via1 whose metal1 and metal2 stay 0.26 um wide, so that it fits a strip between fingers
+proc narrow_via1 {x y} {
+    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc stub {net channel x y} {
+    global tracks pin_tracks
+    set ty [dict get $tracks $channel $net]
+    narrow_via1 $x $y
+    draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    via via2 $x $ty
+    append_to pin_tracks "$channel $net" $x
+}
+
+# A pin to its net's track. pin is a strip's index or g; the via sits at the end of the strip
+# or the edge of the pad that faces the channel.
+proc wire {id pin net channel} {
+    global placed tracks
+    set up [expr {[dict get $tracks $channel $net] > [dict get $placed($id) middle]}]
+    if {$pin ne "g"} {
+        lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
+        stub $net $channel $x [expr {$up ? $y2 - 0.16 : $y1 + 0.16}]
+        return
+    }
+    set pads [dict get $placed($id) pads]
+    if {[llength $pads] == 1} {
+        lassign [lindex $pads 0] x1 y1 x2 y2
+        stub $net $channel [expr {($x1 + $x2) / 2.0}] [expr {$up ? $y1 + 0.16 : $y2 - 0.16}]
+        return
+    }
+
+    # several pads: a bar over each side's pads, joined left of the device
+    set x [expr {[lindex [dict get $placed($id) bounds] 0] - 0.45}]
+    set bars {}
+    foreach pad $pads {
+        lassign $pad x1 y1 x2 y2
+        set side [expr {$y1 > [dict get $placed($id) middle]}]
+        if {![dict exists $bars $side]} {dict set bars $side [list $y1 $y2 $x2]}
+        dict set bars $side [lreplace [dict get $bars $side] 2 2 $x2]
+    }
+    set ys {}
+    dict for {side bar} $bars {
+        lassign $bar y1 y2 x2
+        draw m1 [expr {$x - 0.13}] $y1 $x2 $y2
+        lappend ys $y1 $y2
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    draw m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    stub $net $channel $x [expr {$up ? $high - 0.16 : $low + 0.16}]
+}
+
+# A strip or gate pad straight to its row's ring in metal1
+proc to_ring {id pin side} {
+    global placed ring_of
+    lassign $ring_of($id) rx1 ry1 rx2 ry2
+    set ring [expr {$side eq "top" ? $ry2 : $ry1}]
+    if {$pin eq "g"} {
+        lassign [lindex [dict get $placed($id) pads] 0] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        draw m1 [expr {$x - 0.13}] [expr {$side eq "top" ? $y1 : $y2}] [expr {$x + 0.13}] $ring
+    } else {
+        lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
+        draw m1 [expr {$x - 0.115}] [expr {$side eq "top" ? $y1 : $y2}] [expr {$x + 0.115}] $ring
+    }
+}
+
+# Tracks in metal3 and the spine in metal2, one line a net at x from 1 um in steps of 0.8 um.
+# Every net on the spine joins it from each of its tracks, and ports are labelled at the top of
+# their lines in the order given.
+proc draw_tracks_and_spine {spine ports} {
+    global tracks pin_tracks spine_points
+    foreach net $spine {
+        set sx [expr {1.0 + 0.8 * [lsearch $spine $net]}]
+        dict for {channel nets} $tracks {
+            if {[dict exists $nets $net]} {
+                set ty [dict get $nets $net]
+                via via2 $sx $ty
+                append_to pin_tracks "$channel $net" $sx
+                append_to spine_points $net [list $sx $ty]
+            }
+        }
+    }
+    dict for {key xs} $pin_tracks {
+        lassign $key channel net
+        set ty [dict get $tracks $channel $net]
+        draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
+    }
+    foreach net $spine {
+        set sx [expr {1.0 + 0.8 * [lsearch $spine $net]}]
+        set ys {}
+        foreach point [dict get $spine_points $net] {
+            lassign $point px py
+            lappend ys $py
+            if {$px != $sx} {
+                draw m3 $sx [expr {$py - 0.15}] $px [expr {$py + 0.15}]
+                via via2 $sx $py
+            }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y1 + 1.0)}]
+        draw m2 [expr {$sx - 0.14}] $y1 [expr {$sx + 0.14}] $y2
+        if {$net in $ports} {
+            set_box [expr {$sx - 0.14}] [expr {$y2 - 0.4}] [expr {$sx + 0.14}] $y2
+            label $net c m2
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+}

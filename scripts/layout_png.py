@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 gds, layer_properties, png = sys.argv[1:4]
+width, height = (int(value) for value in (sys.argv[4:6] or (700, 960)))
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
@@ -13,4 +14,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 700, 960)
+view.save_image(png, width, height)

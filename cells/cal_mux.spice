@@ -44,12 +44,4 @@ Xth_hi_n vth pol vth_hi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 
 Xth_hi_p vth pol_b vth_hi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice the NMOS, carries the upper threshold
 Xth_lo_n vth pol_b vth_lo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the vth_hi gate
 Xth_lo_p vth pol vth_lo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ same as the vth_hi gate
-
-Cw_pol_b pol_b vss 5f $ estimated wire load
-Cw_sel_p sel_p vss 3f $ estimated wire load
-Cw_sel_p_b sel_p_b vss 3f $ estimated wire load
-Cw_sel_n sel_n vss 3f $ estimated wire load
-Cw_sel_n_b sel_n_b vss 3f $ estimated wire load
-Cw_nand_p_mid nand_p_mid vss 1f $ estimated wire load
-Cw_nand_n_mid nand_n_mid vss 1f $ estimated wire load
 .ends cal_mux

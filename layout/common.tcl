@@ -164,47 +164,60 @@ proc mos_cell {name device params} {
     return $name
 }
 
-# Room left of a device: a device with several gate pads joins them left of its diffusion
-proc lead_space {cell} {
-    global mos_cells device_gap
-    expr {$device_gap + ([llength [dict get $mos_cells($cell) pads]] > 1 ? 0.6 : 0)}
-}
-
 # Places {id cell} items left to right from x, centred on one line, inside a tap ring on net
-# whose lower side is at y. Returns the y of the ring's upper side.
+# whose lower side is at y, and returns the y of the ring's upper side. A cell given as
+# {cell h} is mirrored left to right, and keeps its strips' order; {cell flip slot} centres the
+# device in a slot that wide, to line it up with the row above or below. A device with several gate
+# pads joins them beside its diffusion, on the left or on the mirrored side, so it gets more room
+# there.
 proc place_row {net x y items} {
-    global mos_cells placed ring_margin ring_of
+    global mos_cells placed ring_margin device_gap ring_of
     set height 0
-    foreach {id cell} $items {
-        lassign [dict get $mos_cells($cell) bounds] bx1 by1 bx2 by2
+    foreach {id spec} $items {
+        lassign [dict get $mos_cells([lindex $spec 0]) bounds] bx1 by1 bx2 by2
         set height [expr {max($height, $by2 - $by1)}]
     }
     set middle [expr {$y + $ring_margin + $height / 2.0}]
     set x1 $x
     set x [expr {$x + $ring_margin}]
-    foreach {id cell} $items {
+    set trail 0
+    foreach {id spec} $items {
+        lassign $spec cell flip slot
         set info $mos_cells($cell)
         lassign [dict get $info bounds] bx1 by1 bx2 by2
-        set x [expr {$x + [lead_space $cell]}]
-        set dx [on_grid [expr {$x - $bx1}]]
+        if {$slot eq ""} {set slot [expr {$bx2 - $bx1}]}
+        set joined [expr {[llength [dict get $info pads]] > 1}]
+        set x [expr {$x + $device_gap + $trail + ($joined && $flip eq "" ? 0.6 : 0)}]
+        set left [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0}]
+        set trail [expr {$joined && $flip ne "" ? 0.6 : 0}]
         set dy [on_grid [expr {$middle - ($by1 + $by2) / 2.0}]]
         box values 0 0 0 0
-        getcell $cell child 0 0 parent ${dx}um ${dy}um
+        if {$flip eq ""} {
+            set dx [on_grid [expr {$left - $bx1}]]
+            getcell $cell child 0 0 parent ${dx}um ${dy}um
+            set sign 1
+        } else {
+            set dx [on_grid [expr {$left + $bx2}]]
+            getcell $cell h child 0 0 parent ${dx}um ${dy}um
+            set sign -1
+        }
         identify $id
         set strips [lmap s [dict get $info strips] {
             lassign $s sx sy1 sy2
-            list [expr {$sx + $dx}] [expr {$sy1 + $dy}] [expr {$sy2 + $dy}]
+            list [expr {$dx + $sign * $sx}] [expr {$sy1 + $dy}] [expr {$sy2 + $dy}]
         }]
         set pads [lmap p [dict get $info pads] {
             lassign $p px1 py1 px2 py2
-            list [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {$px2 + $dx}] [expr {$py2 + $dy}]
+            lassign [lsort -real [list [expr {$dx + $sign * $px1}] [expr {$dx + $sign * $px2}]]] u1 u2
+            list $u1 [expr {$py1 + $dy}] $u2 [expr {$py2 + $dy}]
         }]
-        set placed($id) [dict create strips $strips pads $pads middle $middle \
-            bounds [list [expr {$bx1 + $dx}] [expr {$by1 + $dy}] [expr {$bx2 + $dx}] [expr {$by2 + $dy}]]]
-        set x [expr {$bx2 + $dx}]
+        lassign [lsort -real [list [expr {$dx + $sign * $bx1}] [expr {$dx + $sign * $bx2}]]] u1 u2
+        set placed($id) [dict create strips $strips pads $pads middle $middle flip $flip \
+            bounds [list $u1 [expr {$by1 + $dy}] $u2 [expr {$by2 + $dy}]]]
+        set x [expr {$x + $slot}]
     }
-    set box [list $x1 $y [expr {$x + $ring_margin}] [expr {$y + 2 * $ring_margin + $height}]]
-    foreach {id cell} $items {set ring_of($id) $box}
+    set box [list $x1 $y [expr {$x + $trail + $ring_margin}] [expr {$y + 2 * $ring_margin + $height}]]
+    foreach {id spec} $items {set ring_of($id) $box}
     tap_ring $net {*}$box
     return [lindex $box 3]
 }
@@ -272,19 +285,21 @@ proc wire {id pin net channel} {
         return
     }
 
-    # several pads: a bar over each side's pads, joined left of the device
-    set x [expr {[lindex [dict get $placed($id) bounds] 0] - 0.45}]
-    set bars {}
+    # several pads: a bar over each side's pads, joined beside the device
+    lassign [dict get $placed($id) bounds] bx1 by1 bx2 by2
+    set x [expr {[dict get $placed($id) flip] eq "" ? $bx1 - 0.45 : $bx2 + 0.45}]
+    set bars [dict create]
     foreach pad $pads {
         lassign $pad x1 y1 x2 y2
         set side [expr {$y1 > [dict get $placed($id) middle]}]
-        if {![dict exists $bars $side]} {dict set bars $side [list $y1 $y2 $x2]}
-        dict set bars $side [lreplace [dict get $bars $side] 2 2 $x2]
+        if {![dict exists $bars $side]} {dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]}
+        lassign [dict get $bars $side] y1 y2 u1 u2
+        dict set bars $side [list $y1 $y2 [expr {min($u1, $x1)}] [expr {max($u2, $x2)}]]
     }
     set ys {}
     dict for {side bar} $bars {
-        lassign $bar y1 y2 x2
-        draw m1 [expr {$x - 0.13}] $y1 $x2 $y2
+        lassign $bar y1 y2 x1 x2
+        draw m1 $x1 $y1 $x2 $y2
         lappend ys $y1 $y2
     }
     set low [tcl::mathfunc::min {*}$ys]

@@ -131,9 +131,9 @@ proc write_layout {name} {
 # The smaller blocks place kit devices in rows, each row inside a tap ring. Every pin reaches a
 # metal3 track in the channel above or below its row through a metal2 stub, and a metal2 spine
 # at the left joins a net's tracks in different channels and carries the port labels.
-set track_pitch 0.8
-set ring_margin 0.6
-set device_gap 0.4
+set row_track_pitch 0.8
+set row_ring_margin 0.6
+set row_device_gap 0.4
 set pin_tracks [dict create]
 set spine_points [dict create]
 
@@ -171,15 +171,15 @@ proc mos_cell {name device params} {
 # pads joins them beside its diffusion, on the left or on the mirrored side, so it gets more room
 # there.
 proc place_row {net x y items} {
-    global mos_cells placed ring_margin device_gap ring_of
+    global mos_cells placed row_ring_margin row_device_gap ring_of
     set height 0
     foreach {id spec} $items {
         lassign [dict get $mos_cells([lindex $spec 0]) bounds] bx1 by1 bx2 by2
         set height [expr {max($height, $by2 - $by1)}]
     }
-    set middle [expr {$y + $ring_margin + $height / 2.0}]
+    set middle [expr {$y + $row_ring_margin + $height / 2.0}]
     set x1 $x
-    set x [expr {$x + $ring_margin}]
+    set x [expr {$x + $row_ring_margin}]
     set trail 0
     foreach {id spec} $items {
         lassign $spec cell flip slot
@@ -187,7 +187,7 @@ proc place_row {net x y items} {
         lassign [dict get $info bounds] bx1 by1 bx2 by2
         if {$slot eq ""} {set slot [expr {$bx2 - $bx1}]}
         set joined [expr {[llength [dict get $info pads]] > 1}]
-        set x [expr {$x + $device_gap + $trail + ($joined && $flip eq "" ? 0.6 : 0)}]
+        set x [expr {$x + $row_device_gap + $trail + ($joined && $flip eq "" ? 0.6 : 0)}]
         set left [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0}]
         set trail [expr {$joined && $flip ne "" ? 0.6 : 0}]
         set dy [on_grid [expr {$middle - ($by1 + $by2) / 2.0}]]
@@ -216,7 +216,7 @@ proc place_row {net x y items} {
             bounds [list $u1 [expr {$by1 + $dy}] $u2 [expr {$by2 + $dy}]]]
         set x [expr {$x + $slot}]
     }
-    set box [list $x1 $y [expr {$x + $trail + $ring_margin}] [expr {$y + 2 * $ring_margin + $height}]]
+    set box [list $x1 $y [expr {$x + $trail + $row_ring_margin}] [expr {$y + 2 * $row_ring_margin + $height}]]
     foreach {id spec} $items {set ring_of($id) $box}
     tap_ring $net {*}$box
     return [lindex $box 3]
@@ -244,12 +244,12 @@ proc tap_ring {net x1 y1 x2 y2} {
 
 # Tracks of a channel from the lower ring at y, listed bottom up; returns the upper ring's y
 proc channel {name y nets} {
-    global track_pitch tracks
+    global row_track_pitch tracks
     foreach net $nets {
-        set y [expr {$y + $track_pitch}]
+        set y [expr {$y + $row_track_pitch}]
         dict set tracks $name $net [on_grid $y]
     }
-    return [expr {$y + $track_pitch}]
+    return [expr {$y + $row_track_pitch}]
 }
 
 # Via1 whose metal1 and metal2 stay 0.26 um wide, so that it fits a strip between fingers

@@ -5,6 +5,8 @@ file mkdir build/layout
 cd build/layout
 
 # Device cells, at the sizes of the schematic
+# The reference and its copies share one cell, and so do the 23 units of the PMOS diode, which
+# are the tail DAC's unit (W 1.5, L 6). The dummies reuse both cells.
 mos_cell bias_mirror_switch nfet_01v8 {w 0.42 l 0.15 nf 1 topc 1 botc 0}
 mos_cell bias_mirror_switch_lvt nfet_01v8_lvt {w 0.42 l 0.15 nf 1 topc 1 botc 0}
 mos_cell bias_mirror_ref nfet_01v8 {w 4 l 4 nf 1 topc 1 botc 0}
@@ -14,7 +16,7 @@ mos_cell bias_mirror_unit pfet_01v8 {w 1.5 l 6 nf 1 topc 0 botc 1}
 
 set ports {iref en vbp vdd vss}
 set spine {vss iref en_b ref_gate en vbp vdd}
-set left 8.0
+set left [expr {1.0 + 0.8 * [llength $spine] + 2.0}]
 
 # NMOS row
 # The reference sits between the copies, two on its left and one on its right, with a dummy at
@@ -27,6 +29,8 @@ foreach id {dummy_n1 copy_1 copy_2 ref copy_3 dummy_n2} {lappend items $id bias_
 set y [place_row vss $left $y $items]
 
 # PMOS row: the diode's 23 units between two dummies, the pull-up and inverter at the left
+# PMOS stubs reach down only to en_b and vbp, so those two tracks lie highest in the channel
+# below, above every track that an NMOS stub climbs to.
 set y [channel between $y {en ref_gate en_b vbp}]
 set items {en_p bias_mirror_en_p pull_up bias_mirror_pull_up dummy_p1 bias_mirror_unit}
 for {set unit 1} {$unit <= 23} {incr unit} {lappend items diode_$unit bias_mirror_unit}

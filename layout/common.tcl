@@ -166,10 +166,10 @@ proc mos_cell {name device params} {
 
 # Places {id cell} items left to right from x, centred on one line, inside a tap ring on net
 # whose lower side is at y, and returns the y of the ring's upper side. A cell given as
-# {cell h} is mirrored left to right, and keeps its strips' order; {cell flip slot} centres the
-# device in a slot that wide, to line it up with the row above or below. A device with several gate
-# pads joins them beside its diffusion, on the left or on the mirrored side, so it gets more room
-# there.
+# {cell h} is mirrored left to right and keeps its strips' order, and {cell flip slot} centres
+# the device in a slot that wide, to line it up with the row above or below. A device with
+# several gate pads joins them beside its diffusion, on the left or on the mirrored side, so it
+# gets 0.6 um more room there.
 proc place_row {net x y items} {
     global mos_cells placed row_ring_margin row_device_gap ring_of
     set height 0
@@ -216,7 +216,8 @@ proc place_row {net x y items} {
             bounds [list $u1 [expr {$by1 + $dy}] $u2 [expr {$by2 + $dy}]]]
         set x [expr {$x + $slot}]
     }
-    set box [list $x1 $y [expr {$x + $trail + $row_ring_margin}] [expr {$y + 2 * $row_ring_margin + $height}]]
+    set box [list $x1 $y [expr {$x + $trail + $row_ring_margin}] \
+        [expr {$y + 2 * $row_ring_margin + $height}]]
     foreach {id spec} $items {set ring_of($id) $box}
     tap_ring $net {*}$box
     return [lindex $box 3]
@@ -292,7 +293,9 @@ proc wire {id pin net channel} {
     foreach pad $pads {
         lassign $pad x1 y1 x2 y2
         set side [expr {$y1 > [dict get $placed($id) middle]}]
-        if {![dict exists $bars $side]} {dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]}
+        if {![dict exists $bars $side]} {
+            dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]
+        }
         lassign [dict get $bars $side] y1 y2 u1 u2
         dict set bars $side [list $y1 $y2 [expr {min($u1, $x1)}] [expr {max($u2, $x2)}]]
     }
@@ -328,8 +331,10 @@ proc to_ring {id pin side} {
 # their lines in the order given.
 proc draw_tracks_and_spine {spine ports} {
     global tracks pin_tracks spine_points
+    set spine_x [dict create]
     foreach net $spine {
-        set sx [expr {1.0 + 0.8 * [lsearch $spine $net]}]
+        set sx [expr {1.0 + 0.8 * [dict size $spine_x]}]
+        dict set spine_x $net $sx
         dict for {channel nets} $tracks {
             if {[dict exists $nets $net]} {
                 set ty [dict get $nets $net]
@@ -345,8 +350,7 @@ proc draw_tracks_and_spine {spine ports} {
         draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
     }
-    foreach net $spine {
-        set sx [expr {1.0 + 0.8 * [lsearch $spine $net]}]
+    dict for {net sx} $spine_x {
         set ys {}
         foreach point [dict get $spine_points $net] {
             lassign $point px py

@@ -1,4 +1,5 @@
-# Picture of the drawn gmc_core for the datasheet, through KLayout's Python module
+# Picture of a drawn block for the datasheet, through KLayout's Python module; an optional width and
+# height in pixels follow the three paths
 import sys
 
 import klayout.lay as lay

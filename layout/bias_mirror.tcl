@@ -22,7 +22,7 @@ set left [expr {1.0 + 0.8 * [llength $spine] + 2.0}]
 # The reference sits between the copies, two on its left and one on its right, with a dummy at
 # each end. The switches and the enable inverter's NMOS share the row's ring at the left.
 fresh_cell bias_mirror
-set y [spine_channel below 0 {en_b ref_gate iref}]
+set y [channel below 0 {en_b ref_gate iref}]
 set items {en_n bias_mirror_switch ref_close bias_mirror_switch_lvt
     ref_open bias_mirror_switch ref_shunt bias_mirror_switch}
 foreach id {dummy_n1 copy_1 copy_2 ref copy_3 dummy_n2} {lappend items $id bias_mirror_ref}
@@ -31,12 +31,12 @@ set y [ring_row vss $left $y $items]
 # PMOS row: the diode's 23 units between two dummies, the pull-up and inverter at the left
 # PMOS stubs reach down only to en_b and vbp, so those two tracks lie highest in the channel
 # below, above every track that an NMOS stub climbs to.
-set y [spine_channel between $y {en ref_gate en_b vbp}]
+set y [channel between $y {en ref_gate en_b vbp}]
 set items {en_p bias_mirror_en_p pull_up bias_mirror_pull_up dummy_p1 bias_mirror_unit}
 for {set unit 1} {$unit <= 23} {incr unit} {lappend items diode_$unit bias_mirror_unit}
 lappend items dummy_p2 bias_mirror_unit
 set y [ring_row vdd $left $y $items]
-spine_channel above $y {en}
+channel above $y {en}
 
 # Enable inverter and switches
 to_ring en_n 0 bottom
@@ -77,6 +77,7 @@ for {set unit 1} {$unit <= 23} {incr unit} {
     lassign [lindex [dict get $placed($id) pads] 0] x1 y1 x2 y2
     lassign [lindex [dict get $placed($id) strips] 1] x sy1 sy2
     draw m1 [expr {$x2 - 0.1}] $y1 [expr {$x + 0.115}] $sy1
+    narrow_via1 $x [expr {$y1 + 0.16}]
     stub vbp between $x [expr {$y1 + 0.16}]
 }
 foreach id {dummy_p1 dummy_p2} {

@@ -64,12 +64,12 @@ lappend pmos rst_lo_p cal_mux_reset_p rst_hi_p {cal_mux_reset_p h} \
 # meet at one x on different nets, the NMOS net's track must lie lower: the NAND middles under
 # every select, and pol under pol_b for the first reset-level gates.
 fresh_cell cal_mux
-set y [spine_channel below 0 {vth vth_hi vth_lo vrst step pol pol_b sel_p sel_p_b sel_n sel_n_b}]
+set y [channel below 0 {vth vth_hi vth_lo vrst step pol pol_b sel_p sel_p_b sel_n sel_n_b}]
 set y [ring_row vss $left $y $nmos]
-set y [spine_channel middle $y {nand_p_mid nand_n_mid pol pol_b sel_p_b sel_p sel_n_b sel_n
+set y [channel middle $y {nand_p_mid nand_n_mid pol pol_b sel_p_b sel_p sel_n_b sel_n
     rep_p vstep vcm rep_n}]
 set y [ring_row vdd $left $y $pmos]
-spine_channel above $y {sel_n_b sel_n sel_p_b sel_p pol_b pol step vrst vth_lo vth_hi vth}
+channel above $y {sel_n_b sel_n sel_p_b sel_p pol_b pol step vrst vth_lo vth_hi vth}
 
 # Logic: sources on the supplies go straight to the rings
 foreach {id gate mid drain} {

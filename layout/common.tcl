@@ -127,22 +127,28 @@ proc write_layout {name} {
     return [list $width $height $errors]
 }
 
-# Rows of generator devices wired through channels
-# A row item is {id device params nets}, where nets names each source and drain strip from
-# left to right and then the gate, and {- width} leaves a space. Gates face one channel and
-# strips the other. A pin on the row's ring net runs straight to the ring in metal1. Every
-# other pin drops a metal2 stub to its net's metal3 track, and a net in several channels is
-# joined by a metal4 riser.
+# Rows of devices wired through channels
+# Each row of kit devices stands in a tap ring, between channels of metal3 tracks. A pin reaches
+# its net's track through a via1 and a metal2 stub. stack_rows centres its rows and wires every
+# pin from a net list, joining a net's tracks in different channels with metal4 risers.
+# ring_row packs a row from a given x, its pins are wired one by one, and a metal2 spine at the
+# left joins a net's tracks and carries the port labels.
 set tracks [dict create]
 set track_span [dict create]
 set stubs [dict create]
+set spine_points [dict create]
 
-proc device_cell {device params} {
-    global device_info
-    set name $device
-    foreach {key value} $params {append name _$key[string map {. p} $value]}
-    if {[info exists device_info($name)]} {return $name}
-    set layers [generator_cell $name $device [dict merge {guard 0} $params]]
+# A MOS device from the kit's generator without a guard ring, in a cell made once per name (by
+# default one from the device and params). Its contacts are kept as metal1 in cell um: strips
+# {x y1 y2} from left to right, gate pads {x1 y1 x2 y2} by x, and each side's pads as a whole.
+proc mos_cell {name device params} {
+    global mos_cells
+    if {$name eq ""} {
+        set name $device
+        foreach {key value} $params {append name _$key[string map {. p} $value]}
+    }
+    if {[info exists mos_cells($name)]} {return $name}
+    set layers [generator_cell $name $device [dict merge $params {guard 0}]]
 
     # an mcon within the channel's height sits on a strip, any other on a gate
     set gate_rects {}
@@ -151,34 +157,128 @@ proc device_cell {device params} {
     }
     lassign [bounds $gate_rects] cx1 cy1 cx2 cy2
     set strips {}
-    set gates [dict create up {} down {}]
+    set pads {}
+    set sides [dict create up {} down {}]
     foreach rect [dict get $layers viali] {
         lassign $rect x1 y1 x2 y2
         if {$y1 > $cy1 && $y2 < $cy2} {
-            lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            lappend strips [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
         } else {
-            dict lappend gates [expr {$y1 > $cy2 ? "up" : "down"}] $rect
+            set pad [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
+            lappend pads $pad
+            dict lappend sides [expr {$y1 > $cy2 ? "up" : "down"}] $pad
         }
     }
-    set info [dict create bounds [cell_bounds $layers] strips [lsort -real -index 0 $strips]]
-    dict for {side rects} $gates {
+    set info [dict create bounds [cell_bounds $layers] \
+        strips [lsort -real -index 0 $strips] pads [lsort -real -index 0 $pads]]
+    dict for {side rects} $sides {
         if {[llength $rects]} {dict set info gate_$side [bounds $rects]}
     }
-    set device_info($name) $info
+    set mos_cells($name) $info
     return $name
 }
+
+# Tap ring on the edges of the box, strapped in metal1, in an n-well on vdd
+proc tap_ring {net x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    if {$net eq "vdd"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        draw m1 [expr {$u1 - 0.115}] [expr {$v1 - 0.115}] [expr {$u2 + 0.115}] [expr {$v2 + 0.115}]
+    }
+    foreach {u1 v1 u2 v2} [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1 \
+            [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2 \
+            $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}] $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]] {
+        draw mcon [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
+    }
+}
+
+# Tracks of a channel from y, listed bottom up; returns the channel's top
+proc channel {name y nets {pitch 0.8}} {
+    global tracks
+    foreach net $nets {
+        set y [expr {$y + $pitch}]
+        dict set tracks $name $net [on_grid $y]
+    }
+    return [expr {$y + $pitch}]
+}
+
+# Via1 whose metal1 and metal2 stay 0.26 um wide, so that it fits a strip between fingers
+proc narrow_via1 {x y {half_height 0.16}} {
+    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw m1 [expr {$x - 0.13}] [expr {$y - $half_height}] [expr {$x + 0.13}] [expr {$y + $half_height}]
+    draw m2 [expr {$x - 0.13}] [expr {$y - $half_height}] [expr {$x + 0.13}] [expr {$y + $half_height}]
+}
+
+# Metal2 from a pin's via1 at y to its net's track
+proc stub {net channel x y} {
+    global tracks track_span stubs
+    set ty [dict get $tracks $channel $net]
+    draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    via via2 $x $ty
+    append_to track_span "$channel $net" $x
+
+    # no other net's stub beside this one
+    if {![dict exists $stubs $channel]} {dict set stubs $channel {}}
+    foreach other [dict get $stubs $channel] {
+        lassign $other other_net ox oy1 oy2
+        if {$other_net ne $net && abs($ox - $x) < 0.42 &&
+                min($oy2, max($y, $ty)) > max($oy1, min($y, $ty)) - 0.52} {
+            error "stubs of $net and $other_net cross in $channel near x $x"
+        }
+    }
+    dict lappend stubs $channel [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+}
+
+# Tracks in metal3 over the span of their stubs, both nets of each pair in pairs over one span
+proc draw_tracks {pairs {width 0.4}} {
+    global tracks track_span
+    dict for {key xs} $track_span {
+        lassign $key channel net
+        set ty [dict get $tracks $channel $net]
+        foreach pair $pairs {
+            if {$net ni $pair} continue
+            foreach other $pair {
+                if {[dict exists $track_span "$channel $other"]} {
+                    lappend xs {*}[dict get $track_span "$channel $other"]
+                }
+            }
+        }
+        draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $width / 2.0}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $width / 2.0}]
+    }
+}
+
+# A port label on a small box of metal
+proc port_label {net layer x y index {width 0.2} {height 0.2}} {
+    set_box [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    label $net c $layer
+    port make $index
+}
+
+# A cell placed with its origin at x y, mirrored left to right when flip is h
+proc place_cell {id cell x y {flip ""}} {
+    box values 0 0 0 0
+    getcell $cell {*}$flip child 0 0 parent ${x}um ${y}um
+    identify $id
+}
+
+# Centred rows
+# A row item is {id device params nets}, where nets names each source and drain strip from
+# left to right and then the gate, and {- width} leaves a space. Gates face one channel and
+# strips the other. A pin on the row's ring net runs straight to the ring in metal1.
 
 # Short multi-finger devices get gate contacts on both sides from the generator. Both are
 # joined in metal1 just beyond the device's right end, which needs this much more room.
 proc loop_room {cell} {
-    global device_info
-    expr {[dict exists $device_info($cell) gate_up] && [dict exists $device_info($cell) gate_down]
+    global mos_cells
+    expr {[dict exists $mos_cells($cell) gate_up] && [dict exists $mos_cells($cell) gate_down]
         ? 0.4 : 0.0}
 }
 
 # Width and height range of a row with gap between its devices
 proc row_extent {items gap} {
-    global device_info
+    global mos_cells
     set width [expr {-$gap}]
     set low 0
     set high 0
@@ -188,8 +288,8 @@ proc row_extent {items gap} {
             set width [expr {$width + $device}]
             continue
         }
-        set cell [device_cell $device $params]
-        lassign [dict get $device_info($cell) bounds] x1 y1 x2 y2
+        set cell [mos_cell "" $device $params]
+        lassign [dict get $mos_cells($cell) bounds] x1 y1 x2 y2
         set width [expr {$width + $x2 - $x1 + $gap + [loop_room $cell]}]
         set low [expr {min($low, $y1)}]
         set high [expr {max($high, $y2)}]
@@ -200,7 +300,7 @@ proc row_extent {items gap} {
 # Places a row centred on x at height y and returns its pins {net x y side kind}, where side
 # is up or down and kind is strip or gate
 proc place_row {items x y gap gate_side ring_net} {
-    global device_info
+    global mos_cells
     set strip_side [expr {$gate_side eq "up" ? "down" : "up"}]
     set x [expr {$x - [lindex [row_extent $items $gap] 0] / 2.0}]
     set pins {}
@@ -210,18 +310,16 @@ proc place_row {items x y gap gate_side ring_net} {
             set x [expr {$x + $device}]
             continue
         }
-        set cell [device_cell $device $params]
-        set info $device_info($cell)
+        set cell [mos_cell "" $device $params]
+        set info $mos_cells($cell)
         lassign [dict get $info bounds] bx1 by1 bx2 by2
         set x0 [on_grid [expr {$x - $bx1}]]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent ${x0}um [on_grid $y]um
-        identify $id
+        place_cell $id $cell $x0 [on_grid $y]
         set x [expr {$x0 + $bx2 + $gap + [loop_room $cell]}]
 
         foreach strip [dict get $info strips] net [lrange $nets 0 end-1] {
             lassign $strip sx sy1 sy2
-            set sy [expr {$strip_side eq "up" ? $sy2 - 0.13 : $sy1 + 0.13}]
+            set sy [expr {$strip_side eq "up" ? $sy2 - 0.19 : $sy1 + 0.19}]
             lappend pins [list $net [expr {$x0 + $sx}] [expr {$y + $sy}] $strip_side strip]
         }
 
@@ -235,8 +333,8 @@ proc place_row {items x y gap gate_side ring_net} {
                 error "$id: a strip on $ring_net would cross the gate bar on the strip side"
             }
             lassign [dict get $info gate_$side] gx1 gy1 gx2 gy2
-            set bar_x2 [expr {$loop ? $loop_x + 0.115 : $x0 + $gx2 + 0.06}]
-            draw m1 [expr {$x0 + $gx1 - 0.06}] [expr {$y + $gy1 - 0.03}] $bar_x2 [expr {$y + $gy2 + 0.03}]
+            set bar_x2 [expr {$loop ? $loop_x + 0.115 : $x0 + $gx2}]
+            draw m1 [expr {$x0 + $gx1}] [expr {$y + $gy1}] $bar_x2 [expr {$y + $gy2}]
             lappend bars [expr {$y + ($gy1 + $gy2) / 2.0}]
             if {$side eq $gate_side} {
                 lappend pins [list [lindex $nets end] [expr {$x0 + ($gx1 + $gx2) / 2.0}] \
@@ -252,8 +350,8 @@ proc place_row {items x y gap gate_side ring_net} {
 
 # A new cell with the rows stacked from the bottom, each row in a ring of its own width
 # {x1 x2} and with a channel below it and one or more above. A row is {items gate_side
-# ring_net type below above}. Returns the rings' x1 x2 and then each ring's y1 y2.
-proc stack_rows {cell rows channel_nets gap margin pitch} {
+# ring_net below above}. Returns the rings' x1 x2 and then each ring's y1 y2.
+proc stack_rows {cell rows channel_nets gap margin} {
     set half_width 0
     foreach row $rows {
         set half_width [expr {max($half_width, [lindex [row_extent [lindex $row 0] $gap] 0] / 2.0)}]
@@ -263,60 +361,33 @@ proc stack_rows {cell rows channel_nets gap margin pitch} {
 
     # Vertical plan. Every device cell is made here, before the top cell is opened, because
     # making one loads it in place of the top cell.
-    set first [lindex $rows 0 4]
-    set y [channel $first [dict get $channel_nets $first] 0 $pitch]
+    set first [lindex $rows 0 3]
+    set y [channel $first 0 [dict get $channel_nets $first]]
     set rings {}
     set centres {}
     foreach row $rows {
-        lassign $row items gate_side ring_net type below above
+        lassign $row items gate_side ring_net below above
         lassign [row_extent $items $gap] width low high
         lappend centres [expr {$y + $margin - $low}]
         lappend rings [list $y [expr {$y + $high - $low + 2 * $margin}]]
         set y [lindex $rings end 1]
         foreach channel $above {
-            set y [channel $channel [dict get $channel_nets $channel] $y $pitch]
+            set y [channel $channel $y [dict get $channel_nets $channel]]
         }
     }
 
     fresh_cell $cell
     foreach row $rows ring $rings centre $centres {
-        lassign $row items gate_side ring_net type below above
-        ring $x1 [lindex $ring 0] $x2 [lindex $ring 1] $type
+        lassign $row items gate_side ring_net below above
+        tap_ring $ring_net $x1 [lindex $ring 0] $x2 [lindex $ring 1]
         wire_pins [place_row $items 0 $centre $gap $gate_side $ring_net] [list $below [lindex $above 0]] \
             $ring_net $ring
     }
     return [list $x1 $x2 {*}$rings]
 }
 
-# Tap ring on the edges of the box, from the kit's tap and well procedures, strapped in
-# metal1. Type pfet puts the box in an n-well.
-proc ring {x1 y1 x2 y2 type} {
-    set_box $x1 $y1 $x2 $y2
-    if {$type eq "pfet"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
-    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        draw m1 [expr {$u1 - 0.115}] [expr {$v1 - 0.115}] [expr {$u2 + 0.115}] [expr {$v2 + 0.115}]
-    }
-    foreach {u1 v1 u2 v2} [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1 \
-            [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2 \
-            $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}] \
-            $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]] {
-        draw mcon [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
-    }
-}
-
-# Tracks of a channel, bottom to top from y at the given pitch, and the channel's top
-proc channel {name nets y pitch} {
-    global tracks
-    foreach net $nets {
-        set y [expr {$y + $pitch}]
-        dict set tracks $name $net [on_grid $y]
-    }
-    return [expr {$y + $pitch}]
-}
-
 # Pins of a row to their channels, the ring net to the ring at ring_y {down up}
 proc wire_pins {pins channels ring_net ring_y} {
-    global tracks track_span stubs
     foreach pin $pins {
         lassign $pin net x y side kind
         set index [expr {$side eq "up"}]
@@ -324,30 +395,10 @@ proc wire_pins {pins channels ring_net ring_y} {
             draw m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex $ring_y $index]
             continue
         }
-        set channel [lindex $channels $index]
-        set ty [dict get $tracks $channel $net]
-        if {$kind eq "gate"} {
-            via via1 $x $y
-        } else {
-            # upright pads, so that strips 0.44 um apart can both take one at the same height
-            draw m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-            paint m2
-            draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-        via via2 $x $ty
-        append_to track_span "$channel $net" $x
 
-        # no other net's stub beside this one
-        if {![dict exists $stubs $channel]} {dict set stubs $channel {}}
-        foreach stub [dict get $stubs $channel] {
-            lassign $stub other ox oy1 oy2
-            if {$other ne $net && abs($ox - $x) < 0.42 &&
-                    min($oy2, max($y, $ty)) > max($oy1, min($y, $ty)) - 0.52} {
-                error "stubs of $net and $other cross in $channel near x $x"
-            }
-        }
-        dict lappend stubs $channel [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+        # upright pads on strips, so that strips 0.44 um apart can both take one at one height
+        if {$kind eq "gate"} {via via1 $x $y} else {narrow_via1 $x $y 0.18}
+        stub $net [lindex $channels $index] $x $y
     }
 }
 
@@ -366,69 +417,9 @@ proc riser {net x} {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
-# Tracks on metal3, with both nets of each pair in pairs over the same span
-proc draw_tracks {pairs} {
-    global tracks track_span
-    dict for {channel nets} $tracks {
-        dict for {net ty} $nets {
-            set xs [dict get $track_span "$channel $net"]
-            foreach pair $pairs {
-                if {$net ni $pair} continue
-                foreach other $pair {
-                    if {[dict exists $track_span "$channel $other"]} {
-                        lappend xs {*}[dict get $track_span "$channel $other"]
-                    }
-                }
-            }
-            draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
-        }
-    }
-}
-
-# A port label on a small box of metal
-proc port_label {net layer x y index} {
-    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $net c $layer
-    port make $index
-}
-
-# Rows and channels
-# The smaller blocks place kit devices in rows, each row inside a tap ring. Every pin reaches a
-# metal3 track in the channel above or below its row through a metal2 stub, and a metal2 spine
-# at the left joins a net's tracks in different channels and carries the port labels.
-set row_track_pitch 0.8
+# Rows packed from the left
 set row_ring_margin 0.6
 set row_device_gap 0.4
-set pin_tracks [dict create]
-set spine_points [dict create]
-
-# A device from the kit's generator without a guard ring, with the metal1 of its pins in cell
-# um: strips {x y1 y2} from left to right and gate pads {x1 y1 x2 y2}.
-proc mos_cell {name device params} {
-    global mos_cells
-    set layers [generator_cell $name $device [dict merge $params {guard 0}]]
-    set gate_rects {}
-    foreach layer {nmos pmos nmoslvt pmoslvt} {
-        if {[dict exists $layers $layer]} {lappend gate_rects {*}[dict get $layers $layer]}
-    }
-    lassign [bounds $gate_rects] cx1 cy1 cx2 cy2
-    set strips {}
-    set pads {}
-    foreach rect [dict get $layers viali] {
-        lassign $rect x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        if {$y > $cy1 && $y < $cy2} {
-            lappend strips [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
-        } else {
-            lappend pads [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] \
-                [expr {$y2 + 0.03}]]
-        }
-    }
-    set mos_cells($name) [dict create bounds [cell_bounds $layers] \
-        strips [lsort -real -index 0 $strips] pads [lsort -real -index 0 $pads]]
-    return $name
-}
 
 # Places {id cell} items left to right from x, centred on one line, inside a tap ring on net
 # whose lower side is at y, and returns the y of the ring's upper side. A cell given as
@@ -437,7 +428,7 @@ proc mos_cell {name device params} {
 # several gate pads joins them beside its diffusion, on the left or on the mirrored side, so it
 # gets 0.6 um more room there.
 proc ring_row {net x y items} {
-    global mos_cells placed row_ring_margin row_device_gap ring_of
+    global mos_cells placed row_ring_margin row_device_gap ring_of spine_points
     set height 0
     foreach {id spec} $items {
         lassign [dict get $mos_cells([lindex $spec 0]) bounds] bx1 by1 bx2 by2
@@ -457,17 +448,14 @@ proc ring_row {net x y items} {
         set left [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0}]
         set trail [expr {$joined && $flip ne "" ? 0.6 : 0}]
         set dy [on_grid [expr {$middle - ($by1 + $by2) / 2.0}]]
-        box values 0 0 0 0
         if {$flip eq ""} {
             set dx [on_grid [expr {$left - $bx1}]]
-            getcell $cell child 0 0 parent ${dx}um ${dy}um
             set sign 1
         } else {
             set dx [on_grid [expr {$left + $bx2}]]
-            getcell $cell h child 0 0 parent ${dx}um ${dy}um
             set sign -1
         }
-        identify $id
+        place_cell $id $cell $dx $dy $flip
         set strips [lmap s [dict get $info strips] {
             lassign $s sx sy1 sy2
             list [expr {$dx + $sign * $sx}] [expr {$sy1 + $dy}] [expr {$sy2 + $dy}]
@@ -486,53 +474,13 @@ proc ring_row {net x y items} {
         [expr {$y + 2 * $row_ring_margin + $height}]]
     foreach {id spec} $items {set ring_of($id) $box}
     tap_ring $net {*}$box
+
+    # spine joint at the middle of the left side
+    set joint_y [on_grid [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]]
+    via via1 $x1 $joint_y
+    via via2 $x1 $joint_y
+    append_to spine_points $net [list $x1 $joint_y]
     return [lindex $box 3]
-}
-
-# Tap ring strapped in metal1; an nwell ring for vdd, a substrate ring otherwise. The middle of
-# its left side joins the spine.
-proc tap_ring {net x1 y1 x2 y2} {
-    global spine_points
-    set_box $x1 $y1 $x2 $y2
-    if {$net eq "vdd"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
-    foreach {u1 v1 u2 v2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        draw m1 [expr {$u1 - 0.115}] [expr {$v1 - 0.115}] [expr {$u2 + 0.115}] [expr {$v2 + 0.115}]
-    }
-    foreach {u1 v1 u2 v2} [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1 \
-            [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2 \
-            $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}] $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]] {
-        draw mcon [expr {$u1 - 0.085}] [expr {$v1 - 0.085}] [expr {$u2 + 0.085}] [expr {$v2 + 0.085}]
-    }
-    set y [on_grid [expr {($y1 + $y2) / 2.0}]]
-    via via1 $x1 $y
-    via via2 $x1 $y
-    append_to spine_points $net [list $x1 $y]
-}
-
-# Tracks of a channel from the lower ring at y, listed bottom up; returns the upper ring's y
-proc spine_channel {name y nets} {
-    global row_track_pitch tracks
-    foreach net $nets {
-        set y [expr {$y + $row_track_pitch}]
-        dict set tracks $name $net [on_grid $y]
-    }
-    return [expr {$y + $row_track_pitch}]
-}
-
-# Via1 whose metal1 and metal2 stay 0.26 um wide, so that it fits a strip between fingers
-proc narrow_via1 {x y} {
-    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    draw m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    draw m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc stub {net channel x y} {
-    global tracks pin_tracks
-    set ty [dict get $tracks $channel $net]
-    narrow_via1 $x $y
-    draw m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-    via via2 $x $ty
-    append_to pin_tracks "$channel $net" $x
 }
 
 # A pin to its net's track. pin is a strip's index or g; the via sits at the end of the strip
@@ -540,41 +488,41 @@ proc stub {net channel x y} {
 proc wire {id pin net channel} {
     global placed tracks
     set up [expr {[dict get $tracks $channel $net] > [dict get $placed($id) middle]}]
+    set pads [dict get $placed($id) pads]
     if {$pin ne "g"} {
         lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
-        stub $net $channel $x [expr {$up ? $y2 - 0.16 : $y1 + 0.16}]
-        return
-    }
-    set pads [dict get $placed($id) pads]
-    if {[llength $pads] == 1} {
+        set y [expr {$up ? $y2 - 0.16 : $y1 + 0.16}]
+    } elseif {[llength $pads] == 1} {
         lassign [lindex $pads 0] x1 y1 x2 y2
-        stub $net $channel [expr {($x1 + $x2) / 2.0}] [expr {$up ? $y1 + 0.16 : $y2 - 0.16}]
-        return
-    }
-
-    # several pads: a bar over each side's pads, joined beside the device
-    lassign [dict get $placed($id) bounds] bx1 by1 bx2 by2
-    set x [expr {[dict get $placed($id) flip] eq "" ? $bx1 - 0.45 : $bx2 + 0.45}]
-    set bars [dict create]
-    foreach pad $pads {
-        lassign $pad x1 y1 x2 y2
-        set side [expr {$y1 > [dict get $placed($id) middle]}]
-        if {![dict exists $bars $side]} {
-            dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {$up ? $y1 + 0.16 : $y2 - 0.16}]
+    } else {
+        # several pads: a bar over each side's pads, joined beside the device
+        lassign [dict get $placed($id) bounds] bx1 by1 bx2 by2
+        set x [expr {[dict get $placed($id) flip] eq "" ? $bx1 - 0.45 : $bx2 + 0.45}]
+        set bars [dict create]
+        foreach pad $pads {
+            lassign $pad x1 y1 x2 y2
+            set side [expr {$y1 > [dict get $placed($id) middle]}]
+            if {![dict exists $bars $side]} {
+                dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]
+            }
+            lassign [dict get $bars $side] y1 y2 u1 u2
+            dict set bars $side [list $y1 $y2 [expr {min($u1, $x1)}] [expr {max($u2, $x2)}]]
         }
-        lassign [dict get $bars $side] y1 y2 u1 u2
-        dict set bars $side [list $y1 $y2 [expr {min($u1, $x1)}] [expr {max($u2, $x2)}]]
+        set ys {}
+        dict for {side bar} $bars {
+            lassign $bar y1 y2 x1 x2
+            draw m1 $x1 $y1 $x2 $y2
+            lappend ys $y1 $y2
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        draw m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        set y [expr {$up ? $high - 0.16 : $low + 0.16}]
     }
-    set ys {}
-    dict for {side bar} $bars {
-        lassign $bar y1 y2 x1 x2
-        draw m1 $x1 $y1 $x2 $y2
-        lappend ys $y1 $y2
-    }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    draw m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-    stub $net $channel $x [expr {$up ? $high - 0.16 : $low + 0.16}]
+    narrow_via1 $x $y
+    stub $net $channel $x $y
 }
 
 # A strip or gate pad straight to its row's ring in metal1
@@ -596,7 +544,7 @@ proc to_ring {id pin side} {
 # Every net on the spine joins it from each of its tracks, and ports are labelled at the top of
 # their lines in the order given.
 proc draw_tracks_and_spine {spine ports} {
-    global tracks pin_tracks spine_points
+    global tracks track_span spine_points
     set spine_x [dict create]
     foreach net $spine {
         set sx [expr {1.0 + 0.8 * [dict size $spine_x]}]
@@ -605,17 +553,13 @@ proc draw_tracks_and_spine {spine ports} {
             if {[dict exists $nets $net]} {
                 set ty [dict get $nets $net]
                 via via2 $sx $ty
-                append_to pin_tracks "$channel $net" $sx
+                append_to track_span "$channel $net" $sx
                 append_to spine_points $net [list $sx $ty]
             }
         }
     }
-    dict for {key xs} $pin_tracks {
-        lassign $key channel net
-        set ty [dict get $tracks $channel $net]
-        draw m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
-    }
+    draw_tracks {} 0.3
+
     dict for {net sx} $spine_x {
         set ys {}
         foreach point [dict get $spine_points $net] {
@@ -630,9 +574,7 @@ proc draw_tracks_and_spine {spine ports} {
         set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y1 + 1.0)}]
         draw m2 [expr {$sx - 0.14}] $y1 [expr {$sx + 0.14}] $y2
         if {$net in $ports} {
-            set_box [expr {$sx - 0.14}] [expr {$y2 - 0.4}] [expr {$sx + 0.14}] $y2
-            label $net c m2
-            port make [expr {[lsearch $ports $net] + 1}]
+            port_label $net m2 $sx [expr {$y2 - 0.2}] [expr {[lsearch $ports $net] + 1}] 0.28 0.4
         }
     }
 }

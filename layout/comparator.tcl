@@ -75,10 +75,10 @@ set channel_nets {
 
 # Rows in their rings, the two NMOS rings joined down both sides
 lassign [stack_rows comparator [list \
-    [list $input_row down vss nfet inputs {pair drains}] \
-    [list $nmos_row up vss nfet drains gates] \
-    [list $pmos_row down vdd pfet gates pmos] \
-] $channel_nets 0.34 0.5 0.8] x1 x2 input_ring nmos_ring pmos_ring
+    [list $input_row down vss inputs {pair drains}] \
+    [list $nmos_row up vss drains gates] \
+    [list $pmos_row down vdd gates pmos] \
+] $channel_nets 0.34 0.5] x1 x2 input_ring nmos_ring pmos_ring
 foreach x [list $x1 $x2] {
     draw m1 [expr {$x - 0.115}] [lindex $input_ring 1] [expr {$x + 0.115}] [lindex $nmos_ring 0]
 }

@@ -37,9 +37,9 @@ set channel_nets {
 }
 
 lassign [stack_rows reset_switch [list \
-    [list $nmos_row up vss nfet nmos gates] \
-    [list $pmos_row down vdd pfet gates pmos] \
-] $channel_nets 0.34 0.5 0.8] x1 x2 nmos_ring pmos_ring
+    [list $nmos_row up vss nmos gates] \
+    [list $pmos_row down vdd gates pmos] \
+] $channel_nets 0.34 0.5] x1 x2 nmos_ring pmos_ring
 
 foreach {net x} {a 6.0 b 4.0 rst_b -4.0 rst_late -5.0} {
     riser $net $x

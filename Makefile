@@ -15,7 +15,7 @@ temp_tt := 27
 temp_ss_1v62_m40c := -40
 temp_ff_1v98_85c := 85
 
-.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic plots layout clean
+.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic corner-mismatch thd-sweep plots layout clean
 
 all: rtl kit layout
 
@@ -95,6 +95,15 @@ mismatch: all
 	    --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/$(CORNER) 2>&1 \
 	    | tee build/mismatch/$(CORNER).log || true
 	tclsh scripts/mismatch.tcl build/mismatch/$(CORNER) $(SAMPLES) $(CORNER)_temp_$(temp_$(CORNER)).0
+
+# The whole circuit over mismatch samples at the two other locked corners, one after the other
+corner-mismatch: all
+	$(MAKE) mismatch CORNER=ss_1v62_m40c
+	$(MAKE) mismatch CORNER=ff_1v98_85c
+
+# THD against input amplitude at tt, 50 to 200 mVpp, with the input at 1% THD
+thd-sweep: all
+	tclsh scripts/thd_sweep.tcl -j $(JOBS) doc/thd_sweep.md
 
 # Replica and filter gm at every DAC code, at the locked corners and the two range-end crossings
 code-sweep: all

@@ -23,7 +23,9 @@ proc numbers {values what} {
 # Block run lines, by DAC word:
 #   tail WORD ITAIL REP_DC
 #   admittance WORD GROUP FREQUENCY N1_RE N1_IM OUT_RE OUT_IM REP_RE REP_IM
-# Each word needs its tail line and both frequencies of groups 1 to 3.
+#   ramp WORD INPUT CURRENT
+# Each word needs its tail line, both frequencies of groups 1 to 3, and the replica's output
+# current at vcm for input 1 (up step) and 2 (down step).
 proc core_points {text} {
     set points [dict create]
     foreach line [split $text \n] {
@@ -44,13 +46,20 @@ proc core_points {text} {
                 set key [expr {$frequency < 1e5 ? "low" : "high"}]
                 dict set points $word $group $key [list $frequency {*}[lrange $fields 4 end]]
             }
+            ramp {
+                if {[llength $fields] != 4} {error "garbled ramp line: $line"}
+                numbers [lrange $fields 1 end] "ramp line"
+                lassign $fields - word input current
+                if {$input ni {1 2}} {error "ramp line with input $input: $line"}
+                dict set points [expr {int($word)}] ramp [expr {int($input)}] $current
+            }
         }
     }
     if {[dict size $points] < 3} {
         error "block run gave [dict size $points] DAC words, at least 3 are needed"
     }
     dict for {word point} $points {
-        foreach key {tail {1 low} {1 high} {2 low} {2 high} {3 low} {3 high}} {
+        foreach key {tail {1 low} {1 high} {2 low} {2 high} {3 low} {3 high} {ramp 1} {ramp 2}} {
             if {![dict exists $point {*}$key]} {
                 error "DAC word $word has no '$key' line"
             }
@@ -81,36 +90,49 @@ proc damped_node {g re im omega} {
     return [list [expr {$product / $omega}] $capacitance]
 }
 
-# Model parameters of one DAC word, in the row order of the model's parameter file
-proc word_parameters {point} {
+# Model parameters of one DAC word, in the row order of the model's parameter file. The
+# replica's transconductance is the one that its ramp sees, over the bench's step at vcm.
+proc word_parameters {point step_level} {
     set pi [expr {acos(-1)}]
     lassign [dict get $point tail] itail rep_dc
-    lassign [dict get $point 1 low] - in1_re - - - rep_re
-    lassign [dict get $point 1 high] f1 in1_high_re in1_high_im
+    lassign [dict get $point 1 low] - in1_re
+    lassign [dict get $point 1 high] f1 in1_high_re in1_high_im - feed_im
     lassign [dict get $point 2 low] - n1_re - out_re - rep_self_re
     lassign [dict get $point 2 high] f2 - n1_im out_high_re out_high_im - rep_self_im
-    lassign [dict get $point 3 low] - - - self_re
-    lassign [dict get $point 3 high] f3 - - self_high_re self_high_im
+    lassign [dict get $point 3 low] - back_re - self_re
+    lassign [dict get $point 3 high] f3 back_high_re back_high_im self_high_re self_high_im
 
     set gm1 $in1_re
     lassign [pole_zero $gm1 $in1_high_re $in1_high_im [expr {2 * $pi * $f1}]] pole1 zero1
+    set gm1_back [expr {-$back_re}]
+    lassign [pole_zero $gm1_back [expr {-$back_high_re}] [expr {-$back_high_im}] \
+        [expr {2 * $pi * $f3}]] pole1_back zero1_back
     set gm2 $out_re
     lassign [pole_zero $gm2 $out_high_re $out_high_im [expr {2 * $pi * $f2}]] pole2 zero2
     set g_out [expr {-$self_re}]
-    lassign [damped_node $g_out [expr {-$self_high_re}] [expr {-$self_high_im}] [expr {2 * $pi * $f3}]] \
-        pole_out c_out
+    lassign [damped_node $g_out [expr {-$self_high_re}] [expr {-$self_high_im}] \
+        [expr {2 * $pi * $f3}]] pole_out c_out
     set go1 [expr {-$n1_re}]
     set c_n1 [expr {-$n1_im / (2 * $pi * $f2)}]
-    set gm_rep $rep_re
+    set c_feed [expr {$feed_im / (2 * $pi * $f1)}]
     set go_rep [expr {-$rep_self_re}]
     set c_rep [expr {-$rep_self_im / (2 * $pi * $f2)}]
-    foreach {name value} [list tail $itail ota1 $gm1 ota2 $gm2 ota3 $g_out replica $gm_rep \
-                              "replica output" $go_rep "n1 output" $go1 n1 $c_n1 vout $c_out rep_out $c_rep] {
+
+    set up [dict get $point ramp 1]
+    set down [expr {-[dict get $point ramp 2]}]
+    set gm_rep [expr {($up + $down) / (2.0 * $step_level)}]
+    foreach {name value} [list tail $itail ota1 $gm1 "ota1 from vout" $gm1_back ota2 $gm2 \
+                              ota3 $g_out replica $gm_rep "replica output" $go_rep \
+                              "n1 output" $go1 n1 $c_n1 vout $c_out rep_out $c_rep] {
         if {$value <= 0} {error "$name figure $value is not positive"}
+    }
+    foreach current [list $up $down] {
+        if {$current <= 0} {error "replica current $current against its step is not positive"}
     }
     set vos_rep [expr {$rep_dc / $gm_rep}]
     return [list $itail $gm1 $pole1 $zero1 $gm2 $pole2 $zero2 $g_out $pole_out \
-                 $go1 $c_n1 $c_out $gm_rep $go_rep $c_rep $vos_rep]
+                 $go1 $c_n1 $c_out $gm_rep $go_rep $c_rep $vos_rep \
+                 $gm1_back $pole1_back $zero1_back $c_feed $rep_dc $up $down]
 }
 
 # Straight line through the neighbouring points, extended past either end
@@ -127,16 +149,19 @@ proc interpolate {xs ys x} {
     return [expr {$y1 + ($x - $x1) * ($y2 - $y1) / ($x2 - $x1)}]
 }
 
-# Columns interpolated on the logarithm of tail current, and on their own logarithm where positive
-set logarithmic {1 1 0 0 1 0 0 1 0 1 0 0 1 1 0 0}
+# Columns interpolated on the logarithm of tail current, and on their own logarithm where positive:
+# the sixteen filter and replica figures, ota1 from vout, the feedthrough, then the replica's
+# output current with no step (which crosses zero), with the up step and with the down step
+set logarithmic {1 1 0 0 1 0 0 1 0 1 0 0 1 1 0 0 1 0 0 0 0 1 1}
+set columns [llength $logarithmic]
 
 # One row per half-unit code from the words' rows. The half-unit cell adds half a unit, so a half
 # code h sits at word h / 2 on the DAC's line.
-proc code_table {points} {
+proc code_table {points step_level} {
     set words [lsort -integer [dict keys $points]]
     set rows {}
     foreach word $words {
-        lappend rows [word_parameters [dict get $points $word]]
+        lappend rows [word_parameters [dict get $points $word] $step_level]
     }
     set tails [lmap row $rows {lindex $row 0}]
     set log_tails [lmap tail $tails {expr {log($tail)}}]
@@ -145,7 +170,7 @@ proc code_table {points} {
         set tail [interpolate $words $tails [expr {$half_code / 2.0}]]
         if {$tail <= 0} {error "tail current at half code $half_code is not positive"}
         set row [list $tail]
-        for {set column 1} {$column < 16} {incr column} {
+        for {set column 1} {$column < $::columns} {incr column} {
             set values [lmap word_row $rows {lindex $word_row $column}]
             if {[lindex $::logarithmic $column]} {
                 set values [lmap value $values {expr {log($value)}}]
@@ -216,12 +241,12 @@ proc write_parameters {path scalars table} {
     close $out
 }
 
-# The model's calibration in Icarus, with its figures
-proc run_model {parameters} {
+# The model's calibration in Icarus, with its figures; extra adds plusargs
+proc run_model {parameters {extra {}} {log_name model.log}} {
     set image [file join $::root build rtl gmc_lpf_model_tb.vvp]
     if {![file exists $image]} {error "$image is missing (make rtl)"}
-    set log [file join $::env(SIGNOFF_DIR) model.log]
-    set status [catch {exec vvp -n $image +parameters=$parameters >& $log}]
+    set log [file join $::env(SIGNOFF_DIR) $log_name]
+    set status [catch {exec vvp -n $image +parameters=$parameters {*}$extra >& $log}]
     set in [open $log]
     set text [read $in]
     close $in
@@ -229,7 +254,7 @@ proc run_model {parameters} {
         error "model run failed (see $log)"
     }
     set figures [figures_of $text]
-    foreach name {code_cal cal_error fc_mhz q} {
+    foreach name {code_cal cal_error fc_mhz q code_cont fc_cont_mhz} {
         if {![dict exists $figures $name]} {error "model printed no $name (see $log)"}
     }
     return $figures
@@ -247,17 +272,26 @@ proc run_table_deck {name} {
     return $text
 }
 
-proc model_parameters {with_noise} {
-    set core [run_table_deck model_core]
-    set table [code_table [core_points $core]]
-    set comparator [figures_of [run_deck [file join $::root benches comparator.sp] comparator {}]]
-    foreach name {vos_hi_mv vos_lo_mv t_dec_ns} {
-        if {![dict exists $comparator $name]} {error "comparator printed no $name"}
+# Figures of the comparator and reset run, one "name value" line each
+proc comparator_points {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        if {[llength $fields] != 2} {error "garbled comparator line: $line"}
+        numbers [lrange $fields 1 1] "comparator line"
+        dict set figures {*}$fields
     }
+    foreach name {trip_hi trip_lo injection_lo injection_hi decision_ns} {
+        if {![dict exists $figures $name]} {error "comparator run gave no $name"}
+    }
+    return $figures
+}
+
+proc model_parameters {with_noise} {
     set scalars [bench_levels [file join $::root benches gmc_lpf_analog.inc]]
-    dict set scalars trip_hi [expr {[dict get $comparator vos_hi_mv] / 1e3}]
-    dict set scalars trip_lo [expr {[dict get $comparator vos_lo_mv] / 1e3}]
-    dict set scalars decision_ns [dict get $comparator t_dec_ns]
+    set table [code_table [core_points [run_table_deck model_core]] [dict get $scalars step_level]]
+    set scalars [dict merge $scalars [comparator_points [run_table_deck model_comparator]]]
 
     # Noise of the replica as a follower at code 20 (half code 40)
     if {$with_noise} {
@@ -276,13 +310,18 @@ proc model_parameters {with_noise} {
     return $path
 }
 
-# The transistors' calibration, as the whole bench runs it
+# The transistors' calibration, as the whole bench runs it: cutoff, frozen code, and both
+# again without quantization
 proc transistor_cutoff {} {
     set calibration [figures_of [run_deck [file join $::root benches whole.sp] calibration {}]]
     set held_code [held_code_of $calibration]
     run_deck [file join $::root benches whole_ac.sp] held [dict create held_code $held_code]
     lassign [response_figures [read_response [file join $::env(SIGNOFF_DIR) ac_cal.txt]]] fc
-    return [list [expr {$fc / 1e6}] [dict get $calibration code_cal]]
+    set searches [search_figures [file join $::env(SIGNOFF_DIR) search_trials.txt] \
+        [dac_base [file join $::root rtl gmc_cal.sv]]]
+    set code_cont [dict get $searches code_cont]
+    set fc_cont [continuous_cutoff $::env(SIGNOFF_DIR) $code_cont $fc]
+    return [list [expr {$fc / 1e6}] [dict get $calibration code_cal] $code_cont [expr {$fc_cont / 1e6}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
@@ -299,21 +338,34 @@ if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
     }
     cd $env(SIGNOFF_DIR)
     if {[catch {
-        set model [run_model [model_parameters [expr {$mode eq "model"}]]]
+        set parameters [model_parameters [expr {$mode eq "model"}]]
+        set model [run_model $parameters]
         if {$mode eq "model"} {
-            lassign [transistor_cutoff] fc_transistor code_transistor
+            lassign [transistor_cutoff] fc_transistor code_transistor code_cont_transistor fc_cont_transistor
+            set at_code [run_model $parameters [list +fc_at=$code_cont_transistor] model_at_code.log]
+            if {![dict exists $at_code fc_at_mhz]} {error "model printed no fc_at_mhz"}
         }
     } message]} {
         puts stderr "model: $message"
         exit 1
     }
-    foreach name {code_cal cal_error fc_mhz q mirror_pole_mhz gm_exponent vos_rep_mv} {
+    foreach name {code_cal cal_error fc_mhz q mirror_pole_mhz gm_exponent vos_rep_mv code_cont fc_cont_mhz} {
         puts "$name = [dict get $model $name]"
     }
+
+    # The error split: the searches without quantization, then the filter at the transistors'
+    # own continuous code
     if {$mode eq "model"} {
         puts "vn_uv = [dict get $model vn_uv]"
         puts [format "fc_transistor_mhz = %.5f" $fc_transistor]
         puts "code_transistor = $code_transistor"
         puts [format "fc_error_pct = %.3f" [expr {([dict get $model fc_mhz] / $fc_transistor - 1) * 100}]]
+        puts [format "code_cont_transistor = %.4f" $code_cont_transistor]
+        puts [format "fc_cont_transistor_mhz = %.5f" $fc_cont_transistor]
+        puts [format "code_cont_error = %.4f" [expr {[dict get $model code_cont] - $code_cont_transistor}]]
+        puts [format "fc_cont_error_pct = %.3f" \
+            [expr {([dict get $model fc_cont_mhz] / $fc_cont_transistor - 1) * 100}]]
+        puts [format "fc_same_code_error_pct = %.3f" \
+            [expr {([dict get $at_code fc_at_mhz] / $fc_cont_transistor - 1) * 100}]]
     }
 }

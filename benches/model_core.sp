@@ -1,20 +1,14 @@
-model blocks: tail DAC and gmc_core, transconductances, node admittances and replica offset by code
+model blocks: the whole part held by sources, transconductances, node admittances and replica currents by code
 .option num_threads=1
-.include $ROOT/build/bench/kit_cells.spice
-.param vcm_level = 0.875
+
+* The part is placed first, exactly as the whole bench places it, so that a mismatch sample
+* draws the same devices here as in the whole circuit's calibration.
+.include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
 .csparam supply_level = {vdd}
 
-* Supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vss vss 0 0
-
-* Reference current and enable
-Iref 0 iref 5u
-Rref iref 0 10Meg
-Cref iref 0 1p
 Ven en_src 0 {vdd}
-xbuf_en en_src vss vss vddd vddd en sky130_fd_sc_hd__buf_2
+Vin_src vin_src 0 {vcm_level}
 
 * Code pins through kit buffers; the control section sets the sources
 Vcode5 code5_src 0 0
@@ -32,36 +26,21 @@ xbuf_code1 code1_src vss vss vddd vddd code1 sky130_fd_sc_hd__buf_2
 xbuf_code0 code0_src vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbuf_half half_src vss vss vddd vddd half sky130_fd_sc_hd__buf_2
 
-* DAC into the core's tail diode, sensed by a zero source
-xbias iref en vbp vdda vss bias_mirror
-xdac vbp code5 code4 code3 code2 code1 code0 half vss itail_dac rep_tail vdda vss cal_dac
-Vsense itail_dac itail 0
-Cw_itail itail vss 20f $ estimated wire load, as in gmc_lpf
+* Replica in its ramp state: reset open, strobe low, done low; step and pol set by the control
+Vrep_rst rep_rst_src 0 0
+Vstep_control step_src 0 0
+Vpol pol_src 0 0
+Vcmp_clk cmp_clk_src 0 0
+Vdone done_src 0 0
+.include $ROOT/benches/gmc_lpf_control.inc
 
-* Every transconductor output held at vcm, every input at vcm, each with an AC excitation that
-* the control section switches on one at a time. n1 is inside the core and is reached by name.
+* Filter nodes and the replica output held at vcm, each with an AC excitation that the control
+* section switches on one group at a time. n1 is inside the core and is reached by name. The
+* multiplexer drives the replica's inputs from the bench levels, as in a trial.
 Vin vin 0 dc {vcm_level} ac 0
-Vcm vcm 0 {vcm_level}
-Vn1 xcore.n1 0 dc {vcm_level} ac 0
+Vn1 xdut.xcore.n1 0 dc {vcm_level} ac 0
 Vout vout 0 dc {vcm_level} ac 0
-Vrep_p rep_p 0 dc {vcm_level} ac 0
-Vrep_n rep_n 0 {vcm_level}
-Vrep_out rep_out 0 dc {vcm_level} ac 0
-xcore vin vout vcm rep_p rep_n rep_out itail rep_tail vdda vss gmc_core
-
-* rep_out also carries the reset switch (open) and the comparator (strobe low), as in gmc_lpf
-Vrst_level vrst 0 {vcm_level}
-Vrep_rst rep_rst 0 0
-Vth vth 0 {vcm_level}
-Vcmp_clk cmp_clk 0 0
-xreset rep_out vrst rep_rst vdda vss reset_switch
-xcmp rep_out vth cmp_clk cmp_out vdda vss comparator
-Cw_rep_out rep_out vss 10f $ estimated wire load, as in gmc_lpf
-
-* Next stage on vout, as in the whole-circuit benches
-Vddl vddl 0 {vdd}
-xload vout load_out load_out itail vddl vss ota
-Cload_out load_out 0 1p
+Vrep_out xdut.rep_out 0 dc {vcm_level} ac 0
 
 .control
 set num_threads=1
@@ -69,7 +48,7 @@ set low_f = 1k
 set high_f = 2Meg
 
 * DAC words sampled by the model's gm-per-code curve, lowest to highest
-foreach word 0 6 12 18 24 30 36 42 48 54 63
+foreach word 0 12 18 24 30 48 63
   let bits = vector(6)
   let bits[5] = floor($word / 32)
   let bits[4] = floor($word / 16) - 2 * floor($word / 32)
@@ -82,20 +61,39 @@ foreach word 0 6 12 18 24 30 36 42 48 54 63
     alter Vcode$pin dc = $&level
   end
   alter Vhalf dc = 0
+  alter Vstep_control dc = 0
+  alter Vpol dc = 0
 
-  * Tail current and replica offset current at vcm
+  * Tail current of the next stage, which copies the filter's tail line, and the replica's
+  * output current at vcm with no step
   op
-  let itail_a = i(vsense)
+  let itail_a = -i(vddl)
   let rep_dc = i(vrep_out)
   set itail = $&itail_a
   set rep_dc = $&rep_dc
 
-  * Excitations in three groups. The replica and the filter share only the tail line, so one of
-  * each is excited at a time. Each sweep has three points and the first and last are read.
+  * Replica output current at vcm with the up step (pol high) and with the down step. Its
+  * droop is linear over the ramp, so the output conductance from the AC run covers the rest.
+  alter Vstep_control dc = $&supply_level
+  foreach input 1 2
+    if $input = 1
+      alter Vpol dc = $&supply_level
+    else
+      alter Vpol dc = 0
+    end
+    op
+    let current = i(vrep_out)
+    echo "ramp $word $input $&current" >> model_core.txt
+    destroy
+  end
+  alter Vstep_control dc = 0
+  alter Vpol dc = 0
+
+  * Excitations in three groups. The replica and the filter share only the tail line, so the
+  * replica output goes with n1. Each sweep has three points and the first and last are read.
   foreach group 1 2 3
     if $group = 1
       alter vin acmag = 1
-      alter vrep_p acmag = 1
     end
     if $group = 2
       alter vn1 acmag = 1
@@ -116,7 +114,7 @@ foreach word 0 6 12 18 24 30 36 42 48 54 63
       echo "admittance $word $group $&f $&y_n1_re $&y_n1_im $&y_out_re $&y_out_im $&y_rep_re $&y_rep_im" >> model_core.txt
     end
     destroy
-    foreach source vin vrep_p vn1 vrep_out vout
+    foreach source vin vn1 vrep_out vout
       alter $source acmag = 0
     end
   end

@@ -2,12 +2,13 @@ whole circuit: calibration transient going on into a 400 kHz tone with the froze
 .option num_threads=1
 .param tstart = 200n
 .param tone_start = 15u
+.param tone_amplitude = 0.025
 .include $ROOT/benches/gmc_lpf_analog.inc
 .include $ROOT/benches/gmc_lpf_levels.inc
 .include $ROOT/benches/gmc_lpf_logic.inc
 
 * 50 mVpp from vcm, starting after done; the logic holds the code
-Vsig vin_src 0 dc {vcm_level} sin({vcm_level} 0.025 400k {tone_start})
+Vsig vin_src 0 dc {vcm_level} sin({vcm_level} {tone_amplitude} 400k {tone_start})
 
 .control
 set num_threads=1

@@ -1,8 +1,11 @@
 // Real-number model of gmc_lpf: tail DAC, replica integrator, comparator and biquad.
-// The replica charges its capacitor as a leaky integrator between the step's two edges, and
-// the comparator judges the held ramp against the threshold plus its own trip point. Once the
-// code is frozen, the biquad's response and output noise follow from the transconductances and
-// node admittances at that code. Every figure comes from a parameter file written from block runs.
+// The replica's output current at vcm is taken for no step, the up step and the down step, so
+// its large-signal gain comes with it, and falls off with the output level by its output
+// conductance. The held ramp is that current integrated on the node's capacitance from the reset
+// level plus the switch's injection.
+// The comparator judges the held ramp against the threshold plus its own trip point. Once the
+// code is frozen, the biquad's response and output noise follow from the transconductances,
+// node admittances and input feedthrough at that code. Every figure comes from block runs.
 `timescale 1ns/1ps
 module gmc_lpf_model (
     input  logic [5:0] code,
@@ -14,11 +17,14 @@ module gmc_lpf_model (
     output logic       cmp_out
 );
     localparam int POINTS = 128;
+    localparam int COLUMNS = 23;
+    localparam int SCALARS = 11;
     localparam real PI = 3.14159265358979;
 
-    // Bench levels and comparator
+    // Bench levels, comparator and reset injection
     real vcm, step_level, threshold_half;
     real trip_hi, trip_lo, decision_ns;
+    real injection_lo, injection_hi;
 
     // Input-referred noise of a transconductor of gm_noise: white part and flicker (V^2 Hz/Hz)
     real noise_white, noise_flicker, gm_noise;
@@ -31,6 +37,11 @@ module gmc_lpf_model (
     real g_out [POINTS], pole_out [POINTS];
     real go1 [POINTS], c_n1 [POINTS], c_out [POINTS];
     real gm_rep [POINTS], go_rep [POINTS], c_rep [POINTS], vos_rep [POINTS];
+    real gm1_back [POINTS], pole1_back [POINTS], zero1_back [POINTS], c_feed [POINTS];
+
+    // Replica output current at vcm by half-unit code: no step, up step, down step (the last
+    // stored as its magnitude)
+    real ramp_zero [POINTS], ramp_up [POINTS], ramp_down [POINTS];
 
     int loaded = 0;
 
@@ -39,7 +50,7 @@ module gmc_lpf_model (
         int fd, count, index, scalars;
         string key;
         real value;
-        real row [16];
+        real row [COLUMNS];
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: cannot open %s", path);
         scalars = 0;
@@ -48,9 +59,9 @@ module gmc_lpf_model (
             if (count != 1) break;
             if (key == "row") begin
                 count = $fscanf(fd, "%d", index);
-                for (int column = 0; column < 16; column++)
+                for (int column = 0; column < COLUMNS; column++)
                     count += $fscanf(fd, "%f", row[column]);
-                if (count != 17 || index < 0 || index >= POINTS)
+                if (count != COLUMNS + 1 || index < 0 || index >= POINTS)
                     $fatal(1, "model: bad row in %s", path);
                 itail[index] = row[0];
                 gm1[index] = row[1];    pole1[index] = row[2];    zero1[index] = row[3];
@@ -59,6 +70,11 @@ module gmc_lpf_model (
                 go1[index] = row[9];    c_n1[index] = row[10];    c_out[index] = row[11];
                 gm_rep[index] = row[12]; go_rep[index] = row[13]; c_rep[index] = row[14];
                 vos_rep[index] = row[15];
+                gm1_back[index] = row[16]; pole1_back[index] = row[17]; zero1_back[index] = row[18];
+                c_feed[index] = row[19];
+                ramp_zero[index] = row[20];
+                ramp_up[index] = row[21];
+                ramp_down[index] = row[22];
                 loaded++;
             end else begin
                 if ($fscanf(fd, "%f", value) != 1) $fatal(1, "model: no value for %s", key);
@@ -72,42 +88,97 @@ module gmc_lpf_model (
                 else if (key == "noise_white") noise_white = value;
                 else if (key == "noise_flicker") noise_flicker = value;
                 else if (key == "gm_noise") gm_noise = value;
+                else if (key == "injection_lo") injection_lo = value;
+                else if (key == "injection_hi") injection_hi = value;
                 else $fatal(1, "model: unknown parameter %s", key);
                 scalars++;
             end
         end
         $fclose(fd);
-        if (loaded != POINTS || scalars != 9)
-            $fatal(1, "model: %0d rows and %0d scalars in %s, want %0d and 9", loaded, scalars, path, POINTS);
+        if (loaded != POINTS || scalars != SCALARS)
+            $fatal(1, "model: %0d rows and %0d scalars in %s, want %0d and %0d",
+                   loaded, scalars, path, POINTS, SCALARS);
     endtask
 
     // Replica ramp
-    // C dv/dt = gm (u + Vos) - go (v - vcm), from the reset level for the step's duration
-    real v_rep = 0.0;
-    realtime step_on;
-
-    function automatic real ramp_end(input int index, input real start, input real u, input real seconds);
-        real settled, time_constant;
-        settled = vcm + gm_rep[index] * (u + vos_rep[index]) / go_rep[index];
+    // C dv/dt = I - go (v - vcm), with I the output current at vcm for the input of the moment
+    function automatic real ramp_end(input int index, input int input_kind, input real start,
+                                     input real seconds);
+        real current, settled, time_constant;
+        case (input_kind)
+            1: current = ramp_up[index];
+            2: current = -ramp_down[index];
+            default: current = ramp_zero[index];
+        endcase
+        settled = vcm + current / go_rep[index];
         time_constant = c_rep[index] / go_rep[index];
         return settled + (start - settled) * $exp(-seconds / time_constant);
     endfunction
 
-    always @(rep_rst or pol)
-        if (rep_rst) v_rep = pol ? vcm - threshold_half : vcm + threshold_half;
+    function automatic real reset_level(input logic polarity);
+        return polarity ? vcm - threshold_half : vcm + threshold_half;
+    endfunction
 
-    always @(posedge step) step_on = $realtime;
+    // The ramp advances at every change of the replica's inputs, code or strobe, with the state
+    // that held since the last one
+    real v_rep = 0.0;
+    real step_seconds = 0.0;
+    real hold_seconds = 0.0;
+    realtime last_change = 0.0, step_on = 0.0, step_off = 0.0;
+    int ramp_index = 0, ramp_input = 0;
+    logic in_reset = 1'b1, last_strobe = 1'b0;
 
-    always @(negedge step)
-        if (!rep_rst)
-            v_rep = ramp_end(2 * code + half, v_rep, pol ? step_level : -step_level,
-                             ($realtime - step_on) * 1e-9);
-
-    // Comparator
     initial cmp_out = 1'b0;
-    always @(posedge cmp_clk)
-        cmp_out <= #(decision_ns) (v_rep > (pol ? vcm + threshold_half + trip_hi
-                                                : vcm - threshold_half + trip_lo));
+
+    always @(rep_rst or step or pol or code or half or cmp_clk) begin
+        if (!in_reset && $realtime > last_change)
+            v_rep = ramp_end(ramp_index, ramp_input, v_rep, ($realtime - last_change) * 1e-9);
+        last_change = $realtime;
+
+        if (rep_rst) v_rep = reset_level(pol);
+        else if (in_reset) v_rep = reset_level(pol) + (pol ? injection_lo : injection_hi);
+        in_reset = rep_rst;
+
+        if (step && ramp_input == 0) step_on = $realtime;
+        if (!step && ramp_input != 0) begin
+            step_off = $realtime;
+            step_seconds = (step_off - step_on) * 1e-9;
+        end
+        ramp_input = step ? (pol ? 1 : 2) : 0;
+        ramp_index = 2 * code + half;
+
+        // Comparator
+        if (cmp_clk && !last_strobe) begin
+            hold_seconds = ($realtime - step_off) * 1e-9;
+            cmp_out <= #(decision_ns) (v_rep > (pol ? vcm + threshold_half + trip_hi
+                                                    : vcm - threshold_half + trip_lo));
+        end
+        last_strobe = cmp_clk;
+    end
+
+    // Held level past the threshold on a whole code, in the ramp's direction, without the
+    // comparator's trip point; the transistor benches read their searches the same way
+    function automatic real held_past(input int whole_code, input bit up);
+        real level;
+        level = reset_level(up) + (up ? injection_lo : injection_hi);
+        level = ramp_end(2 * whole_code, up ? 1 : 2, level, step_seconds);
+        level = ramp_end(2 * whole_code, 0, level, hold_seconds);
+        return up ? level - (vcm + threshold_half) : (vcm - threshold_half) - level;
+    endfunction
+
+    // Crossing of the held level, linear between the highest code that stays short of the
+    // threshold and the next one
+    function automatic real crossing_code(input bit up);
+        int result;
+        real below, above;
+        result = 0;
+        for (int whole_code = 0; whole_code < 64; whole_code++)
+            if (held_past(whole_code, up) < 0.0) result = whole_code;
+        if (result >= 63) return 63.0;
+        below = held_past(result, up);
+        above = held_past(result + 1, up);
+        return result - below / (above - below);
+    endfunction
 
     // Complex numbers as two packed doubles, since Icarus lets no function call a task
     typedef logic [127:0] complex_t;
@@ -148,22 +219,23 @@ module gmc_lpf_model (
         return divide(complex(gm, gm * omega * zero), complex(1.0, omega * pole));
     endfunction
 
-    // Biquad at one frequency. n1: Y1 n1 = g1 (vin - vout). vout: Yout vout = g2 n1, with ota3
-    // inside Yout. Gains to vout: 0 from vin (and ota1's input noise), 1 from ota2's input noise,
-    // 2 from ota3's.
+    // Biquad at one frequency. n1: Y1 n1 = g1 vin - g1b vout, with g1b ota1's transconductance
+    // from its vout side. vout: Yout vout = g2 n1 + jw Cf vin, with ota3 inside Yout and Cf the
+    // input pairs' feedthrough from vin. Gains to vout: 0 from vin (and ota1's input noise), 1
+    // from ota2's input noise, 2 from ota3's.
     function automatic complex_t biquad(input int index, input real frequency, input int source);
         real omega;
-        complex_t g1, g2, g3, y1, y_out, loop, denominator, numerator;
+        complex_t g1, g1b, g2, g3, y1, y_out, denominator, numerator;
         omega = 2.0 * PI * frequency;
         g1 = transconductance(gm1[index], pole1[index], zero1[index], omega);
+        g1b = transconductance(gm1_back[index], pole1_back[index], zero1_back[index], omega);
         g2 = transconductance(gm2[index], pole2[index], zero2[index], omega);
         g3 = transconductance(g_out[index], pole_out[index], 0.0, omega);
         y1 = complex(go1[index], omega * c_n1[index]);
         y_out = add(g3, complex(0.0, omega * c_out[index]));
-        loop = multiply(g1, g2);
-        denominator = add(multiply(y1, y_out), loop);
+        denominator = add(multiply(y1, y_out), multiply(g1b, g2));
         case (source)
-            0: numerator = loop;
+            0: numerator = add(multiply(g1, g2), multiply(complex(0.0, omega * c_feed[index]), y1));
             1: numerator = multiply(g2, y1);
             default: numerator = multiply(g3, y1);
         endcase
@@ -190,6 +262,19 @@ module gmc_lpf_model (
             else high = middle;
         end
         return $sqrt(low * high);
+    endfunction
+
+    // Cutoff at a code in whole units, linear between the half codes around it
+    function automatic real cutoff_at_code(input real whole_code);
+        real position, fraction;
+        int lower;
+        position = 2.0 * whole_code;
+        if (position < 0.0) position = 0.0;
+        if (position > POINTS - 1) position = POINTS - 1;
+        lower = $floor(position);
+        if (lower > POINTS - 2) lower = POINTS - 2;
+        fraction = position - lower;
+        return (1.0 - fraction) * cutoff_hz(lower) + fraction * cutoff_hz(lower + 1);
     endfunction
 
     // Q as the gain at the -90 degree point over the gain at 1 kHz, as the whole bench reads it

@@ -8,6 +8,7 @@ module gmc_lpf_model_tb;
     logic       half, rep_rst, step, pol, cmp_clk, done, cal_err;
     string      path;
     int         index;
+    real        up, down, spread, frozen, other_code;
 
     gmc_cal calibration (.*);
     gmc_lpf_model model (.*);
@@ -36,6 +37,20 @@ module gmc_lpf_model_tb;
         $display("mirror_pole_mhz = %.3f", model.mirror_pole_hz(index) / 1e6);
         $display("gm_exponent = %.4f", model.gm_exponent(index));
         $display("vos_rep_mv = %.4f", model.vos_rep[index] * 1e3);
+
+        // Searches read without quantization, and the logic's mean without its floor and rounding
+        up = model.crossing_code(1'b1);
+        down = model.crossing_code(1'b0);
+        spread = down - up;
+        frozen = (up + down) / 2.0 - 7.0 / 16.0 * spread * spread / (2.0 * calibration.BASE + up + down);
+        $display("code_up_cont = %.4f", up);
+        $display("code_down_cont = %.4f", down);
+        $display("code_cont = %.4f", frozen);
+        $display("fc_cont_mhz = %.5f", model.cutoff_at_code(frozen) / 1e6);
+
+        // Cutoff at another part's code, when asked
+        if ($value$plusargs("fc_at=%f", other_code))
+            $display("fc_at_mhz = %.5f", model.cutoff_at_code(other_code) / 1e6);
         $finish;
     end
 endmodule

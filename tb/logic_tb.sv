@@ -7,6 +7,7 @@ module logic_tb;
     localparam real STEP = 0.025;
     localparam real HALF_SPAN = 0.1249;
     localparam real WINDOW = 800e-9;
+    localparam real HOLD = 50e-9;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -41,9 +42,11 @@ module logic_tb;
     endfunction
 
     // Replica and comparator of a part whose offset-free crossing is at code_value. Droop is
-    // negligible (gain of 10^6), so each search's crossing has a closed form.
+    // negligible (gain of 10^6), so each search's crossing has a closed form. The offset also
+    // drives the held node from the step's end to the strobe, half a clock later.
     real target_gm;
     task automatic emulate(input real crossing, input real offset, input real trip_hi, input real trip_lo);
+        real gm;
         target_gm = crossing_gm(2.0 * HALF_SPAN, STEP);
         model.vcm = 0.875;
         model.step_level = STEP;
@@ -51,12 +54,18 @@ module logic_tb;
         model.trip_hi = trip_hi;
         model.trip_lo = trip_lo;
         model.decision_ns = 10.0;
+        model.injection_lo = 0.0;
+        model.injection_hi = 0.0;
         for (int index = 0; index < 128; index++) begin
+            gm = target_gm * $pow(units(index / 2.0) / units(crossing), EXPONENT);
             model.itail[index] = 1e-6 * units(index / 2.0);
-            model.gm_rep[index] = target_gm * $pow(units(index / 2.0) / units(crossing), EXPONENT);
-            model.go_rep[index] = model.gm_rep[index] * 1e-6;
+            model.gm_rep[index] = gm;
+            model.go_rep[index] = gm * 1e-6;
             model.c_rep[index] = CAPACITANCE;
             model.vos_rep[index] = offset;
+            model.ramp_zero[index] = gm * offset;
+            model.ramp_up[index] = gm * (STEP + offset);
+            model.ramp_down[index] = gm * (STEP - offset);
         end
     endtask
 
@@ -81,8 +90,8 @@ module logic_tb;
         real up_crossing, down_crossing, frozen_current, target_current;
         int up, down, want;
         emulate(crossing, offset, trip_hi, trip_lo);
-        up_crossing = search_crossing(crossing, 2.0 * HALF_SPAN + trip_hi, STEP + offset);
-        down_crossing = search_crossing(crossing, 2.0 * HALF_SPAN - trip_lo, STEP - offset);
+        up_crossing = search_crossing(crossing, 2.0 * HALF_SPAN + trip_hi, STEP + offset * (1.0 + HOLD / WINDOW));
+        down_crossing = search_crossing(crossing, 2.0 * HALF_SPAN - trip_lo, STEP - offset * (1.0 + HOLD / WINDOW));
         up = gmc_cal_reference::floor_code(up_crossing);
         down = gmc_cal_reference::floor_code(down_crossing);
         want = reference_frozen(up, down);

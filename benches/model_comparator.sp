@@ -1,0 +1,143 @@
+model blocks: comparator trip points and the replica's start after reset, in the whole part
+.option num_threads=1
+
+* The part is placed first, exactly as the whole bench places it, so that a mismatch sample
+* draws the same devices here as in the whole circuit's calibration.
+.include $ROOT/benches/gmc_lpf_analog.inc
+.include $ROOT/benches/gmc_lpf_levels.inc
+.param held_code = 40
+.csparam supply_level = {vdd}
+.csparam half_supply = {vdd / 2}
+.csparam low_threshold = {vcm_level - threshold_half}
+.csparam high_threshold = {vcm_level + threshold_half}
+
+Ven en_src 0 {vdd}
+Vin_src vin_src 0 {vcm_level}
+.include $ROOT/benches/gmc_lpf_held.inc
+
+* Reset released at 100 ns for the start runs; the trip runs hold it low from the start and
+* strobe at 2 ns
+Vrep_rst rep_rst_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+Vstep_control step_src 0 0
+Vpol pol_src 0 {vdd}
+Vcmp_clk cmp_clk_src 0 pwl(0 0 1u 0)
+Vdone done_src 0 0
+.include $ROOT/benches/gmc_lpf_control.inc
+xbuf_cmp_out cmp_out vss vss vddd vddd cmp_b sky130_fd_sc_hd__buf_2
+
+* The held replica output behind 100 kOhm, slow against a decision and against the 4.6 pF node
+Vhold hold 0 {vcm_level}
+Rhold hold xdut.rep_out 100k
+.ic v(cmp_out)=0
+
+.control
+set num_threads=1
+set valid = 1
+save xdut.rep_out cmp_out cmp_clk
+
+* Start of the ramp after reset, at both reset levels, with no step. The node drifts with the
+* replica's offset after the release, so two later points are extrapolated back to the edge.
+foreach polarity 1 0
+  if $polarity = 1
+    alter Vpol dc = $&supply_level
+    alter Vhold dc = $&low_threshold
+    set start_level = "$&low_threshold"
+  else
+    alter Vpol dc = 0
+    alter Vhold dc = $&high_threshold
+    set start_level = "$&high_threshold"
+  end
+  tran 0.5n 240n
+  let early = v(xdut.rep_out)[length(time) - 1]
+  let late = early
+  let index = 1
+  while index lt length(time)
+    if time[index - 1] lt 140n and time[index] ge 140n
+      let early = v(xdut.rep_out)[index]
+    end
+    let index = index + 1
+  end
+  let injection = (early - (late - early) * 0.4) - $start_level
+  if $polarity = 1
+    set injection_lo = "$&injection"
+  else
+    set injection_hi = "$&injection"
+  end
+  destroy all
+end
+
+* Decision time at the upper threshold with 16 mV of overdrive
+alter @vrep_rst[pwl] = [ 0 0 1n 0 ]
+alter @vcmp_clk[pwl] = [ 0 0 2n 0 3n $&supply_level ]
+alter Vpol dc = $&supply_level
+let overdriven = high_threshold + 0.016
+alter Vhold dc = $&overdriven
+tran 0.1n 30n
+meas tran decision trig v(cmp_clk) val=$&half_supply rise=1 targ v(cmp_out) val=$&half_supply rise=1
+let decision_ns = decision * 1e9
+set decision_ns = "$&decision_ns"
+destroy all
+
+* Trip points by bisection on the held level, with the threshold that each polarity selects.
+* The level is read at the node before the strobe, since the replica's offset current moves it
+* from the source.
+foreach polarity 1 0
+  if $polarity = 1
+    alter Vpol dc = $&supply_level
+    set threshold = "$&high_threshold"
+  else
+    alter Vpol dc = 0
+    set threshold = "$&low_threshold"
+  end
+  let bound = $threshold - 0.016
+  set low = "$&bound"
+  let bound = $threshold + 0.016
+  set high = "$&bound"
+  set level_low = 0
+  set level_high = 0
+  set decided_low = 0
+  set decided_high = 0
+  foreach count 0 1 2 3 4 5 6 7
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alter Vhold dc = $middle
+    tran 0.1n 30n
+    let last = length(time) - 1
+    let decided = v(cmp_out)[last] gt (supply_level / 2)
+    let strobe = v(xdut.rep_out)[0]
+    set strobe = "$&strobe"
+    if decided = 1
+      set high = $middle
+      set level_high = $strobe
+      set decided_high = 1
+    else
+      set low = $middle
+      set level_low = $strobe
+      set decided_low = 1
+    end
+    destroy all
+  end
+
+  * A search that never saw both decisions did not bracket the trip point
+  if $decided_low = 0 or $decided_high = 0
+    set valid = 0
+  end
+  let trip = ($level_low + $level_high) / 2 - $threshold
+  if $polarity = 1
+    set trip_hi = "$&trip"
+  else
+    set trip_lo = "$&trip"
+  end
+end
+
+if $valid = 1
+  echo "trip_hi $trip_hi" > model_comparator.txt
+  echo "trip_lo $trip_lo" >> model_comparator.txt
+  echo "injection_lo $injection_lo" >> model_comparator.txt
+  echo "injection_hi $injection_hi" >> model_comparator.txt
+  echo "decision_ns $decision_ns" >> model_comparator.txt
+else
+  echo "model_comparator: a strobe did not decide or a search was not bracketed" > model_comparator.txt
+end
+.endc
+.end

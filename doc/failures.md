@@ -311,3 +311,57 @@ floats up to vdd behind its off tail switch, and the steering switches at L 0.15
 which brings the shift to -0.001% (power_edges, ff_1v98_85c, extracted core) and leaves the DAC
 monotonic at ss_1v62_m40c (least step 0.969 LSB, dac_sweep, schematic).
 
+
+## Comparator drawn into a device cell
+
+The first comparator layout reported 0.01 x 0.01 um and no DRC errors (layout/comparator.tcl).
+Making a device cell with the kit's generator loads that cell in place of the top cell, so every
+later shape landed in the last device cell and the top cell stayed empty. Every device cell is
+now made before the top cell is opened.
+
+## Reset switch pass device shorted by its gate bar
+
+At L 0.15 um the kit's generator puts gate contacts on both sides of a multi-finger device,
+whatever topc and botc say. A single gate bar across all of them shorted a and b of the pass
+NMOS, which showed only as metal1 width errors (met1.3a) on a merged 3 x 3 um sheet. Each side
+now gets its own bar, joined by a metal1 loop past the device's right end, and the script stops
+if a strip on the ring net would cross a bar.
+
+## Clock coupling unequal on the comparator's latch nodes
+
+The first track order of the comparator put 0.6 fF of clk onto outn against 1.5 fF onto outp
+(extracted). Every channel now lists its nets in mirror order about the middle, and the input
+pair's drains got a channel of their own, since their stubs met the latch's.
+
+## Shared layout settings redrawing gmc_core
+
+The first row procedures for the bias mirror set globals named track_pitch, ring_margin and
+device_gap in the shared file. gmc_core's script sets the same names before it sources that
+file, so gmc_core would have been drawn at other pitches. It showed on comparing gmc_core's
+extraction and cell file before and after. The new settings have their own names (row_*), and
+gmc_core's extraction is unchanged.
+
+## Start-up fault no longer caught once the bias mirror was drawn
+
+The planted fault that shortens the reference diode patched only the schematic. With the bias
+mirror simulated as extracted, the start-up bench ran on the unchanged layout and passed (1.035
+us at tt). The patch now shortens the diode in the layout script too, so the extraction still
+matches its schematic, and the fault rebuilds the layout before its run. At tt the patched copy
+misses the start-up row, 1.78 us against 1.5, with the tail part at 0.86 uA.
+
+## Metal3 islands at the DAC's tap stacks
+
+The first cal_dac layout had 42 minimum-area errors (met3.6) at the via stacks that join each
+tap strip to its supply riser, since the via2 and via3 pads alone are under 0.24 um^2. A 0.7 x
+0.4 um metal3 patch now sits at each stack.
+
+## The model read high at equal codes
+
+With both searches and the filter read at the same code, the model's cutoff sat 1.1% above the
+transistors' at tt and at ss_1v62_m40c, and its searches froze about 0.6 code lower (model bench
+and whole_ac at held codes, extracted core). Two terms were missing. The input pairs' gate
+capacitance couples vin to vout by about 50 fF, and that feedthrough lowers the response near
+the cutoff by 1%. The replica's ramp was taken as its small-signal gm times the 25 mV step,
+while the pair compresses at that step, so the model's ramp was too fast. The block run now
+takes the feedthrough from vin to vout, ota1's transconductance from its vout side, and the
+replica's output current over its ramp for both steps, all on the whole part in place.

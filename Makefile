@@ -15,7 +15,7 @@ temp_tt := 27
 temp_ss_1v62_m40c := -40
 temp_ff_1v98_85c := 85
 
-.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic corner-mismatch thd-sweep plots layout clean
+.PHONY: all tools rtl kit calibrate flow test logic-test measure-test path-test signoff crossings mismatch code-sweep systematic model-agreement corner-mismatch thd-sweep plots layout clean
 
 all: rtl kit layout
 
@@ -94,7 +94,18 @@ mismatch: all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner $(CORNER) --at temp=$(temp_$(CORNER)) \
 	    --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/$(CORNER) 2>&1 \
 	    | tee build/mismatch/$(CORNER).log || true
+	echo 'source scripts/run_source.tcl; puts [run_source]' | tclsh > build/mismatch/$(CORNER)/source.txt
 	tclsh scripts/mismatch.tcl build/mismatch/$(CORNER) $(SAMPLES) $(CORNER)_temp_$(temp_$(CORNER)).0
+
+# The model's mismatch run against the whole circuit's, sample by sample, at one locked corner;
+# make mismatch at the same corner comes first
+model-agreement: all
+	mkdir -p build/model_mc
+	signoff sim $(SIGNOFF_CONFIG) model_mc --corner $(CORNER) --at temp=$(temp_$(CORNER)) \
+	    --samples $(SAMPLES) -j $(JOBS) --out build/model_mc/$(CORNER) 2>&1 \
+	    | tee build/model_mc/$(CORNER).log || true
+	tclsh scripts/model_agreement.tcl build/mismatch/$(CORNER) build/model_mc/$(CORNER) $(SAMPLES) \
+	    $(CORNER)_temp_$(temp_$(CORNER)).0 doc/model_agreement_$(CORNER).md
 
 # The whole circuit over mismatch samples at the two other locked corners, one after the other
 corner-mismatch: all
@@ -128,10 +139,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl | tools
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # Datasheet plots from the last sign-off run, and the drawn core
-plots: build/layout/gmc_core.gds
+plots: layout
 	bash scripts/tools.sh gnuplot
 	tclsh scripts/plots.tcl build/signoff/gmc_lpf doc
-	$(PYTHON_EXE) scripts/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/gmc_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
+	for picture in "cal_dac 700 960" "bias_mirror 1600 160" "comparator 700 960" \
+	        "reset_switch 700 960" "cal_mux 800 620"; do \
+	    set -- $$picture; \
+	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$1.gds \
+	        $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_$$1.png $$2 $$3; \
+	done
 
 clean:
 	rm -rf build

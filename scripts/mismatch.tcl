@@ -13,21 +13,7 @@ if {$out eq "" || ![string is integer -strict $samples] || $samples < 1} {
 }
 set low 1.9
 set high 2.1
-
-proc figures_of {path} {
-    set figures [dict create]
-    if {![file exists $path]} {
-        return $figures
-    }
-    set in [open $path]
-    foreach line [split [read $in] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    close $in
-    return $figures
-}
+source [file join [file dirname [file normalize [info script]]] sample_figures.tcl]
 
 # Per sample. The continuous figures are missing where a search ended on a rail.
 set wanted {fc_mhz q code_cal code_up code_down cal_error}
@@ -61,23 +47,6 @@ for {set sample 1} {$sample <= $samples} {incr sample} {
     }
     puts [format "%-8s %9.4f %8.4f %8s %7s %9s %9s %9s %11s" $sample {*}[lmap name $wanted {dict get $figures $name}] \
         {*}$continuous]
-}
-
-# Least, greatest, mean and sigma of a list of cutoffs
-proc spread {values} {
-    set count [llength $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]
-    set sorted [lsort -real $values]
-    return [list [lindex $sorted 0] [lindex $sorted end] $mean $sigma]
 }
 
 # Spread

@@ -304,8 +304,33 @@ locked corners (see *Mismatch*).
 
 ## Layout
 
-gmc_core is drawn by `layout/gmc_core.tcl` in Magic from the kit's device generators, with every
-size read from `layout/gmc_core_sizes.tcl` (`make layout`). The block measures 206.7 by 286.6 um
+Every analog block is drawn in Magic from the kit's device generators, one script a block in
+`layout/` (`make layout`), with the few Magic calls that the scripts share in
+`layout/common.tcl`. Each block has its own sign-off configuration of kind analog, which passes
+the kit's DRC decks and LVS and judges one row on the block alone at the three locked corners,
+and every row of `signoff/gmc_lpf.toml` simulates every block as extracted, with capacitance
+only. The top level is not drawn, so the wiring between the blocks stays as the estimates in
+`cells/gmc_lpf.spice` (10 to 20 fF a net).
+
+| block | size (um) | matching | own row |
+|---|---|---|---|
+| gmc_core | 206.7 x 286.6 | common-centroid input and tail rows shared by every transconductor, MIM units mirrored about c_rep | replica phase margin |
+| cal_dac | 84.4 x 107.6 | 81 units (base, six bits, half cell) in a 9 x 9 common-centroid array inside 40 dummies, bit 0 at the centre, steering switches in the row beneath | least whole-code step |
+| bias_mirror | 195.7 x 16.9 | reference and three copies in one row between dummies, the 23 PMOS diode units in one row between dummies | unit current against 3/23 of iref |
+| comparator | 20.6 x 40.6 | input pair ABBA in one row between dummies, latch, precharge and output halves mirrored about the pair's axis, clock track in the middle of its channel | decision time |
+| reset_switch | 18.8 x 23.7 | each pass device beside its charge-compensation dummy on the held node | on-resistance times 4.6 pF |
+| cal_mux | 59.0 x 45.5 | the two gates of each level side by side, the vth_lo gates mirroring the vth_hi gates in both rows | worst on-resistance times load |
+
+![Layout of gmc_core](layout.png)
+
+The other blocks are pictured in `doc/layout_cal_dac.png`,
+`doc/layout_bias_mirror.png`, `doc/layout_comparator.png`, `doc/layout_reset_switch.png` and
+`doc/layout_cal_mux.png`.
+
+### gmc_core
+
+gmc_core is drawn by `layout/gmc_core.tcl`, with every
+size read from `layout/gmc_core_sizes.tcl`. The block measures 206.7 by 286.6 um
 (59,226 um2). Devices that must match across transconductors share rows: the tails and the tail
 diode are spread over three tail rows, and every input pair and both dummy pairs sit in one input
 row. Each transconductor has its own PMOS and NMOS rows, because a mirror ratio depends only on
@@ -316,12 +341,9 @@ transistors. Ports are labelled on a metal2 spine at the left edge. The replica'
 cascode-bias sink and the dummy tails share the tail rows with the filter's, but their gates are
 wired to rep_tail, a port of their own, so that they can be switched off after calibration.
 
-![Layout of gmc_core](layout.png)
-
 The sign-off's own configuration of the core (`signoff run signoff/gmc_core.toml`) passes the
 kit's DRC decks and LVS, and judges the replica's phase margin on the extracted netlist at the
-three locked corners. Every row of `signoff/gmc_lpf.toml` simulates gmc_core as extracted
-(capacitance only). The other blocks are still simulated as schematics with estimated wire loads.
+three locked corners.
 
 | net, extracted wiring (fF) | ota1 | ota2 | replica | ota3 |
 |---|---|---|---|---|

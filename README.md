@@ -9,8 +9,8 @@ and a successive-approximation search in SystemVerilog sets one 6-bit tail DAC t
 transconductor, so Q stays put while the cutoff moves. Once the code is frozen the replica, its
 dummy loads and the DAC's unused units are switched off, and the filter draws about 150 uA at tt.
 Every analog block is one SPICE subcircuit
-in `cells/`, and the filter core with its replica is drawn in Magic (`layout/`) and signed off as
-extracted.
+in `cells/`, drawn in Magic (`layout/`) and signed off as extracted. The top level is not drawn, so
+the wiring between the blocks is an estimate.
 
 ```
                  iref   en                          vin ──────────────┐
@@ -94,21 +94,24 @@ tracking rows.
 ```
 make calibrate    # builds the logic and bench files, then calibrates the whole circuit at typical
 make test         # logic, measurement and folder-path tests, then signoff on every configuration
-make layout       # draws gmc_core in Magic from the kit's device generators, into build/layout
+make layout       # draws every analog block in Magic from the kit's device generators, into build/layout
 make flow         # places and routes the calibration logic on sky130hd, into build/flow
 ```
 
-Four longer studies run outside CI. `make crossings` runs each block's shortest bench at the
+Longer studies run outside CI. `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and MIM corner that the locked corners leave out, and
 writes *Corner crossings* into `doc/`. `make mismatch` calibrates the whole circuit over 30
 mismatch samples at one locked corner (`CORNER=tt` by default, or `ss_1v62_m40c` and
 `ff_1v98_85c`) at that corner's own temperature, and prints the spread of the calibrated cutoff at
-the frozen code and at the continuous code. `make code-sweep` steps the
-DAC through all 128 half-unit codes at the locked corners and the two range-end crossings, and
-writes *Code sweep* (with a plot of gm against code) into `doc/`. `make systematic` calibrates the
-whole circuit at the locked corners, the six crossings and the four emulated-offset cases of the
+the frozen code and at the continuous code; `make corner-mismatch` runs it at the two other
+corners. `make model-agreement` then runs the model's mismatch bench on the same samples at the
+same corner and compares the two sample by sample, into `doc/`. `make code-sweep` steps the DAC
+through all 128 half-unit codes at the locked corners and the two range-end crossings, and writes
+*Code sweep* (with a plot of gm against code) into `doc/`. `make systematic` calibrates the whole
+circuit at the locked corners, the six crossings and the four emulated-offset cases of the
 range_end bench, reads each at its continuous frozen code (without the searches' quantization),
-and writes *Systematic cutoff error* into `doc/`. All four take `JOBS=N`.
+and writes *Systematic cutoff error* into `doc/`. `make thd-sweep` steps the THD bench's input
+from 50 to 200 mVpp at tt and writes *THD against input amplitude*. All of them take `JOBS=N`.
 
 `make calibrate` prints the frozen code (in half units), the calibration time, and the cutoff and
 Q measured at that code. `make test` is what `.ci/run` calls once make is installed.
@@ -127,9 +130,9 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | every bench, with the logic co-simulated through Icarus |
 | Icarus Verilog 13 | the calibration logic, its testbench and its d_cosim library |
 | Tcl 8.6 | measurements, tests and the kit-cell script |
-| Magic and Netgen | the layout script of gmc_core (`make layout`, part of `make all`), and the sign-off's DRC, LVS and extraction of it |
+| Magic and Netgen | the layout script of each analog block (`make layout`, part of `make all`), and the sign-off's DRC, LVS and extraction of them |
 | gnuplot | the datasheet plots (`make plots`) |
-| KLayout's Python module | the layout picture (`make plots`, through `PYTHON_EXE`) |
+| KLayout's Python module | the layout pictures (`make plots`, through `PYTHON_EXE`) |
 | SKY130 under `PDK_ROOT` | device models and the sky130_fd_sc_hd interface cells |
 | OpenROAD flow scripts under `FLOW_HOME`, with their OpenROAD, Yosys and KLayout | the calibration logic from RTL to a routed sky130hd layout (`make flow`, and the sign-off's flow bench) |
 
@@ -142,9 +145,9 @@ The project needs these tools on the machine:
 | `model/` | real-number SystemVerilog model of the DAC, replica, comparator and biquad |
 | `tb/` | Icarus testbenches of the logic (alone, around the model, reset test), the model's calibration bench, and the packed wrapper for d_cosim |
 | `benches/` | ngspice decks, the shared fixture, the Tcl measurements and the model's fitting script |
-| `signoff/` | sign-off configurations of the whole circuit and of the drawn core, the locked limits and the open items |
+| `signoff/` | sign-off configurations of the whole circuit and of each drawn block, the locked limits and the open items |
 | `tests/` | tests of the measurements and of a checkout under a path with capitals, with their inputs in `tests/cases/`, and the sign-off's planted faults in `tests/faults/` |
-| `layout/` | Magic Tcl script of gmc_core and its size file |
+| `layout/` | Magic Tcl script of each analog block, the Magic calls that they share, and gmc_core's size file |
 | `flow/` | OpenROAD flow settings, constraints and script of the calibration logic |
 | `scripts/` | kit-cell, tool, plot, crossing and mismatch scripts |
 | `doc/` | datasheet, design review, matching study and design failures |

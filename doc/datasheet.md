@@ -383,6 +383,21 @@ flow repairs with a margin of 0.1 ns. The figures come from `make flow` on commi
 | routing DRC and antenna violations | 0 |
 | design area as the flow reports it | 7606 um2, 46% of the core |
 
+## Departures from the request
+
+The design departs from the request in a few places. Each was taken for a figure that the request
+alone did not reach, and each costs something.
+
+| request | design | what it buys | what it costs |
+|---|---|---|---|
+| input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 150 uA after calibration at tt | linear range: THD reaches 1% at THD_LIMIT mVpp at tt, a dynamic range of THD_RANGE dB over the output noise (*THD against input amplitude*) |
+| cascodes on nfet_01v8 and pfet_01v8 | NMOS cascodes on nfet_01v8_lvt | the cascode bias source stays out of triode at ss, 1.62 V, 85 C, where regular-Vt cascodes left it 50 to 90 mV in (*Design failures*) | a second threshold flavour in every NMOS row; no figure of the design moved for it |
+| two equal 4 pF capacitors | C1 4.03 pF and C2 3.59 pF | Q 0.707 at tt on the extracted core, against the drawn mirror pole and the unequal wiring of n1 and vout | two MIM unit sizes in the array, and the ratio is tied to this layout's wiring |
+| gm3 about 1.41 times gm | ota3 at five thirds of the unit (16 tail parts against 9) | Q back to 0.705 at tt, since the mirror pole adds about 0.23 to 1/Q | about 3.3 tail parts more than 1.41 times the unit would take, near 7 uA at tt, and ota3's noise share rises with it |
+| a binary-weighted 6-bit DAC | 16 fixed units plus the 6-bit code and a half-unit cell, of 3 iref/23 | a span of 4.1 from code 2 to 61, which holds the range ends with offsets at 1.15 times three sigma, and half-unit steps for the corrected mean | a whole code moves gm by about 2.05% at tt, so quantization is up to +/-1.0% of the cutoff (on the open list) |
+| the tails set by the DAC throughout | the replica, its dummy pairs and the DAC's unused units switched off once done rises | 150.2 uA at tt after calibration, against 264.5 uA before | a switch on rep_tail and gated dumps in the DAC; after a reset the tail lines need about 0.3 us, inside the 1.6 us wait |
+| thresholds for a 250 mV ramp | thresholds 249.8 mV apart, 0.6% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
+
 ## Limitations
 
 The open items are listed in `signoff/pending`. Only gmc_core is drawn. The bias mirror, DAC,

@@ -6,9 +6,9 @@
 
 .param vcm_level = 0.875
 .param step_level = 0.025
-* Half the ramp at 2.0 MHz (125.6 mV), lowered 0.6% so that the slowest and the fastest of the
-* corners and crossings sit evenly about the target on the extracted core
-.param threshold_half = 0.1249
+* Half the ramp at 2.0 MHz (125.6 mV), lowered 2.2% so that the cutoff read without quantization
+* over the corners, crossings and offset cases centres on 2.0 MHz with every block extracted
+.param threshold_half = 0.1229
 
 * Supplies
 Vdda vdda 0 {vdd}

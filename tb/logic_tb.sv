@@ -5,7 +5,7 @@ module logic_tb;
     localparam real EXPONENT = 0.74;
     localparam real CAPACITANCE = 4.7e-12;
     localparam real STEP = 0.025;
-    localparam real HALF_SPAN = 0.1249;
+    localparam real HALF_SPAN = 0.1229;
     localparam real WINDOW = 800e-9;
     localparam real HOLD = 50e-9;
 

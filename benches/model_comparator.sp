@@ -36,7 +36,9 @@ set valid = 1
 save xdut.rep_out cmp_out cmp_clk
 
 * Start of the ramp after reset, at both reset levels, with no step. The node drifts with the
-* replica's offset after the release, so two later points are extrapolated back to the edge.
+* replica's offset after the release, and only as a straight line behind 10 MOhm, so two later
+* points are extrapolated back to the edge.
+alter rhold = 1e7
 foreach polarity 1 0
   if $polarity = 1
     alter Vpol dc = $&supply_level
@@ -66,11 +68,31 @@ foreach polarity 1 0
   destroy all
 end
 
-* Decision time at the upper threshold with 16 mV of overdrive
+* The replica's offset current moves the node from the source by up to about 20 mV, so each
+* search is centred on the source level that puts the node on its threshold
+alter rhold = 1e5
 alter @vrep_rst[pwl] = [ 0 0 1n 0 ]
 alter @vcmp_clk[pwl] = [ 0 0 2n 0 3n $&supply_level ]
+foreach polarity 1 0
+  if $polarity = 1
+    alter Vpol dc = $&supply_level
+    alter Vhold dc = $&high_threshold
+    op
+    let centre = 2 * high_threshold - v(xdut.rep_out)
+    set centre_hi = "$&centre"
+  else
+    alter Vpol dc = 0
+    alter Vhold dc = $&low_threshold
+    op
+    let centre = 2 * low_threshold - v(xdut.rep_out)
+    set centre_lo = "$&centre"
+  end
+  destroy all
+end
+
+* Decision time at the upper threshold with 16 mV of overdrive
 alter Vpol dc = $&supply_level
-let overdriven = high_threshold + 0.016
+let overdriven = $centre_hi + 0.016
 alter Vhold dc = $&overdriven
 tran 0.1n 30n
 meas tran decision trig v(cmp_clk) val=$&half_supply rise=1 targ v(cmp_out) val=$&half_supply rise=1
@@ -85,13 +107,15 @@ foreach polarity 1 0
   if $polarity = 1
     alter Vpol dc = $&supply_level
     set threshold = "$&high_threshold"
+    set centre = $centre_hi
   else
     alter Vpol dc = 0
     set threshold = "$&low_threshold"
+    set centre = $centre_lo
   end
-  let bound = $threshold - 0.016
+  let bound = $centre - 0.016
   set low = "$&bound"
-  let bound = $threshold + 0.016
+  let bound = $centre + 0.016
   set high = "$&bound"
   set level_low = 0
   set level_high = 0

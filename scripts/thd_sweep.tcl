@@ -121,9 +121,14 @@ if {[info exists argv0] && [file tail $argv0] eq "thd_sweep.tcl"} {
     set rms_uv [expr {$limit_mvpp * 1e3 / (2.0 * sqrt(2.0))}]
     set range_db [expr {20.0 * log10($rms_uv / $noise_uv)}]
 
-    set in [open [file join $work noise.source]]
-    set source [string trim [read $in]]
-    close $in
+    set sources {}
+    foreach name [concat [lmap amplitude $amplitudes {list thd_$amplitude}] noise] {
+        set in [open [file join $work $name.source]]
+        set source [string trim [read $in]]
+        close $in
+        if {$source ni $sources} {lappend sources $source}
+    }
+    set source [join $sources " and "]
     set out [open $results w]
     puts $out "# THD against input amplitude"
     puts $out ""

@@ -260,10 +260,18 @@ runs that the rows name.
      - Model mismatch rows at ss_1v62_m40c and ff_1v98_85c would stand for the transistors while
        the model reads about 1% high and its sigma at tt is lower than theirs.
      - serious
-     - The corner mismatch runs are made on the whole circuit (``make mismatch CORNER=...``) and
-       recorded in the datasheet. The model's corner rows are not added until its run at tt agrees
-       with the whole circuit's, and that item is on the open list.
-     - ``make mismatch`` at ss_1v62_m40c and ff_1v98_85c; ``model_mc`` (fc_cal_mismatch, tt)
+     - The model's block runs now place the whole part first, exactly as the whole bench does, so
+       sample n of the model is sample n of the whole circuit. They take the input feedthrough,
+       ota1's transconductance from its vout side, the replica's output current at the step
+       through the multiplexer, the comparator's trip points behind the multiplexer and the reset
+       switch's injection, which removed the model's 1% (*Design failures*, The model read high at
+       equal codes). Sample by sample the two runs are compared by ``make model-agreement``. The
+       model's corner rows are not added to the sign-off, because each corner's 31 runs would add
+       about 20 minutes of eight cores to CI; that item is on the open list, and the corner runs
+       of the whole circuit stand in.
+     - ``model`` (model_fc and its split into searches and filter, every corner); ``make
+       model-agreement`` at tt (*Model against the whole circuit over mismatch*); ``make
+       mismatch`` at ss_1v62_m40c and ff_1v98_85c
    * - 24
      - Dummy pairs at a fraction of the tail current would no longer load rep_out like a filter
        node, and the replica, both dummy pairs and the DAC's dump idle after done.

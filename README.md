@@ -155,10 +155,12 @@ The project needs these tools on the machine:
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. Only gmc_core is drawn, and the other blocks are simulated as schematics. The planted
+of every run. The top level is not drawn, so the wiring between the blocks is estimated. The planted
 circuit fault that moves a figure of the model is not built, and neither are the matched I/Q pair
-and the second range near 10 MHz. The project's own goals for matching (the cutoff against the
-replica at most 1.4% sigma), for the spread of Q and of the calibrated cutoff over the corners,
-and for a part with its own mismatch at every corner are missed. At ss, 1.62 V, -40 C 22 of 30
-mismatch samples calibrate inside 5%, because the MIM corner moves the mirror pole against w0
-and puts the nominal part there 2.8% low. The analysis is in *Matching of the transconductors*.
+and the second range near 10 MHz. The model's mismatch rows at the two other locked corners are
+not in the sign-off, because each would add about 20 minutes of CI; `make model-agreement
+CORNER=...` compares the model with the whole circuit there, outside CI. The project's own goals for matching
+(the cutoff against the replica at most 1.4% sigma), for the spread of Q and of the calibrated
+cutoff over the corners, and for a part with its own mismatch at every corner are missed, and so
+is the specification's mismatch row at tt on its present draws. The analysis is in *Matching of
+the transconductors*.

@@ -6,13 +6,13 @@ capacitors near 4 pF form the biquad of Basnet et al. (*A Low Voltage Tunable Fi
 Baseband of Software Defined Radios*, section 3). A start-up calibration sets one 6-bit tail DAC
 that feeds all of them, so the cutoff is held within 5% at every corner while Q stays near 0.7.
 
-gmc_core (the three filter transconductors, the replica, the dummies and the three MIM
-capacitors) is drawn, and every figure below simulates it as extracted from its layout, with
-capacitance only. The other blocks (bias mirror, DAC, switches, multiplexer and comparator) are
-simulated as schematics with estimated junction areas and wire loads. Unless a row says
-otherwise, the figures come from the sign-off run that CI made of commit d74b438 on 2026-12-24
-(`signoff run signoff/gmc_lpf.toml`), read from its `spec/values.csv` and the run logs beside
-it.
+Every analog block (gmc_core with the filter and replica transconductors and the three MIM
+capacitors, the bias mirror, the tail DAC, the reset switch, the multiplexer and the comparator)
+is drawn, and every figure below simulates it as extracted from its layout, with capacitance only.
+The top level is not drawn, so the wiring between the blocks is the estimate in
+`cells/gmc_lpf.spice`. Unless a row says otherwise, the figures come from the sign-off run that CI
+made of commit CI_COMMIT on CI_DATE (`signoff run signoff/gmc_lpf.toml`), read from its
+`spec/values.csv` and the run logs beside it.
 
 ## How it works
 
@@ -59,7 +59,7 @@ the frozen code is 20. After done the replica is held at the reset level with it
 | vin, vout | in, out | filter input and output, biased at vcm |
 | vcm | in | common-mode level, 0.875 V |
 | vstep | in | replica step level, vcm + 25 mV |
-| vth_hi, vth_lo | in | thresholds and reset levels, vcm + 124.9 mV and vcm - 124.9 mV, low impedance |
+| vth_hi, vth_lo | in | thresholds and reset levels, vcm + 122.9 mV and vcm - 122.9 mV, low impedance |
 | iref | in | reference current, 5 uA into the pin |
 | en | in | bias enable, raised with rst_n of the logic |
 | code5 to code0, half | in | DAC code and its half-unit cell, from gmc_cal |
@@ -72,13 +72,14 @@ rep_rst, step, pol, cmp_clk, done and cal_err. cal_err is set when either search
 or 63. done rises 13.6 us (136 clock periods) after rst_n is released, and the code stays frozen
 until the next reset.
 
-The thresholds are 249.8 mV apart, 0.6% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
-The trim is checked against the cutoff read without quantization (*Systematic cutoff error*, `make
-systematic` on commit f0261d7). Over the locked corners, the six crossings and the four
-emulated-offset cases of the range_end bench, the cutoff at each case's continuous frozen code
-spans 1.934 to 2.069 MHz, and its centre is 2.0017 MHz. The trim is therefore already centred,
-and it was left as it was, because every change of the thresholds also draws each corner's
-quantization again.
+The thresholds are 245.8 mV apart, 2.2% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
+The trim is set from the cutoff read without quantization (*Systematic cutoff error*, `make
+systematic` on commit a3a06a0, every block extracted). With the thresholds 249.8 mV apart, the
+cutoff at each case's continuous frozen code spanned 1.962 to 2.103 MHz over the locked corners,
+the six crossings and the four emulated-offset cases of the range_end bench, and its centre was
+2.0327 MHz. The cutoff is proportional to the threshold span, so the span was narrowed by the
+same 1.6% to put the centre on 2.0 MHz. With only gmc_core drawn the centre had been 2.0017 MHz
+(`make systematic` on commit f0261d7), so drawing the other five blocks moved it up by 1.5%.
 
 The DAC sources (16 + code + half/2) units of 3 iref/23 into the tail line, 0.636 uA a unit at tt
 (dac_sweep), and every transconductor's tail copies that current part for part. The base was
@@ -226,35 +227,41 @@ switch's charge injection and the ramp's dependence on the output level.
 
 `model/gmc_lpf_model.sv` models the tail DAC, the replica integrator, the comparator and the
 biquad, and runs the real `gmc_cal` in Icarus. Every parameter comes from block runs at the same
-corner (or mismatch sample) through `benches/model.tcl`:
+corner (or mismatch sample) through `benches/model.tcl`. The block runs place the whole part
+first, exactly as the whole bench places it, and then hold or drive its nodes with sources, so a
+mismatch sample of the model draws the same devices as the same sample of the whole circuit.
 
 | block run | what the model takes from it |
 |---|---|
-| `model_core.sp`: bias mirror, DAC and extracted gmc_core at 11 DAC words, every output held at vcm | tail current, gm of ota1, ota2 and the replica, ota3's damping conductance, each with its pole and zero from the admittance at 2 MHz, the node capacitances of n1, vout and rep_out, output conductances, the replica offset |
-| `comparator.sp` | trip points at the upper and lower decision level, decision time |
+| `model_core.sp`: the part at 7 DAC words, n1, vout and rep_out held at vcm | tail current of the next stage (a copy of the filter's tail), gm of ota1 from vin and from vout, gm of ota2, ota3's damping conductance, each with its pole and zero from the admittance at 2 MHz, the feedthrough from vin to vout, the node capacitances and output conductances, and the replica's output current at vcm with no step, the up step and the down step, through the multiplexer as in a trial |
+| `model_comparator.sp`: the part with rep_out behind 100 kOhm | the comparator's trip points at both thresholds, reached through the multiplexer, the reset switch's injection at both reset levels, and the decision time |
 | `model_noise.sp` (model bench only) | input-referred noise of the replica as a follower, split into white and flicker parts |
 
 Between the sampled words each figure is interpolated on the logarithm of the tail current. The
-replica's held ramp is that of a leaky integrator, C dv/dt = gm (u + Vos) - go (v - vcm), so the
-droop from the finite gain is part of it. The biquad is solved at each frequency from Y1 n1 = g1
-(vin - vout) and Yout vout = g2 n1, where each transconductance carries its mirror pole and zero and
-Yout holds ota3 with the node capacitance. The -3 dB point, Q (read at the -90 degree point, as the
-whole bench reads it) and the output noise from 10 kHz to 10 MHz follow.
+replica's held ramp is C dv/dt = I - go (v - vcm), where I is its measured output current at vcm
+for the input of the moment, so the pair's compression at the 25 mV step and its offset are both
+in it, and go is its output conductance. The ramp starts from the reset level plus the switch's
+injection, and the hold between the step and the strobe is integrated too. The biquad is solved
+at each frequency from Y1 n1 = g1 vin - g1b vout and Yout vout = g2 n1 + jw Cf vin, where each
+transconductance carries its mirror pole and zero, Yout holds ota3 with the node capacitance, and
+Cf (about 50 fF) is the input pairs' feedthrough. The -3 dB point, Q (read at the -90 degree
+point, as the whole bench reads it) and the output noise from 10 kHz to 10 MHz follow.
 
-The model bench also runs the transistors' calibration (the whole bench's decks) at the same corner,
-and prints the model's error against it (CI run of commit d74b438, extracted core):
+The model bench also runs the transistors' calibration (the whole bench's decks) at the same
+corner, and prints the model's error against it. It splits the error into the searches, read
+without quantization as the whole bench reads them, and the filter at the transistors' own
+continuous code. MODEL_TABLE
 
-| corner | model fc | transistor fc | error | code (model, transistors) | model Q | model noise |
-|---|---|---|---|---|---|---|
-| tt | 1.995 MHz | 1.996 MHz | -0.04% | 19.5, 20 | 0.711 | 116.0 uV |
-| ss_1v62_m40c | 1.959 MHz | 1.939 MHz | +1.01% | 21, 21 | 0.701 | 97.5 uV |
-| ff_1v98_85c | 2.042 MHz | 2.040 MHz | +0.13% | 18.5, 19 | 0.722 | 134.7 uV |
-
-At tt and ff the model freezes half a code below the transistors, which is about 1% of cutoff,
-so at equal codes it still reads about 1% high at every corner, as it did before the DAC was
-resized. That points to a term common to the corners, most likely the node capacitances taken
-with n1 and vout held exactly at vcm. The noise is given at each corner's own temperature, while
-the noise row is judged at 85 C on the transistors.
+Before the block runs took the part in place, the model read high at equal codes: 1.0% at
+ss_1v62_m40c (model bench of commit a9debf8, its cutoff at the transistors' continuous code), and
+1.1% at tt at words 18 and 24 (the model's parameters against `whole_ac` held at those codes, in
+decks composed by hand outside the sign-off's start-up file, extracted core).
+The cause was not the node capacitances at vcm, as this datasheet had supposed. The input pairs'
+gate capacitance carries vin to vout by about 50 fF, which lowers the response near the cutoff
+by 1%, and the replica's ramp had been taken as its small-signal gm times the step, while the
+pair compresses by about 1% at 25 mV, so the model's searches froze about half a code low. Both
+terms are now measured (*Design failures*). The noise is given at each corner's own temperature,
+while the noise row is judged at 85 C on the transistors.
 
 ## Calibration logic
 
@@ -396,7 +403,7 @@ alone did not reach, and each costs something.
 | gm3 about 1.41 times gm | ota3 at five thirds of the unit (16 tail parts against 9) | Q back to 0.705 at tt, since the mirror pole adds about 0.23 to 1/Q | about 3.3 tail parts more than 1.41 times the unit would take, near 7 uA at tt, and ota3's noise share rises with it |
 | a binary-weighted 6-bit DAC | 16 fixed units plus the 6-bit code and a half-unit cell, of 3 iref/23 | a span of 4.1 from code 2 to 61, which holds the range ends with offsets at 1.15 times three sigma, and half-unit steps for the corrected mean | a whole code moves gm by about 2.05% at tt, so quantization is up to +/-1.0% of the cutoff (on the open list) |
 | the tails set by the DAC throughout | the replica, its dummy pairs and the DAC's unused units switched off once done rises | 150.2 uA at tt after calibration, against 264.5 uA before | a switch on rep_tail and gated dumps in the DAC; after a reset the tail lines need about 0.3 us, inside the 1.6 us wait |
-| thresholds for a 250 mV ramp | thresholds 249.8 mV apart, 0.6% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
+| thresholds for a 250 mV ramp | thresholds 245.8 mV apart, 2.2% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
 
 ## Limitations
 

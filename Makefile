@@ -104,6 +104,7 @@ model-agreement: all
 	signoff sim $(SIGNOFF_CONFIG) model_mc --corner $(CORNER) --at temp=$(temp_$(CORNER)) \
 	    --samples $(SAMPLES) -j $(JOBS) --out build/model_mc/$(CORNER) 2>&1 \
 	    | tee build/model_mc/$(CORNER).log || true
+	echo 'source scripts/run_source.tcl; puts [run_source]' | tclsh > build/model_mc/$(CORNER)/source.txt
 	tclsh scripts/model_agreement.tcl build/mismatch/$(CORNER) build/model_mc/$(CORNER) $(SAMPLES) \
 	    $(CORNER)_temp_$(temp_$(CORNER)).0 doc/model_agreement_$(CORNER).md
 

@@ -39,15 +39,15 @@ proc limit_crossing {points limit} {
     error "THD stays below $limit% up to [lindex $points end 0] mVpp"
 }
 
-# Output noise at tt and 27 C from its own run's printout, which also holds the 85 C run
+# Output noise at tt from its own run's printout, at 85 C, where the noise row judges it
 proc printed_noise {text} {
     foreach line [split $text \n] {
-        if {[regexp {^noise tt: (.*)$} $line -> body]
+        if {[regexp {^noise tt temp=85: (.*)$} $line -> body]
                 && [regexp {(?:^|,\s*)vn_uv=([-+0-9.eE]+)} $body -> value]} {
             return $value
         }
     }
-    error "no vn_uv printed"
+    error "no vn_uv printed at 85 C"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "thd_sweep.tcl"} {
@@ -144,8 +144,8 @@ if {[info exists argv0] && [file tail $argv0] eq "thd_sweep.tcl"} {
     puts $out ""
     puts $out [format "THD reaches %.1f%% at %.1f mVpp (%.1f mV rms), interpolated on the logarithm of THD." \
         $limit_pct $limit_mvpp [expr {$rms_uv / 1e3}]]
-    puts $out [format "With the output noise of %.1f uV rms from 10 kHz to 10 MHz at tt (noise bench), the" $noise_uv]
-    puts $out [format "dynamic range from the noise floor to 1%% THD is %.1f dB." $range_db]
+    puts $out [format "The output noise is %.1f uV rms from 10 kHz to 10 MHz at tt and 85 C (noise bench, where the" $noise_uv]
+    puts $out [format "noise row judges it), so the dynamic range from the noise floor to 1%% THD is %.1f dB." $range_db]
     close $out
     puts [format "thd_sweep: 1%% THD at %.1f mVpp, dynamic range %.1f dB, in %s" $limit_mvpp $range_db $results]
 }

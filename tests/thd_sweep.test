@@ -29,9 +29,13 @@ test printed_missing {a run that printed no THD fails} -body {
     printed_thd "thd tt tone_amplitude=0.05: failed"
 } -returnCodes error -match glob -result {no thd_pct printed}
 
-test noise_nominal_only {the noise at 27 C is taken, not the 85 C run} -body {
-    printed_noise "noise tt temp=85: vn_uv=131.6\nnoise tt: vn_uv=110.2"
-} -result 110.2
+test noise_at_85 {the noise at 85 C is taken, where the noise row reads it} -body {
+    printed_noise "noise tt: vn_uv=110.2\nnoise tt temp=85: vn_uv=131.6"
+} -result 131.6
+
+test noise_missing {a noise run without its 85 C line fails} -body {
+    printed_noise "noise tt: vn_uv=110.2"
+} -returnCodes error -match glob -result {no vn_uv printed at 85 C}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

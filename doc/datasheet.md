@@ -174,54 +174,54 @@ transconductors*).
 
 `make mismatch CORNER=...` calibrates the whole circuit over 30 fixed-seed mismatch samples at
 one locked corner, at that corner's own temperature (`signoff sim signoff/gmc_lpf.toml whole
---corner C --at temp=T --samples 30`, extracted core, outside CI). The specification checks
-mismatch at tt only, but a part at another corner has its own mismatch too, so the runs below
-cover all three. Every sample calibrated without cal_err.
+--corner C --at temp=T --samples 30`, every block extracted, outside CI). The specification
+checks mismatch at tt only, but a part at another corner has its own mismatch too.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
+| run | commit 810e9b8, every block extracted, threshold trim 122.9 mV | commit f0261d7, gmc_core extracted, trim 124.9 mV | commit f0261d7, gmc_core extracted, trim 124.9 mV |
 | samples within 1.9 to 2.1 MHz | 30 of 30 | 22 of 30 | 30 of 30 |
-| least and greatest cutoff (MHz) | 1.930 and 2.055 | 1.833 and 2.031 | 1.978 and 2.097 |
-| mean and sigma of the cutoff | 1.984 MHz and 1.74% | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
-| the same at the continuous code | 1.984 MHz and 1.67% | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
-| nominal run, no mismatch | 1.996 MHz, code 20 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
+| least and greatest cutoff (MHz) | 1.903 and 2.082 | 1.833 and 2.031 | 1.978 and 2.097 |
+| mean and sigma of the cutoff | 1.981 MHz and 1.96% | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
+| the same at the continuous code | 1.986 MHz and 1.82% | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
+| nominal run, no mismatch | 1.972 MHz, code 19.5 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
 
-All three runs are on the circuits of commit f0261d7, which later commits leave unchanged.
+Every sample calibrated without cal_err. The runs at ss and ff were made before the other five
+blocks were drawn and the trim was derived again; CORNER_RERUN. At the slow cold corner the
+nominal part then sat at 1.945 MHz at its continuous code, 2.8% low, because the MIM capacitance
+is at its high corner there (see *Systematic cutoff error*), and with a sigma near 2.3% a quarter
+of the parts fell below 1.9 MHz.
 
-At the slow cold corner the nominal part sits at 1.945 MHz at its continuous code, 2.8% low,
-because the MIM capacitance is at its high corner there (see *Systematic cutoff error*). With a
-sigma near 2.3% a quarter of the parts fall below 1.9 MHz, as the run shows. The fast hot corner
-sits 1.5% high with a smaller sigma, and its greatest sample is 0.13% inside the limit. Moving the
-threshold trim up by the 1% that four more slow cold samples need would put three fast hot
-samples above 2.1 MHz, so the trim stays centred on the systematic line.
-
-At the slow cold corner the samples' frozen codes sit on average 0.18 code below their
-continuous codes, which costs 0.38% of cutoff. The fast hot run (-0.02 code) and the offset-free
-cases of *Systematic cutoff error* show no such shift. In sample 20 the comparator took a held
-level 1.5 mV above vth_lo as below it, in the circuit, while its own bench reads a sigma of
-0.06 mV for the change of its offset between the two levels at that corner. The cause is not yet
-found and the finding is on the open list.
+At the slow cold corner the samples' frozen codes sat on average 0.18 code below their
+continuous codes, where the fast hot run (-0.02 code) and the offset-free cases of *Systematic
+cutoff error* show no such shift. The comparator in place trips at levels that differ between
+its two thresholds by about 0.9 mV at tt, through the multiplexer that selects the threshold
+(model bench, CI_MODEL_TRIPS), while its own bench reads a sigma of 0.06 mV for that difference.
+That is the likely cause, and the model now carries the trip points in place, but the shift has
+not been read again at ss.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
-mismatch runs of the extracted core. In the CI run of commit d74b438 it put 28 of the 30 samples
-inside 1.9 to 2.1 MHz, and the row is on the open list (see *Matching of the transconductors*
-for why a set of 30 samples lands whole only about two times in three at this sigma).
+runs of each sample. Those block runs place the part exactly as the whole bench does, so sample n
+of the model is sample n of the whole circuit, and `make model-agreement` compares the two sample
+by sample (*Model against the whole circuit over mismatch*, both on commit 810e9b8).
 
-| figure | model (model_mc, CI run of d74b438) | transistors (make mismatch at tt) |
+| figure | model (model_mc) | whole circuit (make mismatch) |
 |---|---|---|
-| samples within 1.9 to 2.1 MHz | 28 of 30 | 30 of 30 |
-| least and greatest cutoff | 1.913 and 2.114 MHz | 1.930 and 2.055 MHz |
-| mean and sigma | 1.998 MHz and 2.05% | 1.984 MHz and 1.74% |
-| frozen codes | 18 to 21 | 18.5 to 21 |
-| Q | 0.695 to 0.729 | 0.694 to 0.716 |
-| replica offset sigma | 2.10 mV | 2.45 mV (tracking bench) |
+| samples within 1.9 to 2.1 MHz | 29 of 30 | 30 of 30 |
+| least and greatest cutoff | 1.909 and 2.124 MHz | 1.903 and 2.082 MHz |
+| mean and sigma | 1.986 MHz and 1.99% | 1.981 MHz and 1.96% |
+| mean and sigma at the continuous code | 1.987 MHz and 1.84% | 1.986 MHz and 1.82% |
+| frozen codes | 19 to 21.5 | 19 to 21.5 |
+| Q | 0.696 to 0.723 | 0.697 to 0.721 |
 
-The two runs draw their mismatch in different netlists, so sample n of one is not sample n of the
-other and only the spreads compare. The model's mean sits 0.7% above the transistors', close to
-the offset that model_fc shows at equal codes. Its sigma is now the larger of the two, where it
-was the smaller on the earlier draws (1.82% against 2.18%), so on 30 samples the two sigmas agree
-only to their sampling spread. The model leaves out the mismatch of the multiplexer, the reset
-switch's charge injection and the ramp's dependence on the output level.
+The model's mean is 0.25% above the whole circuit's and its sigma 2% above, within the 0.3% and
+15% that the model must hold to stand for the transistors. Sample by sample the cutoffs at the
+continuous code differ by 0.23% rms and the continuous codes by 0.03 code rms. The calibrated
+cutoffs differ by 0.79% rms, because a search that the model places a fraction of a code off
+can end on the other side of a code. That is what puts sample 4 outside in the model (2.124 MHz)
+and inside in the circuit (2.082 MHz): the continuous codes agree (20.57 and 20.59), but the
+model's two searches sit 0.3 code further apart, and its corrected mean rounds half a code
+higher. The row stays on the open list.
 
 ## Real-number model
 
@@ -397,7 +397,7 @@ alone did not reach, and each costs something.
 
 | request | design | what it buys | what it costs |
 |---|---|---|---|
-| input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 150 uA after calibration at tt | linear range: THD reaches 1% at THD_LIMIT mVpp at tt, a dynamic range of THD_RANGE dB over the output noise (*THD against input amplitude*) |
+| input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 150 uA after calibration at tt | linear range: THD reaches 1% at 64.4 mVpp at tt, a dynamic range of 45.4 dB over the output noise at 85 C (*THD against input amplitude*) |
 | cascodes on nfet_01v8 and pfet_01v8 | NMOS cascodes on nfet_01v8_lvt | the cascode bias source stays out of triode at ss, 1.62 V, 85 C, where regular-Vt cascodes left it 50 to 90 mV in (*Design failures*) | a second threshold flavour in every NMOS row; no figure of the design moved for it |
 | two equal 4 pF capacitors | C1 4.03 pF and C2 3.59 pF | Q 0.707 at tt on the extracted core, against the drawn mirror pole and the unequal wiring of n1 and vout | two MIM unit sizes in the array, and the ratio is tied to this layout's wiring |
 | gm3 about 1.41 times gm | ota3 at five thirds of the unit (16 tail parts against 9) | Q back to 0.705 at tt, since the mirror pole adds about 0.23 to 1/Q | about 3.3 tail parts more than 1.41 times the unit would take, near 7 uA at tt, and ota3's noise share rises with it |

@@ -33,55 +33,58 @@ the wiring between the blocks is an estimate.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit 337c66b on 2026-12-24
-(`signoff run signoff/gmc_lpf.toml`, verdict SIGNOFF PASS). In every row gmc_core (the filter
-and replica transconductors with their MIM capacitors) is simulated as extracted from its drawn
-layout, with capacitance only. The gain and phase-margin rows run on the drawn core alone and
-are reported as extracted ("met"). The other rows also use the bias mirror, DAC, switches,
-multiplexer and comparator, which have no layout yet and are simulated as schematics, so their
-status column says "on the schematic". Rows marked stretch gate nothing. The drawn core's own
-configuration, `signoff/gmc_core.toml`, ended SIGNOFF PASS in the same run, with the kit's DRC
-and LVS clean, the replica's phase margin at 81.7 to 82.8 degrees on the extracted core, and its
-planted layout fault caught.
+The table is the sign-off's own `spec/table.md` from the CI run of commit 7ef6e61 on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME, 64 minutes on eight cores). `signoff run
+signoff/gmc_lpf.toml` ended SIGNOFF OPEN, with everything that failed on `signoff/pending`. Every
+analog block is simulated as extracted from its drawn layout, with capacitance only, and the
+wiring between the blocks is the estimate in `cells/gmc_lpf.spice`. Each drawn block's own
+configuration (gmc_core, cal_dac, bias_mirror, comparator, reset_switch and cal_mux) ended SIGNOFF
+PASS in the same run, with the kit's DRC and LVS clean and its own row met at the three locked
+corners. Rows of the plain deck benches read "on the schematic" because those decks also drive
+pins through the kit's sky130_fd_sc_hd__buf_2, which is simulated from the kit's own SPICE
+netlist; every block of the project in them is extracted. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9148 | MHz | ss_1v62_m40c | 1.9148 | 2.0148 | met on the schematic |
-| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 1.9902 | MHz | tt | 1.9902 | 1.9902 | met on the schematic |
-| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69606 |  | ss_1v62_m40c | 0.69606 | 0.71701 | met on the schematic |
-| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 131.58 | uV | ff_1v98_85c temp=85 | 115.54 | 131.58 | met on the schematic |
-| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.81611 | % | ss_1v62_m40c | 0.47245 | 0.81611 | met on the schematic |
-| reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met on the schematic |
-| supply current with the calibrated code held | at most 280 | 264.5 | uA | tt | 264.5 | 264.5 | met on the schematic |
-| attenuation at 20 MHz after calibration | at least 38 | 33.976 | dB | ff_1v98_85c | 33.976 | 35.207 | missed on the schematic (stretch) |
-| -3 dB cutoff before calibration, reported only | no limit | 2.721 | MHz | tt | 2.5728 | 2.872 | measured on the schematic (stretch) |
+| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9393 | MHz | ss_1v62_m40c | 1.9393 | 2.0398 | met |
+| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 1.9721 | MHz | tt | 1.9721 | 1.9721 | met |
+| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69646 |  | ss_1v62_m40c | 0.69646 | 0.71756 | met |
+| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 131.48 | uV | ff_1v98_85c temp=85 | 115.59 | 131.48 | met |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.79876 | % | ss_1v62_m40c | 0.46345 | 0.79876 | met on the schematic |
+| reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met |
+| supply current with the calibrated code held | at most 280 | 148.28 | uA | tt | 148.28 | 148.28 | met |
+| attenuation at 20 MHz after calibration | at least 38 | 33.946 | dB | ff_1v98_85c | 33.946 | 35.201 | missed (stretch) |
+| -3 dB cutoff before calibration, reported only | no limit | 2.4817 | MHz | tt | 2.3593 | 2.6107 | measured (stretch) |
 | transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.752 | dB | ss_1v62_m40c | 73.752 | 75.574 | met |
-| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.677 | deg | ff_1v98_85c | 81.677 | 82.775 | met |
-| comparator input offset, sigma | at most 5 | 2.2183 | mV | tt, sigma of 30 samples | 2.2183 | 2.2183 | met on the schematic |
-| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0298 | us | ss_1v62_m40c | 0.99738 | 1.0298 | met on the schematic |
-| model calibrated cutoff against the transistors' | at least -3, at most 3 | 1.265 | % | ff_1v98_85c | 1.009 | 1.265 | met on the schematic |
-| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 1.9139 | MHz | tt sample 28 | 1.9139 | 2.0637 | met on the schematic |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.676 | deg | ff_1v98_85c | 81.676 | 82.774 | met |
+| comparator input offset, sigma | at most 5 | 1.5148 | mV | tt, sigma of 30 samples | 1.5148 | 1.5148 | met on the schematic |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0551 | us | tt | 1.0297 | 1.0551 | met on the schematic |
+| model calibrated cutoff against the transistors' | at least -3, at most 3 | -1.212 | % | ff_1v98_85c | -1.212 | 1.045 | met |
+| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 2.1237 | MHz | tt sample 4 | 1.9088 | 2.1237 | missed |
 | self-checking bench of the search around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.4117 | ns | tt | 3.4117 | 3.4117 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1988 | ns | tt | 0.1988 | 0.1988 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.4264 | ns | tt | 3.4264 | 3.4264 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2065 | ns | tt | 0.2065 | 0.2065 | met |
 | routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| filter natural frequency against the replica's offset-free ramp at one code | no limit | 0.0033685 | % | tt | -0.20591 | 0.0033685 | measured on the schematic (stretch) |
-| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.99046 | % | tt, sigma of 30 samples | 0.99046 | 0.99046 | missed on the schematic (stretch) |
-| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.9418 | % | tt, sigma of 30 samples | 1.9418 | 1.9418 | missed on the schematic (stretch) |
-| sigma of the cutoff against the replica's ramp over mismatch, goal for a part at any corner | at most 1 | 1.9418 | % | tt, sigma of 30 samples | 1.9418 | 1.9418 | missed on the schematic (stretch) |
-| systematic replica transconductor offset, from its two ramps | at least -0.5, at most 0.5 | 0.1166 | mV | ss_1v62_m40c | -0.073891 | 0.1166 | met on the schematic |
-| sigma of the replica transconductor offset over mismatch | at most 1.5 | 1.4861 | mV | tt, sigma of 30 samples | 1.4861 | 1.4861 | met on the schematic |
-| sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.056265 | mV | tt, sigma of 30 samples | 0.056265 | 0.056265 | met on the schematic (stretch) |
-| worst on-resistance times load of the replica switches | at most 2 | 1.223 | ns | ss_1v62_m40c | 0.2221 | 1.223 | met on the schematic (stretch) |
-| decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| comparator decision time for 1 mV overdrive at vcm | at most 30 | 10.573 | ns | ss_1v62_m40c | 7.5551 | 10.573 | met on the schematic (stretch) |
-| cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9407 | MHz | ss_1v62_m40c temp=85 | 1.9407 | 1.9407 | met on the schematic |
-| cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0386 | MHz | ff_1v98_85c temp=-40 | 2.0386 | 2.0386 | met on the schematic |
-| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 19 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 19 | 20 | met on the schematic |
-| least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 8 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 8 | 9 | met on the schematic |
-| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9407 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9407 | 1.9607 | met on the schematic (stretch) |
-| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0875 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0386 | 2.0875 | met on the schematic (stretch) |
+| filter natural frequency against the replica's offset-free ramp at one code | no limit | 1.4846 | % | tt | 1.1466 | 1.4846 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.99122 | % | tt, sigma of 30 samples | 0.99122 | 0.99122 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.8056 | % | tt, sigma of 30 samples | 1.8056 | 1.8056 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, goal for a part at any corner | at most 1 | 1.8056 | % | tt, sigma of 30 samples | 1.8056 | 1.8056 | missed on the schematic (stretch) |
+| systematic replica transconductor offset, from its two ramps | at least -0.5, at most 0.5 | 0.17486 | mV | ss_1v62_m40c | -0.0022903 | 0.17486 | met on the schematic |
+| sigma of the replica transconductor offset over mismatch | at most 1.5 | 2.2816 | mV | tt, sigma of 30 samples | 2.2816 | 2.2816 | missed on the schematic |
+| time from done rising until the filter tail current stays within 0.2% of final | at most 1 | 0.37136 | us | ff_1v98_85c | 0.31382 | 0.37136 | met on the schematic |
+| time from reset until the filter and replica tail currents stay within 0.2% of final | at most 1.6 | 0.30264 | us | ss_1v62_m40c | 0.26793 | 0.30264 | met on the schematic |
+| change of the replica ramp after the wait that follows reset, against one before done | at most 0.1 | 0.0044365 | % | tt | 0.0015826 | 0.0044365 | met on the schematic |
+| sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.093165 | mV | tt, sigma of 30 samples | 0.093165 | 0.093165 | met on the schematic |
+| worst on-resistance times load of the replica switches | at most 2 | 1.2628 | ns | ss_1v62_m40c | 0.22087 | 1.2628 | met on the schematic |
+| decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| comparator decision time for 1 mV overdrive at vcm | at most 30 | 16.977 | ns | ss_1v62_m40c | 11.524 | 16.977 | met on the schematic |
+| cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9349 | MHz | ss_1v62_m40c temp=85 | 1.9349 | 1.9349 | met |
+| cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0687 | MHz | ff_1v98_85c temp=-40 | 2.0687 | 2.0687 | met |
+| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 6 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 6 | 6 | met |
+| least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 4 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 4 | 5 | met |
+| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9349 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9349 | 1.9349 | met |
+| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.1007 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0687 | 2.1007 | missed (stretch) |
 
 The model rows compare the real-number model with the transistors at each corner and over 30
 mismatch samples, and the logic rows come from Icarus and the OpenROAD flow. The datasheet has the

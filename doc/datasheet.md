@@ -11,7 +11,7 @@ capacitors, the bias mirror, the tail DAC, the reset switch, the multiplexer and
 is drawn, and every figure below simulates it as extracted from its layout, with capacitance only.
 The top level is not drawn, so the wiring between the blocks is the estimate in
 `cells/gmc_lpf.spice`. Unless a row says otherwise, the figures come from the sign-off run that CI
-made of commit CI_COMMIT on CI_DATE (`signoff run signoff/gmc_lpf.toml`), read from its
+made of commit 7ef6e61 on 2026-12-25 (`signoff run signoff/gmc_lpf.toml`), read from its
 `spec/values.csv` and the run logs beside it.
 
 ## How it works
@@ -48,8 +48,8 @@ current in about 0.3 us, well inside the 16-cycle wait before the first trial.
 ![Calibration at tt](calibration.png)
 
 The plot shows the replica node and the threshold during both searches at tt, and the DAC code
-of each trial (CI run of commit d74b438, extracted core). The searches end on codes 20 and 19, and
-the frozen code is 20. After done the replica is held at the reset level with its tails off.
+of each trial (CI run named at the top, every block extracted). Both searches end on code 19, and
+the frozen code is 19.5. After done the replica is held at the reset level with its tails off.
 
 ## Pins
 
@@ -97,28 +97,28 @@ quantization, as *Systematic cutoff error* explains.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C | limit |
 |---|---|---|---|---|---|---|
-| frozen code | 20.0 | 21.0 | 19.0 | 32.5 | 11.0 | |
-| codes of the two searches | 20, 19 | 20, 21 | 19, 18 | 32, 32 | 11, 10 | |
-| continuous frozen code | 19.86 | 21.14 | 18.78 | 32.81 | 10.82 | |
-| cutoff after calibration (MHz) | 1.996 | 1.939 | 2.040 | 1.935 | 2.069 | 1.9 to 2.1 |
-| cutoff at the continuous code (MHz) | 1.989 | 1.945 | 2.029 | 1.944 | 2.057 | |
-| Q after calibration | 0.707 | 0.696 | 0.718 | 0.695 | 0.722 | 0.65 to 0.78 |
+| frozen code | 19.5 | 21.0 | 19.0 | 32.5 | 11.0 | |
+| codes of the two searches | 19, 19 | 20, 21 | 19, 18 | 32, 32 | 11, 10 | |
+| continuous frozen code | 19.82 | 21.04 | 18.78 | 32.70 | 10.81 | |
+| cutoff after calibration (MHz) | 1.972 | 1.939 | 2.040 | 1.935 | 2.069 | 1.9 to 2.1 |
+| cutoff at the continuous code (MHz) | 1.987 | 1.941 | 2.029 | 1.941 | 2.056 | |
+| Q after calibration | 0.706 | 0.696 | 0.718 | 0.695 | 0.722 | 0.65 to 0.78 |
 | cutoff at code 32, before calibration (MHz) | 2.482 | 2.359 | 2.611 | 1.921 | 3.281 | reported |
 | reset release to done (us) | 13.60 | 13.60 | 13.60 | 13.60 | 13.60 | 16 |
-| supply current, code held (uA) | 150.2 | 146.6 | 150.9 | 196.0 | 115.6 | 280 at tt |
+| supply current, code held (uA) | 148.3 | 146.6 | 150.9 | 196.0 | 115.6 | 280 at tt |
 | output noise, 10 kHz to 10 MHz, at 85 C (uV rms) | 123.0 | 115.6 | 131.5 | | | 200 |
-| THD, 50 mVpp at 400 kHz (%) | 0.57 | 0.80 | 0.46 | | | 1 |
-| attenuation at 20 MHz (dB) | 34.6 | 35.2 | 33.9 | 35.8 | 33.4 | 38 (stretch) |
+| THD, 50 mVpp at 400 kHz (%) | 0.58 | 0.80 | 0.46 | | | 1 |
+| attenuation at 20 MHz (dB) | 34.7 | 35.2 | 33.9 | 35.8 | 33.4 | 38 (stretch) |
 
 The noise figure is an estimate from .noise at the frozen code, with the calibration clock and
 the comparator idle, because ngspice has no periodic noise analysis. The supply current is
 averaged over a transient window after done, with the replica, its dummies and the DAC's unused
-units off. The power-edge bench reads 250.0 uA before done and 148.3 uA after it at tt.
+units off. The power-edge bench reads 252.8 uA before done and 150.2 uA after it at tt.
 
 ![Response](response.png)
 
-The response plot shows vout/vin at the frozen code at each corner and at code 32 at tt (CI run of
-commit d74b438, extracted core). Above 15 MHz the response flattens near -40 dB, because vin reaches
+The response plot shows vout/vin at the frozen code at each corner and at code 32 at tt (CI run
+named at the top, every block extracted). Above 15 MHz the response flattens near -40 dB, because vin reaches
 vout through the input pairs' gate capacitance, and that floor limits the attenuation at 20 MHz.
 
 ## Range ends
@@ -130,16 +130,16 @@ both pairings of sign.
 
 | crossing | offsets | codes of the two searches | frozen code | cutoff (MHz) | cutoff at the continuous code (MHz) |
 |---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | replica -, comparator + | 57, 19 | 32.5 | 1.935 | 1.957 |
-| ss, 1.62 V, 85 C | replica +, comparator - | 20, 57 | 33.5 | 1.964 | 1.960 |
-| ff, 1.98 V, -40 C | replica -, comparator + | 21, 4 | 11.0 | 2.069 | 2.067 |
-| ff, 1.98 V, -40 C | replica +, comparator - | 5, 20 | 11.5 | 2.101 | 2.069 |
+| ss, 1.62 V, 85 C | replica -, comparator + | 57, 19 | 32.5 | 1.935 | 1.954 |
+| ss, 1.62 V, 85 C | replica +, comparator - | 19, 57 | 32.5 | 1.935 | 1.957 |
+| ff, 1.98 V, -40 C | replica -, comparator + | 21, 4 | 11.0 | 2.069 | 2.068 |
+| ff, 1.98 V, -40 C | replica +, comparator - | 5, 20 | 11.5 | 2.101 | 2.067 |
 
 Every search ends at least 4 codes from a rail (rows range_end_high and range_end_low, at least
 2), so the DAC's span covers the offsets at both ends of the calibrated range. The last case
 misses its stretch row by 0.7 kHz, because its frozen code lands half a code above its
-continuous code on top of the high end of the systematic line. The figures come from `make
-systematic` on commit f0261d7 and agree with the CI run named above.
+continuous code on top of the high end of the systematic line. The figures come from the CI run
+named at the top.
 
 ## Blocks
 
@@ -148,24 +148,27 @@ systematic` on commit f0261d7 and agree with the CI run named above.
 | transconductor DC gain, least over vcm -120 to +130 mV (dB) | 75.6 | 73.8 | 75.1 | 50 |
 | replica phase margin in unity feedback (deg) | 82.2 | 82.8 | 81.7 | 60 |
 | mirror pole at the typical calibrated current (MHz) | 13.1 | 13.8 | 12.5 | |
-| tail current settled to 0.2% after en (us) | 1.03 | 1.02 | 1.00 | 1.5 |
+| tail current settled to 0.2% after en (us) | 1.06 | 1.05 | 1.03 | 1.5 |
 | one tail part at code 14 (uA) | 1.98 | 1.93 | 2.00 | |
 | DAC current at codes 0 and 63 (uA) | 10.16, 50.18 | 9.89, 48.82 | 10.31, 50.89 | |
 | DAC least and largest step (LSB) | 0.993, 1.001 | 0.969, 1.003 | 0.994, 1.001 | monotonic |
-| filter tail settled to 0.2% after done rises (us) | 0.32 | 0.29 | 0.34 | 1 (project) |
-| both tail lines settled to 0.2% after reset (us) | 0.30 | 0.32 | 0.29 | 1.6 (project) |
-| replica ramp after reset against before done (%) | 0.0002 | 0.0005 | 0.0004 | 0.1 (project) |
-| replica offset from its two ramps (mV) | 0.03 | 0.15 | -0.07 | -0.5 to 0.5 |
-| filter w0 against the replica's gm/C at code 20 (%) | 0.01 | -0.22 | -0.15 | |
-| cutoff against the replica's ramp at code 20 (%) | 0.03 | -2.30 | 2.20 | |
-| comparator decision time, 1 mV overdrive (ns) | 8.98 | 10.57 | 7.56 | 30 (project) |
-| worst switch R_on times load (ns) | 0.49 | 1.22 | 0.22 | 2 (project) |
+| filter tail settled to 0.2% after done rises (us) | 0.35 | 0.31 | 0.37 | 1 (project) |
+| both tail lines settled to 0.2% after reset (us) | 0.27 | 0.30 | 0.27 | 1.6 (project) |
+| replica ramp after reset against before done (%) | 0.0044 | 0.0033 | 0.0016 | 0.1 (project) |
+| replica offset from its two ramps (mV) | 0.09 | 0.17 | -0.00 | -0.5 to 0.5 |
+| filter w0 against the replica's gm/C at code 20 (%) | 1.48 | 1.15 | 1.46 | |
+| cutoff against the replica's ramp at code 20 (%) | 1.50 | -0.96 | 3.84 | |
+| comparator decision time, 1 mV overdrive (ns) | 13.58 | 16.98 | 11.52 | 30 (project) |
+| worst switch R_on times load (ns) | 0.49 | 1.26 | 0.22 | 2 (project) |
 
-Mismatch runs of 30 samples at tt give a comparator offset sigma of 2.22 mV (limit 5 mV), a sigma
-of 0.056 mV for the change of that offset between the two decision levels, a replica offset
-sigma of 2.45 mV, a sigma of 1.08% for the replica-to-filter tracking, and a sigma of 1.66% for
-the cutoff against the replica's ramp with the Q error included. The replica offset sigma read
-1.49 mV on the netlist before the DAC and the tail switch were changed. Those changes reassign
+Mismatch runs of 30 samples at tt give a comparator offset sigma of 1.51 mV (limit 5 mV), a sigma
+of 0.093 mV for the change of that offset between the two decision levels, a replica offset
+sigma of 2.28 mV, a sigma of 0.99% for the replica-to-filter tracking, and a sigma of 1.81% for
+the cutoff against the replica's ramp with the Q error included (every block extracted). The
+drawn rep_out node carries the comparator's, the reset switch's and the multiplexer's wiring, so
+the replica's ramp is now about 1.5% slower than the filter's w0 at code 20, and the trim takes
+that up. The replica offset sigma read 1.49 mV on the netlist before the DAC and the tail switch
+were changed. Those changes reassign
 every later device's mismatch draw, and the same circuit as before with its draws shifted by 40
 unconnected devices reads 2.26 mV, so the earlier figure was one draw (see *Matching of the
 transconductors*).
@@ -187,18 +190,20 @@ checks mismatch at tt only, but a part at another corner has its own mismatch to
 | nominal run, no mismatch | 1.972 MHz, code 19.5 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
 
 Every sample calibrated without cal_err. The runs at ss and ff were made before the other five
-blocks were drawn and the trim was derived again; CORNER_RERUN. At the slow cold corner the
-nominal part then sat at 1.945 MHz at its continuous code, 2.8% low, because the MIM capacitance
-is at its high corner there (see *Systematic cutoff error*), and with a sigma near 2.3% a quarter
-of the parts fell below 1.9 MHz.
+blocks were drawn and the trim was derived again, and they have not been run again since. At the
+slow cold corner the nominal part then sat at 1.945 MHz at its continuous code, 2.8% low, because
+the MIM capacitance is at its high corner there (see *Systematic cutoff error*), and with a sigma
+near 2.3% a quarter of the parts fell below 1.9 MHz.
 
 At the slow cold corner the samples' frozen codes sat on average 0.18 code below their
 continuous codes, where the fast hot run (-0.02 code) and the offset-free cases of *Systematic
 cutoff error* show no such shift. The comparator in place trips at levels that differ between
-its two thresholds by about 0.9 mV at tt, through the multiplexer that selects the threshold
-(model bench, CI_MODEL_TRIPS), while its own bench reads a sigma of 0.06 mV for that difference.
-That is the likely cause, and the model now carries the trip points in place, but the shift has
-not been read again at ss.
+its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV at tt,
+and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its
+own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
+corrected mean by about 0.15 code, close to the shift seen, so that is the likely cause. The model
+now carries the trip points in place, but the shift has not been read again on the whole circuit
+at ss.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
 runs of each sample. Those block runs place the part exactly as the whole bench does, so sample n
@@ -250,7 +255,19 @@ point, as the whole bench reads it) and the output noise from 10 kHz to 10 MHz f
 The model bench also runs the transistors' calibration (the whole bench's decks) at the same
 corner, and prints the model's error against it. It splits the error into the searches, read
 without quantization as the whole bench reads them, and the filter at the transistors' own
-continuous code. MODEL_TABLE
+continuous code (CI run named at the top, every block extracted; the error of the model before this
+change is in the last column, from the CI run of commit d74b438):
+
+| corner | model fc (MHz) | transistor fc (MHz) | error | codes (model, transistors) | continuous code, model less transistors | error at the continuous code | error at the transistors' continuous code | model Q | model noise (uV) | error before |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.9927 | 1.9721 | +1.05% | 20.0, 19.5 | +0.007 | -0.10% | -0.11% | 0.706 | 115.3 | -0.04% |
+| ss_1v62_m40c | 1.9377 | 1.9393 | -0.09% | 21.0, 21 | -0.029 | -0.15% | -0.08% | 0.696 | 96.8 | +1.01% |
+| ff_1v98_85c | 2.0150 | 2.0398 | -1.21% | 18.5, 19 | -0.037 | -0.14% | -0.06% | 0.716 | 134.0 | +0.13% |
+
+Read without quantization, the model's searches land within 0.04 code of the transistors' and its
+cutoff within 0.15%, at every corner. The quantized error (the model_fc row) is a half code at tt
+and at ff, because a search that sits a fraction of a code off can end on the other side of a
+code, as it did before the change.
 
 Before the block runs took the part in place, the model read high at equal codes: 1.0% at
 ss_1v62_m40c (model bench of commit a9debf8, its cutoff at the transistors' continuous code), and
@@ -289,8 +306,14 @@ bottom to 0.36% at the top.
 ## Cutoff budget
 
 The cutoff error of a part at a corner is the systematic error of the calibration, read at the
-continuous frozen code, plus the quantization of its frozen code and its own mismatch. The
-systematic part at the locked corners splits as below. The Q line is computed from the measured
+continuous frozen code, plus the quantization of its frozen code and its own mismatch. The split
+below was made on commit f0261d7, with only gmc_core drawn and the trim at 124.9 mV, and it has
+not been made again. With every block drawn and the trim at 122.9 mV, the cutoff at the
+continuous code reads 1.987, 1.941 and 2.029 MHz at tt, ss_1v62_m40c and ff_1v98_85c (CI run
+named at the top), and the line over the corners, crossings and offset cases spans 1.962 to
+2.103 MHz at the old trim (`make systematic` on commit a3a06a0), which the new trim scales to
+about 1.931 to 2.069 MHz. The systematic part at the locked corners split as below on commit
+f0261d7. The Q line is computed from the measured
 Q, the tracking line is read from the tracking bench at code 20, and the rest is what remains.
 
 | contributor | tt | ss | ff |
@@ -329,6 +352,18 @@ only. The top level is not drawn, so the wiring between the blocks stays as the 
 | cal_mux | 59.0 x 45.5 | the two gates of each level side by side, the vth_lo gates mirroring the vth_hi gates in both rows | worst on-resistance times load |
 
 ![Layout of gmc_core](layout.png)
+
+Each drawn block's own row, from its own configuration in the CI run named at the top
+(`signoff run signoff/BLOCK.toml`, extracted, the three locked corners):
+
+| block | row | least | greatest | bound |
+|---|---|---|---|---|
+| gmc_core | replica phase margin in unity feedback (deg) | 81.7 | 82.8 | at least 60 |
+| cal_dac | least step between adjacent codes, in the corner's mean step (LSB) | 0.967 | 0.994 | at least 0.5 |
+| bias_mirror | one DAC unit on vbp against 3/23 of iref (%) | -2.95 | +0.31 | -5 to +5 |
+| comparator | decision time for 1 mV overdrive at vcm (ns) | 11.5 | 17.0 | at most 30 |
+| reset_switch | on-resistance times the 4.6 pF held node, worse of the two reset levels (ns) | 0.22 | 1.13 | at most 2 |
+| cal_mux | worst on-resistance times load, C_rep on vrst (ns) | 0.19 | 1.17 | at most 2 |
 
 The other blocks are pictured in `doc/layout_cal_dac.png`,
 `doc/layout_bias_mirror.png`, `doc/layout_comparator.png`, `doc/layout_reset_switch.png` and
@@ -407,9 +442,11 @@ alone did not reach, and each costs something.
 
 ## Limitations
 
-The open items are listed in `signoff/pending`. Only gmc_core is drawn. The bias mirror, DAC,
-switches, multiplexer and comparator are simulated as schematics with estimated wire loads, and
-the block has no top-level layout. The specification's mismatch row at tt (fc_cal_mismatch) puts
-28 of 30 model samples inside 1.9 to 2.1 MHz on the present draws and stands on the open list
-with the analysis in *Matching of the transconductors*. A part away from tt with its own
-mismatch does not always stay within 5%: 22 of 30 samples do at ss, 1.62 V, -40 C.
+The open items are listed in `signoff/pending`. Every analog block is drawn, but the top level is
+not, so the wiring between the blocks is an estimate. The specification's mismatch row at tt
+(fc_cal_mismatch) puts 29 of 30 model samples inside 1.9 to 2.1 MHz, where the whole circuit puts
+30 of 30 inside on the same samples, and it stands on the open list with the analysis in
+*Matching of the transconductors*. A part away from tt with its own mismatch does not always stay
+within 5%: 22 of 30 samples did at ss, 1.62 V, -40 C before the other blocks were drawn and the
+trim was derived again, and that corner has not been run again since. The input stays under 1% THD
+up to about 64 mVpp, so the filter wants an input level control ahead of it for larger signals.

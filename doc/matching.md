@@ -90,6 +90,13 @@ about 1.4%, and a set of 30 lands whole about two times in three. The specificat
 at tt therefore rests on the floor of the random line described above, and it is on the open list
 with these records.
 
+Since commit 810e9b8 the model's block runs place the whole part first, exactly as the whole
+bench does, so model_mc's sample n is the same part as the whole bench's sample n. On those 30
+samples at tt the model and the whole circuit agree to 0.25% in the mean cutoff and 2% in its
+sigma, and the whole circuit puts all 30 inside 1.9 to 2.1 MHz while the model puts 29 inside
+(*Model against the whole circuit over mismatch*). The one sample that the model puts outside
+differs from the circuit by one quantization step, not by its continuous code.
+
 ## Range at the slow hot end
 
 The step that gave the best matching (1.50%) failed the range-end check. At ss, 1.62 V, 85 C its

@@ -120,27 +120,7 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
     }
 
     # Options
-    set cores 2
-    set tabulate_only 0
-    set results doc/code_sweep.md
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set argument [lindex $argv $index]
-        switch -- $argument {
-            -j {set cores [lindex $argv [incr index]]}
-            -tabulate {set tabulate_only 1}
-            default {
-                if {[string match -* $argument]} {
-                    puts stderr "code_sweep: unknown option $argument"
-                    exit 2
-                }
-                set results $argument
-            }
-        }
-    }
-    if {![string is integer -strict $cores] || $cores < 1} {
-        puts stderr "code_sweep: -j takes a core count"
-        exit 2
-    }
+    lassign [study_options code_sweep doc/code_sweep.md {} $argv] cores tabulate_only results
     set plot [file rootname $results].png
 
     # The temperature is pinned as in the crossings, so that a row's at key could never add another
@@ -188,18 +168,7 @@ if {[info exists argv0] && [file tail $argv0] eq "code_sweep.tcl"} {
             itail0 [dict get [lindex $rows 0] itail] itail63 [dict get [lindex $rows 126] itail]]
     }
 
-    set sources {}
-    foreach name [dict keys $runs] {
-        set path [file join $work $name.source]
-        if {[file readable $path]} {
-            set in [open $path]
-            lappend sources [string trim [read $in]]
-            close $in
-        } else {
-            lappend sources "an unknown commit"
-        }
-    }
-    set sources [lsort -unique $sources]
+    set sources [side_by_side_sources $work [dict keys $runs]]
 
     proc microsiemens {value} {
         return [format %.2f [expr {$value * 1e6}]]

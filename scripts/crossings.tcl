@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts run_source.tcl]
+source [file join $root scripts side_by_side.tcl]
 cd $root
 
 set config signoff/gmc_lpf.toml
@@ -84,49 +85,10 @@ if {![info exists argv0] || [file tail $argv0] ne "crossings.tcl"} {
 }
 
 # Options
-set cores 2
-set only_crossings {}
-set only_benches {}
-set tabulate_only 0
-set results doc/crossings.md
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set argument [lindex $argv $index]
-    switch -- $argument {
-        -j {set cores [lindex $argv [incr index]]}
-        -crossings {set only_crossings [lindex $argv [incr index]]}
-        -benches {set only_benches [lindex $argv [incr index]]}
-        -tabulate {set tabulate_only 1}
-        default {
-            if {[string match -* $argument]} {
-                puts stderr "crossings: unknown option $argument"
-                exit 2
-            }
-            set results $argument
-        }
-    }
-}
-if {![string is integer -strict $cores] || $cores < 1} {
-    puts stderr "crossings: -j takes a core count"
-    exit 2
-}
-foreach name $only_crossings {
-    if {![dict exists $crossings $name]} {
-        puts stderr "crossings: no crossing $name (known: [dict keys $crossings])"
-        exit 2
-    }
-}
-foreach name $only_benches {
-    if {![dict exists $benches $name]} {
-        puts stderr "crossings: no bench $name (known: [dict keys $benches])"
-        exit 2
-    }
-}
-if {[llength $only_crossings]} {
-    set crossings [dict filter $crossings script {name value} {expr {$name in $only_crossings}}]
-}
-if {[llength $only_benches]} {
-    set benches [dict filter $benches script {name value} {expr {$name in $only_benches}}]
-}
+lassign [study_options crossings doc/crossings.md {-crossings {} -benches {}} $argv] \
+    cores tabulate_only results only_crossings only_benches
+set crossings [study_selection crossings crossing $crossings $only_crossings]
+set benches [study_selection crossings bench $benches $only_benches]
 
 # TOML reading, enough for the project's configuration: top-level keys and [[table]] blocks
 proc toml_value {text} {

@@ -40,39 +40,10 @@ foreach {name corner temp label} {
 }
 
 # Options
-set cores 2
-set only_cases {}
-set tabulate_only 0
-set results doc/systematic.md
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set argument [lindex $argv $index]
-    switch -- $argument {
-        -j {set cores [lindex $argv [incr index]]}
-        -cases {set only_cases [lindex $argv [incr index]]}
-        -tabulate {set tabulate_only 1}
-        default {
-            if {[string match -* $argument]} {
-                puts stderr "systematic: unknown option $argument"
-                exit 2
-            }
-            set results $argument
-        }
-    }
-}
-if {![string is integer -strict $cores] || $cores < 1} {
-    puts stderr "systematic: -j takes a core count"
-    exit 2
-}
-foreach name $only_cases {
-    if {![dict exists $cases $name]} {
-        puts stderr "systematic: no case $name (known: [dict keys $cases])"
-        exit 2
-    }
-}
+lassign [study_options systematic doc/systematic.md {-cases {}} $argv] \
+    cores tabulate_only results only_cases
 set case_count [dict size $cases]
-if {[llength $only_cases]} {
-    set cases [dict filter $cases script {name value} {expr {$name in $only_cases}}]
-}
+set cases [study_selection systematic case $cases $only_cases]
 
 proc command_of {case} {
     set command [list signoff sim [dict get $case config] [dict get $case bench] \
@@ -112,17 +83,8 @@ if {!$tabulate_only} {
 # Figures and failures
 set figures [dict create]
 set failures {}
-set sources {}
 set schematic_blocks {}
 dict for {name case} $cases {
-    set path [file join $study $name.source]
-    if {[file readable $path]} {
-        set in [open $path]
-        lappend sources [string trim [read $in]]
-        close $in
-    } else {
-        lappend sources "an unknown commit"
-    }
     set log [file join $study $name.log]
     if {[catch {
         if {![file readable $log]} {
@@ -149,7 +111,7 @@ dict for {name case} $cases {
     }
     dict set figures $name $printed
 }
-set sources [lsort -unique $sources]
+set sources [side_by_side_sources $study [dict keys $cases]]
 set schematic_blocks [lsort -unique $schematic_blocks]
 
 # Spread of the cutoff at the continuous code, and the half span that centres it

@@ -55,27 +55,7 @@ if {[info exists argv0] && [file tail $argv0] eq "thd_sweep.tcl"} {
     set config signoff/gmc_lpf.toml
     set work build/thd_sweep
 
-    set cores 2
-    set tabulate_only 0
-    set results doc/thd_sweep.md
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set argument [lindex $argv $index]
-        switch -- $argument {
-            -j {set cores [lindex $argv [incr index]]}
-            -tabulate {set tabulate_only 1}
-            default {
-                if {[string match -* $argument]} {
-                    puts stderr "thd_sweep: unknown option $argument"
-                    exit 2
-                }
-                set results $argument
-            }
-        }
-    }
-    if {![string is integer -strict $cores] || $cores < 1} {
-        puts stderr "thd_sweep: -j takes a core count"
-        exit 2
-    }
+    lassign [study_options thd_sweep doc/thd_sweep.md {} $argv] cores tabulate_only results
 
     # One run a amplitude, and the noise at the same corner
     if {!$tabulate_only} {

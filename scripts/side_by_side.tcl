@@ -13,6 +13,10 @@ proc study_options {script results extras arguments} {
         } elseif {$argument eq "-tabulate"} {
             set tabulate 1
         } elseif {[dict exists $extras $argument]} {
+            if {$index + 1 >= [llength $arguments]} {
+                puts stderr "$script: $argument takes a value"
+                exit 2
+            }
             dict set extras $argument [lindex $arguments [incr index]]
         } elseif {[string match -* $argument]} {
             puts stderr "$script: unknown option $argument"

@@ -87,6 +87,10 @@ test options_cores {-j refuses a word, zero and a missing count} -body {
     list [child_options -j two] [child_options -j 0] [child_options -tabulate -j]
 } -result {{2 {study: -j takes a core count}} {2 {study: -j takes a core count}} {2 {study: -j takes a core count}}}
 
+test options_missing_value {an own option at the end of the line, with no value, exits with status 2} -body {
+    child_options -j 2 -cases
+} -result {2 {study: -cases takes a value}}
+
 test options_accepted {a good command line in the child exits with status 0} -body {
     child_options -cases tt -j 2 out.md
 } -result {0 {2 0 out.md tt}}

@@ -1,8 +1,7 @@
 # bias_mirror layout, drawn from the SKY130 device generators in Magic
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-file mkdir build/layout
-cd build/layout
+build_folder
 
 # Device cells, at the sizes of the schematic
 # The reference and its copies share one cell, and so do the 23 units of the PMOS diode, which
@@ -16,26 +15,26 @@ mos_cell bias_mirror_unit pfet_01v8 {w 1.5 l 6 nf 1 topc 0 botc 1}
 
 set ports {iref en vbp vdd vss}
 set spine {vss iref en_b ref_gate en vbp vdd}
-set left [expr {1.0 + 0.8 * [llength $spine] + 2.0}]
+set left [spine_edge $spine]
 
 # NMOS row
 # The reference sits between the copies, two on its left and one on its right, with a dummy at
 # each end. The switches and the enable inverter's NMOS share the row's ring at the left.
 fresh_cell bias_mirror
 set y [channel below 0 {en_b ref_gate iref}]
-set items {en_n bias_mirror_switch ref_close bias_mirror_switch_lvt
-    ref_open bias_mirror_switch ref_shunt bias_mirror_switch}
-foreach id {dummy_n1 copy_1 copy_2 ref copy_3 dummy_n2} {lappend items $id bias_mirror_ref}
-set y [ring_row vss $left $y $items]
+set items {{en_n bias_mirror_switch} {ref_close bias_mirror_switch_lvt}
+    {ref_open bias_mirror_switch} {ref_shunt bias_mirror_switch}}
+foreach id {dummy_n1 copy_1 copy_2 ref copy_3 dummy_n2} {lappend items [list $id bias_mirror_ref]}
+set y [place_row vss $left "" $y $items]
 
 # PMOS row: the diode's 23 units between two dummies, the pull-up and inverter at the left
 # PMOS stubs reach down only to en_b and vbp, so those two tracks lie highest in the channel
 # below, above every track that an NMOS stub climbs to.
 set y [channel between $y {en ref_gate en_b vbp}]
-set items {en_p bias_mirror_en_p pull_up bias_mirror_pull_up dummy_p1 bias_mirror_unit}
-for {set unit 1} {$unit <= 23} {incr unit} {lappend items diode_$unit bias_mirror_unit}
-lappend items dummy_p2 bias_mirror_unit
-set y [ring_row vdd $left $y $items]
+set items {{en_p bias_mirror_en_p} {pull_up bias_mirror_pull_up} {dummy_p1 bias_mirror_unit}}
+for {set unit 1} {$unit <= 23} {incr unit} {lappend items [list diode_$unit bias_mirror_unit]}
+lappend items {dummy_p2 bias_mirror_unit}
+set y [place_row vdd $left "" $y $items]
 channel above $y {en}
 
 # Enable inverter and switches

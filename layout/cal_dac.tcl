@@ -1,9 +1,7 @@
 # cal_dac layout, drawn from the SKY130 device generators in Magic
 
-set layout_dir [file dirname [file normalize [info script]]]
-source [file join $layout_dir common.tcl]
-file mkdir build/layout
-cd build/layout
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+build_folder
 
 set ports {vbp code5 code4 code3 code2 code1 code0 half done itail rep_tail vdd vss}
 

@@ -1,8 +1,7 @@
 # cal_mux layout, drawn from the SKY130 device generators in Magic
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-file mkdir build/layout
-cd build/layout
+build_folder
 
 # Device cells, at the sizes of the schematic
 # A finger of the multi-finger gates is the schematic's w over nf. The NMOS gates with several
@@ -23,7 +22,7 @@ mos_cell cal_mux_threshold_p pfet_01v8_lvt {w 8 l 0.35 nf 2 topc 0 botc 1}
 set ports {vcm vstep vth_hi vth_lo step pol rep_p rep_n vrst vth vdd vss}
 set spine {vss vth_hi vth_lo vrst vth vcm vstep rep_p rep_n step pol pol_b sel_p sel_p_b
     sel_n sel_n_b vdd}
-set left [expr {1.0 + 0.8 * [llength $spine] + 2.0}]
+set left [spine_edge $spine]
 
 # Columns
 # The logic and the replica-input gates stand in columns, NMOS under PMOS, with each column's
@@ -51,13 +50,13 @@ foreach {n_id n_cell p_id p_cell flip} $columns {
         lassign [dict get $mos_cells($cell) bounds] x1 y1 x2 y2
         set slot [expr {max($slot, $x2 - $x1)}]
     }
-    lappend nmos $n_id [list $n_cell $flip $slot]
-    lappend pmos $p_id [list $p_cell $flip $slot]
+    lappend nmos [list $n_id $n_cell flip $flip slot $slot]
+    lappend pmos [list $p_id $p_cell flip $flip slot $slot]
 }
-lappend nmos rst_lo_n cal_mux_reset_n rst_hi_n {cal_mux_reset_n h} \
-    th_hi_n cal_mux_threshold_n th_lo_n {cal_mux_threshold_n h}
-lappend pmos rst_lo_p cal_mux_reset_p rst_hi_p {cal_mux_reset_p h} \
-    th_hi_p cal_mux_threshold_p th_lo_p {cal_mux_threshold_p h}
+lappend nmos {rst_lo_n cal_mux_reset_n} {rst_hi_n cal_mux_reset_n flip h} \
+    {th_hi_n cal_mux_threshold_n} {th_lo_n cal_mux_threshold_n flip h}
+lappend pmos {rst_lo_p cal_mux_reset_p} {rst_hi_p cal_mux_reset_p flip h} \
+    {th_hi_p cal_mux_threshold_p} {th_lo_p cal_mux_threshold_p flip h}
 
 # Rows and channels
 # NMOS stubs reach the middle channel from below and PMOS stubs from above. Where the two
@@ -65,10 +64,10 @@ lappend pmos rst_lo_p cal_mux_reset_p rst_hi_p {cal_mux_reset_p h} \
 # every select, and pol under pol_b for the first reset-level gates.
 fresh_cell cal_mux
 set y [channel below 0 {vth vth_hi vth_lo vrst step pol pol_b sel_p sel_p_b sel_n sel_n_b}]
-set y [ring_row vss $left $y $nmos]
+set y [place_row vss $left "" $y $nmos]
 set y [channel middle $y {nand_p_mid nand_n_mid pol pol_b sel_p_b sel_p sel_n_b sel_n
     rep_p vstep vcm rep_n}]
-set y [ring_row vdd $left $y $pmos]
+set y [place_row vdd $left "" $y $pmos]
 channel above $y {sel_n_b sel_n sel_p_b sel_p pol_b pol step vrst vth_lo vth_hi vth}
 
 # Logic: sources on the supplies go straight to the rings

@@ -1,6 +1,10 @@
-# Magic calls shared by the block layouts: geometry on the 5 nm grid, reading a saved cell back,
-# a generator device in a cell of its own, and the closing steps (GDS, flat DRC report, LVS
-# netlist). Sourced by each layout/BLOCK.tcl after the kit's magicrc.
+# Magic calls shared by the block layouts, sourced by each layout/BLOCK.tcl after the kit's magicrc
+
+# Output folder, relative to the project root
+proc build_folder {{folder build/layout}} {
+    file mkdir $folder
+    cd $folder
+}
 
 # Geometry helpers
 proc on_grid {value} {
@@ -127,16 +131,16 @@ proc write_layout {name} {
     return [list $width $height $errors]
 }
 
-# Rows of devices wired through channels
+# Rows of devices
 # Each row of kit devices stands in a tap ring, between channels of metal3 tracks. A pin reaches
-# its net's track through a via1 and a metal2 stub. stack_rows centres its rows and wires every
-# pin from a net list, joining a net's tracks in different channels with metal4 risers.
-# ring_row packs a row from a given x, its pins are wired one by one, and a metal2 spine at the
-# left joins a net's tracks and carries the port labels.
+# its net's track through a via1 and a metal2 stub, and a pin on the ring's net runs straight to
+# the ring in metal1. A net's tracks in different channels are joined by metal4 risers, or by a
+# metal2 spine at the left that also carries the port labels.
 set tracks [dict create]
 set track_span [dict create]
 set stubs [dict create]
 set spine_points [dict create]
+set rings {}
 
 # A MOS device from the kit's generator without a guard ring, in a cell made once per name (by
 # default one from the device and params). Its contacts are kept as metal1 in cell um: strips
@@ -263,190 +267,100 @@ proc place_cell {id cell x y {flip ""}} {
     identify $id
 }
 
-# Centred rows
-# A row item is {id device params nets}, where nets names each source and drain strip from
-# left to right and then the gate, and {- width} leaves a space. Gates face one channel and
-# strips the other. A pin on the row's ring net runs straight to the ring in metal1.
-
-# Short multi-finger devices get gate contacts on both sides from the generator. Both are
-# joined in metal1 just beyond the device's right end, which needs this much more room.
-proc loop_room {cell} {
-    global mos_cells
-    expr {[dict exists $mos_cells($cell) gate_up] && [dict exists $mos_cells($cell) gate_down]
-        ? 0.4 : 0.0}
+# Row styles
+# A block picks one with row_style before it places its rows. gap and margin are the space
+# between devices and inside the ring, and strip_via the inset and half height of the via1 pad
+# on a strip. With gate_via middle, a gate's via1 sits on the middle of its pad, or of the bar
+# over several pads. With edge, a narrow via1 sits at the pad's edge that faces the channel.
+# join says which devices get their gate pads joined by a metal1 line beside them (those with
+# pads on both sides, or every one with several pads), how far the line sits from the device
+# (negative on the left, on the other side when mirrored), its half width, and the room it takes.
+# The middle style keeps a multi-finger gate's stub on the device's axis, which mirrored rows
+# about a common axis need to stay symmetric.
+set row_styles {
+    middle {gap 0.34 margin 0.5 gate_via middle strip_via {0.19 0.18} join {sides 0.3 0.115 0.4}}
+    edge {gap 0.4 margin 0.6 gate_via edge strip_via {0.16 0.16} join {pads -0.45 0.13 0.6}}
 }
 
-# Width and height range of a row with gap between its devices
-proc row_extent {items gap} {
-    global mos_cells
-    set width [expr {-$gap}]
-    set low 0
-    set high 0
+proc row_style {name} {
+    global row_styles style
+    set style [dict get $row_styles $name]
+}
+row_style edge
+
+proc joined {cell} {
+    global mos_cells style
+    set info $mos_cells($cell)
+    if {[lindex [dict get $style join] 0] eq "sides"} {
+        return [expr {[dict exists $info gate_up] && [dict exists $info gate_down]}]
+    }
+    expr {[llength [dict get $info pads]] > 1}
+}
+
+# Width of a row's devices with the gaps between them, without the ring
+proc row_span {items} {
+    global mos_cells style
+    set gap [dict get $style gap]
+    set room [lindex [dict get $style join] 3]
+    set span [expr {-$gap}]
     foreach item $items {
-        lassign $item id device params
+        lassign $item id cell
         if {$id eq "-"} {
-            set width [expr {$width + $device}]
+            set span [expr {$span + $cell}]
             continue
         }
-        set cell [mos_cell "" $device $params]
-        lassign [dict get $mos_cells($cell) bounds] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap + [loop_room $cell]}]
-        set low [expr {min($low, $y1)}]
-        set high [expr {max($high, $y2)}]
+        lassign [dict get $mos_cells($cell) bounds] bx1 by1 bx2 by2
+        set slot [expr {$bx2 - $bx1}]
+        if {[dict exists [lrange $item 2 end] slot]} {set slot [dict get [lrange $item 2 end] slot]}
+        set span [expr {$span + $gap + $slot + ([joined $cell] ? $room : 0)}]
     }
-    return [list $width $low $high]
+    return $span
 }
 
-# Places a row centred on x at height y and returns its pins {net x y side kind}, where side
-# is up or down and kind is strip or gate
-proc place_row {items x y gap gate_side ring_net} {
-    global mos_cells
-    set strip_side [expr {$gate_side eq "up" ? "down" : "up"}]
-    set x [expr {$x - [lindex [row_extent $items $gap] 0] / 2.0}]
-    set pins {}
-    foreach item $items {
-        lassign $item id device params nets
-        if {$id eq "-"} {
-            set x [expr {$x + $device}]
-            continue
-        }
-        set cell [mos_cell "" $device $params]
-        set info $mos_cells($cell)
-        lassign [dict get $info bounds] bx1 by1 bx2 by2
-        set x0 [on_grid [expr {$x - $bx1}]]
-        place_cell $id $cell $x0 [on_grid $y]
-        set x [expr {$x0 + $bx2 + $gap + [loop_room $cell]}]
+# Places items {id cell ?option value ...?} left to right, centred on one line, inside a tap ring
+# on net whose lower side is at y, and returns the y of the ring's upper side. The ring runs from
+# x1 to x2 with the row centred in it, or from x1 to the row's end when x2 is empty. Option flip h
+# mirrors the device left to right and keeps its strips' order, slot centres the device in that
+# much width to line it up with the row above or below, and nets is read by wire_row. An item
+# {- width} leaves a space.
+proc place_row {net x1 x2 y items} {
+    global mos_cells placed style rings
+    set gap [dict get $style gap]
+    set margin [dict get $style margin]
+    lassign [dict get $style join] - offset - room
 
-        foreach strip [dict get $info strips] net [lrange $nets 0 end-1] {
-            lassign $strip sx sy1 sy2
-            set sy [expr {$strip_side eq "up" ? $sy2 - 0.19 : $sy1 + 0.19}]
-            lappend pins [list $net [expr {$x0 + $sx}] [expr {$y + $sy}] $strip_side strip]
-        }
-
-        # one metal1 bar across the finger gates on each side that has them
-        set loop [expr {[loop_room $cell] > 0}]
-        set loop_x [expr {$x0 + $bx2 + 0.3}]
-        set bars {}
-        foreach side {down up} {
-            if {![dict exists $info gate_$side]} continue
-            if {$loop && $side ne $gate_side && $ring_net in [lrange $nets 0 end-1]} {
-                error "$id: a strip on $ring_net would cross the gate bar on the strip side"
-            }
-            lassign [dict get $info gate_$side] gx1 gy1 gx2 gy2
-            set bar_x2 [expr {$loop ? $loop_x + 0.115 : $x0 + $gx2}]
-            draw m1 [expr {$x0 + $gx1}] [expr {$y + $gy1}] $bar_x2 [expr {$y + $gy2}]
-            lappend bars [expr {$y + ($gy1 + $gy2) / 2.0}]
-            if {$side eq $gate_side} {
-                lappend pins [list [lindex $nets end] [expr {$x0 + ($gx1 + $gx2) / 2.0}] \
-                    [expr {$y + ($gy1 + $gy2) / 2.0}] $gate_side gate]
-            }
-        }
-        if {$loop} {
-            draw m1 [expr {$loop_x - 0.115}] [lindex $bars 0] [expr {$loop_x + 0.115}] [lindex $bars 1]
-        }
-    }
-    return $pins
-}
-
-# A new cell with the rows stacked from the bottom, each row in a ring of its own width
-# {x1 x2} and with a channel below it and one or more above. A row is {items gate_side
-# ring_net below above}. Returns the rings' x1 x2 and then each ring's y1 y2.
-proc stack_rows {cell rows channel_nets gap margin} {
-    set half_width 0
-    foreach row $rows {
-        set half_width [expr {max($half_width, [lindex [row_extent [lindex $row 0] $gap] 0] / 2.0)}]
-    }
-    set x1 [expr {-$half_width - $margin}]
-    set x2 [expr {$half_width + $margin}]
-
-    # Vertical plan. Every device cell is made here, before the top cell is opened, because
-    # making one loads it in place of the top cell.
-    set first [lindex $rows 0 3]
-    set y [channel $first 0 [dict get $channel_nets $first]]
-    set rings {}
-    set centres {}
-    foreach row $rows {
-        lassign $row items gate_side ring_net below above
-        lassign [row_extent $items $gap] width low high
-        lappend centres [expr {$y + $margin - $low}]
-        lappend rings [list $y [expr {$y + $high - $low + 2 * $margin}]]
-        set y [lindex $rings end 1]
-        foreach channel $above {
-            set y [channel $channel $y [dict get $channel_nets $channel]]
-        }
-    }
-
-    fresh_cell $cell
-    foreach row $rows ring $rings centre $centres {
-        lassign $row items gate_side ring_net below above
-        tap_ring $ring_net $x1 [lindex $ring 0] $x2 [lindex $ring 1]
-        wire_pins [place_row $items 0 $centre $gap $gate_side $ring_net] [list $below [lindex $above 0]] \
-            $ring_net $ring
-    }
-    return [list $x1 $x2 {*}$rings]
-}
-
-# Pins of a row to their channels, the ring net to the ring at ring_y {down up}
-proc wire_pins {pins channels ring_net ring_y} {
-    foreach pin $pins {
-        lassign $pin net x y side kind
-        set index [expr {$side eq "up"}]
-        if {$net eq $ring_net} {
-            draw m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex $ring_y $index]
-            continue
-        }
-
-        # upright pads on strips, so that strips 0.44 um apart can both take one at one height
-        if {$kind eq "gate"} {via via1 $x $y} else {narrow_via1 $x $y 0.18}
-        stub $net [lindex $channels $index] $x $y
-    }
-}
-
-# A metal4 riser at x through every track of net
-proc riser {net x} {
-    global tracks track_span
-    set ys {}
-    dict for {channel nets} $tracks {
-        if {![dict exists $nets $net]} continue
-        set ty [dict get $nets $net]
-        via via3 $x $ty
-        lappend ys $ty
-        append_to track_span "$channel $net" $x
-    }
-    draw m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-}
-
-# Rows packed from the left
-set row_ring_margin 0.6
-set row_device_gap 0.4
-
-# Places {id cell} items left to right from x, centred on one line, inside a tap ring on net
-# whose lower side is at y, and returns the y of the ring's upper side. A cell given as
-# {cell h} is mirrored left to right and keeps its strips' order, and {cell flip slot} centres
-# the device in a slot that wide, to line it up with the row above or below. A device with
-# several gate pads joins them beside its diffusion, on the left or on the mirrored side, so it
-# gets 0.6 um more room there.
-proc ring_row {net x y items} {
-    global mos_cells placed row_ring_margin row_device_gap ring_of spine_points
     set height 0
-    foreach {id spec} $items {
-        lassign [dict get $mos_cells([lindex $spec 0]) bounds] bx1 by1 bx2 by2
+    foreach item $items {
+        lassign $item id cell
+        if {$id eq "-"} continue
+        lassign [dict get $mos_cells($cell) bounds] bx1 by1 bx2 by2
         set height [expr {max($height, $by2 - $by1)}]
     }
-    set middle [expr {$y + $row_ring_margin + $height / 2.0}]
-    set x1 $x
-    set x [expr {$x + $row_ring_margin}]
+    set middle [expr {$y + $margin + $height / 2.0}]
+    if {$x2 eq ""} {
+        set x [expr {$x1 + $margin}]
+    } else {
+        set x [on_grid [expr {($x1 + $x2 - [row_span $items]) / 2.0 - $gap}]]
+    }
+
+    # x runs along the row, one gap and any joining room ahead of each device
     set trail 0
-    foreach {id spec} $items {
-        lassign $spec cell flip slot
+    foreach item $items {
+        lassign $item id cell
+        if {$id eq "-"} {
+            set x [expr {$x + $cell}]
+            continue
+        }
         set info $mos_cells($cell)
         lassign [dict get $info bounds] bx1 by1 bx2 by2
-        if {$slot eq ""} {set slot [expr {$bx2 - $bx1}]}
-        set joined [expr {[llength [dict get $info pads]] > 1}]
-        set x [expr {$x + $row_device_gap + $trail + ($joined && $flip eq "" ? 0.6 : 0)}]
+        set options [dict merge [list flip "" slot [expr {$bx2 - $bx1}]] [lrange $item 2 end]]
+        set flip [dict get $options flip]
+        set slot [dict get $options slot]
+        set extra [expr {[joined $cell] ? $room : 0}]
+        set right [expr {($offset > 0) != ($flip ne "")}]
+        set x [expr {$x + $gap + $trail + ($right ? 0 : $extra)}]
+        set trail [expr {$right ? $extra : 0}]
         set left [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0}]
-        set trail [expr {$joined && $flip ne "" ? 0.6 : 0}]
         set dy [on_grid [expr {$middle - ($by1 + $by2) / 2.0}]]
         if {$flip eq ""} {
             set dx [on_grid [expr {$left - $bx1}]]
@@ -466,85 +380,165 @@ proc ring_row {net x y items} {
             list $u1 [expr {$py1 + $dy}] $u2 [expr {$py2 + $dy}]
         }]
         lassign [lsort -real [list [expr {$dx + $sign * $bx1}] [expr {$dx + $sign * $bx2}]]] u1 u2
-        set placed($id) [dict create strips $strips pads $pads middle $middle flip $flip \
-            bounds [list $u1 [expr {$by1 + $dy}] $u2 [expr {$by2 + $dy}]]]
+        set placed($id) [dict create cell $cell strips $strips pads $pads middle $middle \
+            flip $flip bounds [list $u1 [expr {$by1 + $dy}] $u2 [expr {$by2 + $dy}]]]
         set x [expr {$x + $slot}]
     }
-    set box [list $x1 $y [expr {$x + $trail + $row_ring_margin}] \
-        [expr {$y + 2 * $row_ring_margin + $height}]]
-    foreach {id spec} $items {set ring_of($id) $box}
-    tap_ring $net {*}$box
 
-    # spine joint at the middle of the left side
-    set joint_y [on_grid [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]]
-    via via1 $x1 $joint_y
-    via via2 $x1 $joint_y
-    append_to spine_points $net [list $x1 $joint_y]
+    if {$x2 eq ""} {set x2 [expr {$x + $trail + $margin}]}
+    set box [list $x1 $y $x2 [expr {$y + 2 * $margin + $height}]]
+    foreach item $items {
+        set id [lindex $item 0]
+        if {$id ne "-"} {set placed($id) [dict merge $placed($id) [list net $net ring $box]]}
+    }
+    tap_ring $net {*}$box
+    lappend rings [list $net $box]
     return [lindex $box 3]
 }
 
-# A pin to its net's track. pin is a strip's index or g; the via sits at the end of the strip
-# or the edge of the pad that faces the channel.
-proc wire {id pin net channel} {
-    global placed tracks
-    set up [expr {[dict get $tracks $channel $net] > [dict get $placed($id) middle]}]
-    set pads [dict get $placed($id) pads]
-    if {$pin ne "g"} {
-        lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
-        set y [expr {$up ? $y2 - 0.16 : $y1 + 0.16}]
-    } elseif {[llength $pads] == 1} {
-        lassign [lindex $pads 0] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {$up ? $y1 + 0.16 : $y2 - 0.16}]
-    } else {
-        # several pads: a bar over each side's pads, joined beside the device
-        lassign [dict get $placed($id) bounds] bx1 by1 bx2 by2
-        set x [expr {[dict get $placed($id) flip] eq "" ? $bx1 - 0.45 : $bx2 + 0.45}]
-        set bars [dict create]
-        foreach pad $pads {
-            lassign $pad x1 y1 x2 y2
-            set side [expr {$y1 > [dict get $placed($id) middle]}]
-            if {![dict exists $bars $side]} {
-                dict set bars $side [list $y1 $y2 [expr {$x - 0.13}] [expr {$x + 0.13}]]
-            }
-            lassign [dict get $bars $side] y1 y2 u1 u2
-            dict set bars $side [list $y1 $y2 [expr {min($u1, $x1)}] [expr {max($u2, $x2)}]]
+# Draws the metal1 that gathers a device's gate pads and returns the point for its via1 on the
+# side that faces up (1) or down (0)
+proc gate_pin {id up} {
+    global placed style
+    set info $placed($id)
+    lassign [dict get $style join] - offset half
+    set sides [dict create]
+    foreach pad [dict get $info pads] {
+        set side [expr {[lindex $pad 1] > [dict get $info middle]}]
+        if {[dict exists $sides $side]} {
+            set pad [bounds [list [dict get $sides $side] $pad]]
         }
+        dict set sides $side $pad
+    }
+
+    set joined [joined [dict get $info cell]]
+    set middle_via [expr {[dict get $style gate_via] eq "middle"}]
+    if {$joined} {
+        lassign [dict get $info bounds] bx1 by1 bx2 by2
+        set right [expr {($offset > 0) != ([dict get $info flip] ne "")}]
+        set x [expr {$right ? $bx2 + abs($offset) : $bx1 - abs($offset)}]
         set ys {}
-        dict for {side bar} $bars {
-            lassign $bar y1 y2 x1 x2
-            draw m1 $x1 $y1 $x2 $y2
+        dict for {side bar} $sides {
+            lassign $bar x1 y1 x2 y2
+            draw m1 [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2
             lappend ys $y1 $y2
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        draw m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-        set y [expr {$up ? $high - 0.16 : $low + 0.16}]
+        draw m1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        if {!$middle_via} {return [list $x [expr {$up ? $high - 0.16 : $low + 0.16}]]}
+    } elseif {$middle_via} {
+        dict for {side bar} $sides {draw m1 {*}$bar}
     }
-    narrow_via1 $x $y
+
+    lassign [dict get $sides $up] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    if {$middle_via} {return [list $x [expr {($y1 + $y2) / 2.0}]]}
+    return [list $x [expr {$up ? $y1 + 0.16 : $y2 - 0.16}]]
+}
+
+# A pin to its net's track; pin is a strip's index or g
+proc wire {id pin net channel} {
+    global placed tracks style
+    set up [expr {[dict get $tracks $channel $net] > [dict get $placed($id) middle]}]
+    if {$pin eq "g"} {
+        lassign [gate_pin $id $up] x y
+        if {[dict get $style gate_via] eq "middle"} {via via1 $x $y} else {narrow_via1 $x $y}
+    } else {
+        lassign [dict get $style strip_via] inset half
+        lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
+        set y [expr {$up ? $y2 - $inset : $y1 + $inset}]
+        narrow_via1 $x $y $half
+    }
     stub $net $channel $x $y
 }
 
-# A strip or gate pad straight to its row's ring in metal1
+# A strip or the gate straight to its row's ring in metal1, on side top or bottom
 proc to_ring {id pin side} {
-    global placed ring_of
-    lassign $ring_of($id) rx1 ry1 rx2 ry2
-    set ring [expr {$side eq "top" ? $ry2 : $ry1}]
+    global placed style
+    set info $placed($id)
+    set top [expr {$side eq "top"}]
+    lassign [dict get $info ring] rx1 ry1 rx2 ry2
+    set ring [expr {$top ? $ry2 : $ry1}]
     if {$pin eq "g"} {
-        lassign [lindex [dict get $placed($id) pads] 0] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        draw m1 [expr {$x - 0.13}] [expr {$side eq "top" ? $y1 : $y2}] [expr {$x + 0.13}] $ring
+        lassign [gate_pin $id $top] x
+        lassign [lindex [dict get $info pads] 0] x1 y1 x2 y2
+        set half [lindex [dict get $style join] 2]
     } else {
-        lassign [lindex [dict get $placed($id) strips] $pin] x y1 y2
-        draw m1 [expr {$x - 0.115}] [expr {$side eq "top" ? $y1 : $y2}] [expr {$x + 0.115}] $ring
+        foreach pad [dict get $info pads] {
+            if {([lindex $pad 1] > [dict get $info middle]) == $top} {
+                error "$id: strip $pin would cross the gate pads on its way to the ring"
+            }
+        }
+        lassign [lindex [dict get $info strips] $pin] x y1 y2
+        set half 0.115
+    }
+    draw m1 [expr {$x - $half}] [expr {$top ? $y1 : $y2}] [expr {$x + $half}] $ring
+}
+
+# Wires a placed row from the nets option of its items, which names each strip from left to
+# right and then the gate. Strips go to one channel and gates to the other.
+proc wire_row {items strip_channel gate_channel} {
+    global placed tracks
+    foreach item $items {
+        set id [lindex $item 0]
+        if {$id eq "-"} continue
+        set nets [dict get [lrange $item 2 end] nets]
+        set pins [lrange [lsearch -all $nets *] 0 end-1]
+        lappend pins g
+        foreach pin $pins net $nets {
+            set channel [expr {$pin eq "g" ? $gate_channel : $strip_channel}]
+            if {$net ne [dict get $placed($id) net]} {
+                wire $id $pin $net $channel
+                continue
+            }
+            set track_y [lindex [dict values [dict get $tracks $channel]] 0]
+            to_ring $id $pin [expr {$track_y > [dict get $placed($id) middle] ? "top" : "bottom"}]
+        }
     }
 }
 
+# A metal4 riser at x through every track of net
+proc riser {net x} {
+    global tracks track_span
+    set ys {}
+    dict for {channel nets} $tracks {
+        if {![dict exists $nets $net]} continue
+        set ty [dict get $nets $net]
+        via via3 $x $ty
+        lappend ys $ty
+        append_to track_span "$channel $net" $x
+    }
+    draw m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# A port label at the left end of the net's track in channel
+proc track_port {net channel index} {
+    global tracks track_span
+    set xs [dict get $track_span "$channel $net"]
+    port_label $net m3 [tcl::mathfunc::min {*}$xs] [dict get $tracks $channel $net] $index
+}
+
+# Left edge of the rows beside a spine of these nets
+proc spine_edge {spine} {
+    expr {1.0 + 0.8 * [llength $spine] + 2.0}
+}
+
 # Tracks in metal3 and the spine in metal2, one line a net at x from 1 um in steps of 0.8 um.
-# Every net on the spine joins it from each of its tracks, and ports are labelled at the top of
-# their lines in the order given.
+# Every net on the spine joins it from each of its tracks and at the middle of the left side of
+# each of its rings, and ports are labelled at the top of their lines in the order given.
 proc draw_tracks_and_spine {spine ports} {
-    global tracks track_span spine_points
+    global tracks track_span spine_points rings
+    foreach ring $rings {
+        lassign $ring net box
+        lassign $box x1 y1 x2 y2
+        set joint_y [on_grid [expr {($y1 + $y2) / 2.0}]]
+        via via1 $x1 $joint_y
+        via via2 $x1 $joint_y
+        append_to spine_points $net [list $x1 $joint_y]
+    }
+
     set spine_x [dict create]
     foreach net $spine {
         set sx [expr {1.0 + 0.8 * [dict size $spine_x]}]

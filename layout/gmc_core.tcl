@@ -2,15 +2,13 @@
 
 # Sizes and output folder, relative to the project root
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir common.tcl]
 if {[info exists ::env(GMC_CORE_SIZES)]} {
     source $::env(GMC_CORE_SIZES)
 } else {
     source [file join $layout_dir gmc_core_sizes.tcl]
 }
-set out_dir build/layout
-if {[info exists ::env(GMC_CORE_OUT)]} {set out_dir $::env(GMC_CORE_OUT)}
-file mkdir $out_dir
-cd $out_dir
+if {[info exists ::env(GMC_CORE_OUT)]} {build_folder $::env(GMC_CORE_OUT)} else {build_folder}
 
 # Placement and routing pitches (um)
 set device_gap 0.34
@@ -63,7 +61,6 @@ dict for {ota info} $otas {
     dict set rows n_$ota [dict create type nfet ring vss flip $flip dummy mirror pads {0 1 0}]
 }
 
-source [file join $layout_dir common.tcl]
 
 # Device cells
 # A part of w total width is drawn as nf fingers of w/nf, rounded to the 10 nm grid that the
@@ -693,28 +690,12 @@ foreach row $row_order {
         identify $id
     }
 
-    # guard ring from the kit's tap and well procedures, strapped in metal1
     lassign [dict get $plan($row) ring] rx1 ry1 rx2 ry2
     set rx1 [expr {$rx1 + $axis}]
     set rx2 [expr {$rx2 + $axis}]
     set ry1 [expr {$ry1 + $ry}]
     set ry2 [expr {$ry2 + $ry}]
-    set_box $rx1 $ry1 $rx2 $ry2
-    if {[dict get $rows $row type] eq "pfet"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
-    }
-    foreach {x1 y1 x2 y2} [list $rx1 $ry1 $rx2 $ry1  $rx1 $ry2 $rx2 $ry2 \
-            $rx1 $ry1 $rx1 $ry2  $rx2 $ry1 $rx2 $ry2] {
-        draw m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    }
-    foreach {x1 y1 x2 y2} [list [expr {$rx1 + 0.4}] $ry1 [expr {$rx2 - 0.4}] $ry1 \
-            [expr {$rx1 + 0.4}] $ry2 [expr {$rx2 - 0.4}] $ry2 \
-            $rx1 [expr {$ry1 + 0.4}] $rx1 [expr {$ry2 - 0.4}] \
-            $rx2 [expr {$ry1 + 0.4}] $rx2 [expr {$ry2 - 0.4}]] {
-        draw mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    }
+    tap_ring [dict get $rows $row ring] $rx1 $ry1 $rx2 $ry2
     lappend ring_taps [list [dict get $rows $row ring] $rx1 [expr {($ry1 + $ry2) / 2.0}]]
 
     # sources and dummies on the ring net, straight down or up in metal1

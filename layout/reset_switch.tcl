@@ -1,45 +1,44 @@
 # reset_switch layout, drawn from the SKY130 device generators in Magic
 
-set layout_dir [file dirname [file normalize [info script]]]
-source [file join $layout_dir common.tcl]
-file mkdir build/layout
-cd build/layout
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+build_folder
+row_style middle
 
-# Device sizes, w per finger
+# Device cells, w per finger
 # Pass devices and dummies keep the schematic's 5 um fingers, and each driver has one.
-set pass_n {w 5 l 0.15 nf 6 topc 1 botc 0}
-set dummy_n {w 5 l 0.15 nf 4 topc 1 botc 0}
-set driver_n {w 1 l 0.15 nf 1 topc 1 botc 0}
-set pass_p {w 5 l 0.35 nf 12 topc 0 botc 1}
-set dummy_p {w 5 l 0.35 nf 8 topc 0 botc 1}
-set driver_p {w 2 l 0.15 nf 1 topc 0 botc 1}
+set pass_n [mos_cell "" nfet_01v8_lvt {w 5 l 0.15 nf 6 topc 1 botc 0}]
+set dummy_n [mos_cell "" nfet_01v8_lvt {w 5 l 0.15 nf 4 topc 1 botc 0}]
+set driver_n [mos_cell "" nfet_01v8 {w 1 l 0.15 nf 1 topc 1 botc 0}]
+set pass_p [mos_cell "" pfet_01v8_lvt {w 5 l 0.35 nf 12 topc 0 botc 1}]
+set dummy_p [mos_cell "" pfet_01v8_lvt {w 5 l 0.35 nf 8 topc 0 botc 1}]
+set driver_p [mos_cell "" pfet_01v8 {w 2 l 0.15 nf 1 topc 0 botc 1}]
 
 # Rows, left to right, nets as strips then gate
 # Each pass device has b on its outer strips and its dummy beside it on a.
 set nmos_row [list \
-    [list inv_n nfet_01v8 $driver_n {vss rst_b rst}] \
-    [list late_n nfet_01v8 $driver_n {rst_late vss rst_b}] \
-    [list pass_n nfet_01v8_lvt $pass_n {b a b a b a b rst}] \
-    [list dummy_n nfet_01v8_lvt $dummy_n {a a a a a rst_b}] \
+    [list inv_n $driver_n nets {vss rst_b rst}] \
+    [list late_n $driver_n nets {rst_late vss rst_b}] \
+    [list pass_n $pass_n nets {b a b a b a b rst}] \
+    [list dummy_n $dummy_n nets {a a a a a rst_b}] \
 ]
 set pmos_row [list \
-    [list inv_p pfet_01v8 $driver_p {vdd rst_b rst}] \
-    [list late_p pfet_01v8 $driver_p {rst_late vdd rst_b}] \
-    [list pass_p pfet_01v8_lvt $pass_p {b a b a b a b a b a b a b rst_b}] \
-    [list dummy_p pfet_01v8_lvt $dummy_p {a a a a a a a a a rst_late}] \
+    [list inv_p $driver_p nets {vdd rst_b rst}] \
+    [list late_p $driver_p nets {rst_late vdd rst_b}] \
+    [list pass_p $pass_p nets {b a b a b a b a b a b a b rst_b}] \
+    [list dummy_p $dummy_p nets {a a a a a a a a a rst_late}] \
 ]
 
-# Channels, bottom to top
-set channel_nets {
-    nmos {a b rst_late rst_b}
-    gates {rst rst_b rst_late}
-    pmos {rst_b rst_late b a}
-}
-
-lassign [stack_rows reset_switch [list \
-    [list $nmos_row up vss nmos gates] \
-    [list $pmos_row down vdd gates pmos] \
-] $channel_nets 0.34 0.5] x1 x2 nmos_ring pmos_ring
+# Rows and channels, bottom to top, both rings as wide as the wider row
+set x2 [expr {max([row_span $nmos_row], [row_span $pmos_row]) / 2.0 + 0.5}]
+set x1 [expr {-$x2}]
+fresh_cell reset_switch
+set vss_y [channel nmos 0 {a b rst_late rst_b}]
+set y [place_row vss $x1 $x2 $vss_y $nmos_row]
+set y [channel gates $y {rst rst_b rst_late}]
+set vdd_y [place_row vdd $x1 $x2 $y $pmos_row]
+channel pmos $vdd_y {rst_b rst_late b a}
+wire_row $nmos_row nmos gates
+wire_row $pmos_row pmos gates
 
 foreach {net x} {a 6.0 b 4.0 rst_b -4.0 rst_late -5.0} {
     riser $net $x
@@ -48,11 +47,10 @@ draw_tracks {}
 
 # Ports in the order of the schematic
 foreach net {a b rst} index {1 2 3} channel {nmos nmos gates} {
-    set xs [dict get $track_span "$channel $net"]
-    port_label $net m3 [tcl::mathfunc::min {*}$xs] [dict get $tracks $channel $net] $index
+    track_port $net $channel $index
 }
-port_label vdd m1 0 [lindex $pmos_ring 1] 4
-port_label vss m1 0 [lindex $nmos_ring 0] 5
+port_label vdd m1 0 $vdd_y 4
+port_label vss m1 0 $vss_y 5
 
 write_layout reset_switch
 quit -noprompt

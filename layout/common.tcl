@@ -317,6 +317,14 @@ proc row_span {items} {
     return $span
 }
 
+# Sides x1 x2 of rings that centre these rows on x = 0, every ring as wide as the widest row
+proc centred_rings {rows} {
+    global style
+    set half [expr {[tcl::mathfunc::max {*}[lmap row $rows {row_span $row}]] / 2.0 +
+        [dict get $style margin]}]
+    list [expr {-$half}] $half
+}
+
 # Places items {id cell ?option value ...?} left to right, centred on one line, inside a tap ring
 # on net whose lower side is at y, and returns the y of the ring's upper side. The ring runs from
 # x1 to x2 with the row centred in it, or from x1 to the row's end when x2 is empty. Option flip h

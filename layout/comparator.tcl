@@ -63,10 +63,8 @@ set pmos_row [list \
 # Every channel is a palindrome of mirror nets, so that each net of a pair has the mirror
 # image of its twin's neighbours. The input drains have a channel of their own, joined to
 # the latch's by risers, because the ABBA pair does not mirror and its stubs would run
-# beside the latch's. Every ring is as wide as the widest row, and the two NMOS rings are
-# joined down both sides.
-set x2 [expr {max([row_span $input_row], [row_span $nmos_row], [row_span $pmos_row]) / 2.0 + 0.5}]
-set x1 [expr {-$x2}]
+# beside the latch's. The two NMOS rings are joined down both sides.
+lassign [centred_rings [list $input_row $nmos_row $pmos_row]] x1 x2
 fresh_cell comparator
 set vss_y [channel inputs 0 {inn inp}]
 set input_top [place_row vss $x1 $x2 $vss_y $input_row]

@@ -99,41 +99,28 @@ proc row_split {group kind} {
 }
 
 proc device_cell {group kind gate_side} {
-    global devices sizes
+    global devices sizes mos_cells
     set size [dict get $sizes $group]
     set name gmc_${group}
     if {$kind eq "damp" && [dict exists $size damp_w]} {append name _damp}
     append name _$gate_side
     if {[info exists devices($name)]} {return $name}
 
+    # contacts back to their mcon: strips {x y1 y2}, gates {x y x1 x2}
     set top [expr {$gate_side eq "top"}]
-    fresh_cell $name
-    set device sky130::sky130_fd_pr__[dict get $size device]
-    ${device}_draw [dict merge [${device}_defaults] [part_size $group $kind] \
-        [dict create guard 0 topc $top botc [expr {!$top}]]]
-    save $name
-
-    # an mcon within the channel's height sits on a source or drain, any other on a gate
-    set layers [read_rects $name]
-    set gate_rects {}
-    foreach layer {nmos pmos nmoslvt pmoslvt} {
-        if {[dict exists $layers $layer]} {lappend gate_rects {*}[dict get $layers $layer]}
-    }
-    set channel [bounds $gate_rects]
-    set gates {}
-    set strips {}
-    foreach rect [dict get $layers viali] {
-        lassign $rect x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
-        if {$y > [lindex $channel 1] && $y < [lindex $channel 3]} {
-            lappend strips [list $x $y1 $y2]
-        } else {
-            lappend gates [list $x $y $x1 $x2]
-        }
-    }
-    set devices($name) [dict create bounds [cell_bounds $layers] gate_side $gate_side \
-        gates $gates strips [lsort -real -index 0 $strips]]
+    mos_cell $name [dict get $size device] [dict merge [part_size $group $kind] \
+        [dict create topc $top botc [expr {!$top}]]]
+    set info $mos_cells($name)
+    set strips [lmap strip [dict get $info strips] {
+        lassign $strip x y1 y2
+        list $x [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]
+    }]
+    set gates [lmap pad [dict get $info pads] {
+        lassign $pad x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x1 + 0.06}] [expr {$x2 - 0.06}]
+    }]
+    set devices($name) [dict create bounds [dict get $info bounds] gate_side $gate_side \
+        gates $gates strips $strips]
     return $name
 }
 

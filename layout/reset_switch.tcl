@@ -28,9 +28,8 @@ set pmos_row [list \
     [list dummy_p $dummy_p nets {a a a a a a a a a rst_late}] \
 ]
 
-# Rows and channels, bottom to top, both rings as wide as the wider row
-set x2 [expr {max([row_span $nmos_row], [row_span $pmos_row]) / 2.0 + 0.5}]
-set x1 [expr {-$x2}]
+# Rows and channels, bottom to top
+lassign [centred_rings [list $nmos_row $pmos_row]] x1 x2
 fresh_cell reset_switch
 set vss_y [channel nmos 0 {a b rst_late rst_b}]
 set y [place_row vss $x1 $x2 $vss_y $nmos_row]

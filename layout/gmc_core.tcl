@@ -2,15 +2,13 @@
 
 # Sizes and output folder, relative to the project root
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir common.tcl]
 if {[info exists ::env(GMC_CORE_SIZES)]} {
     source $::env(GMC_CORE_SIZES)
 } else {
     source [file join $layout_dir gmc_core_sizes.tcl]
 }
-set out_dir build/layout
-if {[info exists ::env(GMC_CORE_OUT)]} {set out_dir $::env(GMC_CORE_OUT)}
-file mkdir $out_dir
-cd $out_dir
+if {[info exists ::env(GMC_CORE_OUT)]} {build_folder $::env(GMC_CORE_OUT)} else {build_folder}
 
 # Placement and routing pitches (um)
 set device_gap 0.34
@@ -63,7 +61,6 @@ dict for {ota info} $otas {
     dict set rows n_$ota [dict create type nfet ring vss flip $flip dummy mirror pads {0 1 0}]
 }
 
-source [file join $layout_dir common.tcl]
 
 # Device cells
 # A part of w total width is drawn as nf fingers of w/nf, rounded to the 10 nm grid that the
@@ -102,41 +99,28 @@ proc row_split {group kind} {
 }
 
 proc device_cell {group kind gate_side} {
-    global devices sizes
+    global devices sizes mos_cells
     set size [dict get $sizes $group]
     set name gmc_${group}
     if {$kind eq "damp" && [dict exists $size damp_w]} {append name _damp}
     append name _$gate_side
     if {[info exists devices($name)]} {return $name}
 
+    # contacts back to their mcon: strips {x y1 y2}, gates {x y x1 x2}
     set top [expr {$gate_side eq "top"}]
-    fresh_cell $name
-    set device sky130::sky130_fd_pr__[dict get $size device]
-    ${device}_draw [dict merge [${device}_defaults] [part_size $group $kind] \
-        [dict create guard 0 topc $top botc [expr {!$top}]]]
-    save $name
-
-    # an mcon within the channel's height sits on a source or drain, any other on a gate
-    set layers [read_rects $name]
-    set gate_rects {}
-    foreach layer {nmos pmos nmoslvt pmoslvt} {
-        if {[dict exists $layers $layer]} {lappend gate_rects {*}[dict get $layers $layer]}
-    }
-    set channel [bounds $gate_rects]
-    set gates {}
-    set strips {}
-    foreach rect [dict get $layers viali] {
-        lassign $rect x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
-        if {$y > [lindex $channel 1] && $y < [lindex $channel 3]} {
-            lappend strips [list $x $y1 $y2]
-        } else {
-            lappend gates [list $x $y $x1 $x2]
-        }
-    }
-    set devices($name) [dict create bounds [cell_bounds $layers] gate_side $gate_side \
-        gates $gates strips [lsort -real -index 0 $strips]]
+    mos_cell $name [dict get $size device] [dict merge [part_size $group $kind] \
+        [dict create topc $top botc [expr {!$top}]]]
+    set info $mos_cells($name)
+    set strips [lmap strip [dict get $info strips] {
+        lassign $strip x y1 y2
+        list $x [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]
+    }]
+    set gates [lmap pad [dict get $info pads] {
+        lassign $pad x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x1 + 0.06}] [expr {$x2 - 0.06}]
+    }]
+    set devices($name) [dict create bounds [dict get $info bounds] gate_side $gate_side \
+        gates $gates strips $strips]
     return $name
 }
 
@@ -693,28 +677,12 @@ foreach row $row_order {
         identify $id
     }
 
-    # guard ring from the kit's tap and well procedures, strapped in metal1
     lassign [dict get $plan($row) ring] rx1 ry1 rx2 ry2
     set rx1 [expr {$rx1 + $axis}]
     set rx2 [expr {$rx2 + $axis}]
     set ry1 [expr {$ry1 + $ry}]
     set ry2 [expr {$ry2 + $ry}]
-    set_box $rx1 $ry1 $rx2 $ry2
-    if {[dict get $rows $row type] eq "pfet"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
-    }
-    foreach {x1 y1 x2 y2} [list $rx1 $ry1 $rx2 $ry1  $rx1 $ry2 $rx2 $ry2 \
-            $rx1 $ry1 $rx1 $ry2  $rx2 $ry1 $rx2 $ry2] {
-        draw m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    }
-    foreach {x1 y1 x2 y2} [list [expr {$rx1 + 0.4}] $ry1 [expr {$rx2 - 0.4}] $ry1 \
-            [expr {$rx1 + 0.4}] $ry2 [expr {$rx2 - 0.4}] $ry2 \
-            $rx1 [expr {$ry1 + 0.4}] $rx1 [expr {$ry2 - 0.4}] \
-            $rx2 [expr {$ry1 + 0.4}] $rx2 [expr {$ry2 - 0.4}]] {
-        draw mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    }
+    tap_ring [dict get $rows $row ring] $rx1 $ry1 $rx2 $ry2
     lappend ring_taps [list [dict get $rows $row ring] $rx1 [expr {($ry1 + $ry2) / 2.0}]]
 
     # sources and dummies on the ring net, straight down or up in metal1

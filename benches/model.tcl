@@ -282,7 +282,7 @@ proc comparator_points {text} {
         numbers [lrange $fields 1 1] "comparator line"
         dict set figures {*}$fields
     }
-    foreach name {trip_hi trip_lo injection_lo injection_hi decision_ns} {
+    foreach name {trip_hi trip_lo trial_up trial_down trial_index trial_step_ns trial_hold_ns decision_ns} {
         if {![dict exists $figures $name]} {error "comparator run gave no $name"}
     }
     return $figures

@@ -1,4 +1,4 @@
-model blocks: comparator trip points and the replica's start after reset, in the whole part
+model blocks: comparator trip points and one replica trial each way, in the whole part
 .option num_threads=1
 
 * The part is placed first, exactly as the whole bench places it, so that a mismatch sample
@@ -15,10 +15,19 @@ Ven en_src 0 {vdd}
 Vin_src vin_src 0 {vcm_level}
 .include $ROOT/benches/gmc_lpf_held.inc
 
-* Reset released at 100 ns for the start runs; the trip runs hold it low from the start and
-* strobe at 2 ns
-Vrep_rst rep_rst_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-Vstep_control step_src 0 0
+* Trial runs: reset released and step raised at 100 ns, as on one logic clock edge, step held for
+* eight clock periods and the level read half a period later, where the logic strobes. The trip
+* runs hold reset low from the start and strobe at 2 ns.
+.param trial_release = 100n
+.param trial_step = 800n
+.param trial_hold = 50n
+.csparam trial_read = {trial_release + trial_step + trial_hold}
+.csparam trial_step_ns = {trial_step * 1e9}
+.csparam trial_hold_ns = {trial_hold * 1e9}
+.csparam trial_index = {held_code}
+Vrep_rst rep_rst_src 0 pwl(0 {vdd} {trial_release} {vdd} {trial_release + 0.3n} 0)
+Vstep_control step_src 0 pwl(0 0 {trial_release} 0 {trial_release + 0.3n} {vdd}
++ {trial_release + trial_step} {vdd} {trial_release + trial_step + 0.3n} 0)
 Vpol pol_src 0 {vdd}
 Vcmp_clk cmp_clk_src 0 pwl(0 0 1u 0)
 Vdone done_src 0 0
@@ -35,35 +44,24 @@ set num_threads=1
 set valid = 1
 save xdut.rep_out cmp_out cmp_clk
 
-* Start of the ramp after reset, at both reset levels, with no step. The node drifts with the
-* replica's offset after the release, and only as a straight line behind 10 MOhm, so two later
-* points are extrapolated back to the edge.
-alter rhold = 1e7
+* One trial each way at the held code, with the node free. The model's ramp is analytic from
+* the DC currents, and the gap to this level (switch injection at release, the mirrors' lag at
+* the step's edges, the current in motion) becomes its start offset.
+alter rhold = 1e12
 foreach polarity 1 0
   if $polarity = 1
     alter Vpol dc = $&supply_level
     alter Vhold dc = $&low_threshold
-    set start_level = "$&low_threshold"
   else
     alter Vpol dc = 0
     alter Vhold dc = $&high_threshold
-    set start_level = "$&high_threshold"
   end
-  tran 0.5n 240n
-  let early = v(xdut.rep_out)[length(time) - 1]
-  let late = early
-  let index = 1
-  while index lt length(time)
-    if time[index - 1] lt 140n and time[index] ge 140n
-      let early = v(xdut.rep_out)[index]
-    end
-    let index = index + 1
-  end
-  let injection = (early - (late - early) * 0.4) - $start_level
+  tran 0.5n $&trial_read 0 2n
+  let level = v(xdut.rep_out)[length(time) - 1]
   if $polarity = 1
-    set injection_lo = "$&injection"
+    set trial_up = "$&level"
   else
-    set injection_hi = "$&injection"
+    set trial_down = "$&level"
   end
   destroy all
 end
@@ -72,6 +70,7 @@ end
 * search is centred on the source level that puts the node on its threshold
 alter rhold = 1e5
 alter @vrep_rst[pwl] = [ 0 0 1n 0 ]
+alter @vstep_control[pwl] = [ 0 0 1n 0 ]
 alter @vcmp_clk[pwl] = [ 0 0 2n 0 3n $&supply_level ]
 foreach polarity 1 0
   if $polarity = 1
@@ -157,8 +156,11 @@ end
 if $valid = 1
   echo "trip_hi $trip_hi" > model_comparator.txt
   echo "trip_lo $trip_lo" >> model_comparator.txt
-  echo "injection_lo $injection_lo" >> model_comparator.txt
-  echo "injection_hi $injection_hi" >> model_comparator.txt
+  echo "trial_up $trial_up" >> model_comparator.txt
+  echo "trial_down $trial_down" >> model_comparator.txt
+  echo "trial_index $&trial_index" >> model_comparator.txt
+  echo "trial_step_ns $&trial_step_ns" >> model_comparator.txt
+  echo "trial_hold_ns $&trial_hold_ns" >> model_comparator.txt
   echo "decision_ns $decision_ns" >> model_comparator.txt
 else
   echo "model_comparator: a strobe did not decide or a search was not bracketed" > model_comparator.txt

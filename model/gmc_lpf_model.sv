@@ -2,7 +2,9 @@
 // The replica's output current at vcm is taken for no step, the up step and the down step, so
 // its large-signal gain comes with it, and falls off with the output level by its output
 // conductance. The held ramp is that current integrated on the node's capacitance from the reset
-// level plus the switch's injection.
+// level plus a start offset. The offset is what one transistor trial each way adds to the
+// analytic ramp: the switch's injection, the mirrors' lag at the step's edges and the current
+// drawn while the node moves.
 // The comparator judges the held ramp against the threshold plus its own trip point. Once the
 // code is frozen, the biquad's response and output noise follow from the transconductances,
 // node admittances and input feedthrough at that code. Every figure comes from block runs.
@@ -18,13 +20,15 @@ module gmc_lpf_model (
 );
     localparam int POINTS = 128;
     localparam int COLUMNS = 23;
-    localparam int SCALARS = 11;
+    localparam int SCALARS = 14;
     localparam real PI = 3.14159265358979;
 
-    // Bench levels, comparator and reset injection
+    // Bench levels, comparator, and the trial runs with the start offsets they give
     real vcm, step_level, threshold_half;
     real trip_hi, trip_lo, decision_ns;
-    real injection_lo, injection_hi;
+    real trial_up, trial_down, trial_step_ns, trial_hold_ns;
+    int trial_index;
+    real start_lo, start_hi;
 
     // Input-referred noise of a transconductor of gm_noise: white part and flicker (V^2 Hz/Hz)
     real noise_white, noise_flicker, gm_noise;
@@ -88,8 +92,11 @@ module gmc_lpf_model (
                 else if (key == "noise_white") noise_white = value;
                 else if (key == "noise_flicker") noise_flicker = value;
                 else if (key == "gm_noise") gm_noise = value;
-                else if (key == "injection_lo") injection_lo = value;
-                else if (key == "injection_hi") injection_hi = value;
+                else if (key == "trial_up") trial_up = value;
+                else if (key == "trial_down") trial_down = value;
+                else if (key == "trial_index") trial_index = $rtoi(value);
+                else if (key == "trial_step_ns") trial_step_ns = value;
+                else if (key == "trial_hold_ns") trial_hold_ns = value;
                 else $fatal(1, "model: unknown parameter %s", key);
                 scalars++;
             end
@@ -98,7 +105,19 @@ module gmc_lpf_model (
         if (loaded != POINTS || scalars != SCALARS)
             $fatal(1, "model: %0d rows and %0d scalars in %s, want %0d and %0d",
                    loaded, scalars, path, POINTS, SCALARS);
+        if (trial_index < 0 || trial_index >= POINTS || trial_step_ns <= 0.0 || trial_hold_ns < 0.0)
+            $fatal(1, "model: trial at half code %0d, %f ns and %f ns in %s",
+                   trial_index, trial_step_ns, trial_hold_ns, path);
+        start_lo = trial_up - trial_level(1'b1);
+        start_hi = trial_down - trial_level(1'b0);
     endtask
+
+    // Analytic level of the trial runs, from the bare reset level
+    function automatic real trial_level(input bit up);
+        real level;
+        level = ramp_end(trial_index, up ? 1 : 2, reset_level(up), trial_step_ns * 1e-9);
+        return ramp_end(trial_index, 0, level, trial_hold_ns * 1e-9);
+    endfunction
 
     // Replica ramp
     // C dv/dt = I - go (v - vcm), with I the output current at vcm for the input of the moment
@@ -136,7 +155,7 @@ module gmc_lpf_model (
         last_change = $realtime;
 
         if (rep_rst) v_rep = reset_level(pol);
-        else if (in_reset) v_rep = reset_level(pol) + (pol ? injection_lo : injection_hi);
+        else if (in_reset) v_rep = reset_level(pol) + (pol ? start_lo : start_hi);
         in_reset = rep_rst;
 
         if (step && ramp_input == 0) step_on = $realtime;
@@ -160,7 +179,7 @@ module gmc_lpf_model (
     // comparator's trip point; the transistor benches read their searches the same way
     function automatic real held_past(input int whole_code, input bit up);
         real level;
-        level = reset_level(up) + (up ? injection_lo : injection_hi);
+        level = reset_level(up) + (up ? start_lo : start_hi);
         level = ramp_end(2 * whole_code, up ? 1 : 2, level, step_seconds);
         level = ramp_end(2 * whole_code, 0, level, hold_seconds);
         return up ? level - (vcm + threshold_half) : (vcm - threshold_half) - level;

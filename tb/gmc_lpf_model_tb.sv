@@ -37,6 +37,8 @@ module gmc_lpf_model_tb;
         $display("mirror_pole_mhz = %.3f", model.mirror_pole_hz(index) / 1e6);
         $display("gm_exponent = %.4f", model.gm_exponent(index));
         $display("vos_rep_mv = %.4f", model.vos_rep[index] * 1e3);
+        $display("start_lo_mv = %.4f", model.start_lo * 1e3);
+        $display("start_hi_mv = %.4f", model.start_hi * 1e3);
 
         // Searches read without quantization, and the logic's mean without its floor and rounding
         up = model.crossing_code(1'b1);

@@ -54,8 +54,8 @@ module logic_tb;
         model.trip_hi = trip_hi;
         model.trip_lo = trip_lo;
         model.decision_ns = 10.0;
-        model.injection_lo = 0.0;
-        model.injection_hi = 0.0;
+        model.start_lo = 0.0;
+        model.start_hi = 0.0;
         for (int index = 0; index < 128; index++) begin
             gm = target_gm * $pow(units(index / 2.0) / units(crossing), EXPONENT);
             model.itail[index] = 1e-6 * units(index / 2.0);

@@ -158,16 +158,16 @@ test ramp_garbled {a ramp line without its current fails} -body {
 } -returnCodes error -match glob -result {garbled ramp line*}
 
 test comparator_known {the comparator run's figures come back by name} -body {
-    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ninjection_lo -0.0001\ninjection_hi -0.0008\ndecision_ns 11.5"
-} -result {trip_hi 0.0018 trip_lo -0.0027 injection_lo -0.0001 injection_hi -0.0008 decision_ns 11.5}
+    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_down 0.7517\ntrial_index 40\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
+} -result {trip_hi 0.0018 trip_lo -0.0027 trial_up 0.9998 trial_down 0.7517 trial_index 40 trial_step_ns 800 trial_hold_ns 50 decision_ns 11.5}
 
 test comparator_failed {a comparator run that did not decide fails} -body {
     comparator_points "model_comparator: a strobe did not decide or a search was not bracketed"
 } -returnCodes error -match glob -result {garbled comparator line*}
 
-test comparator_missing {a comparator run without the injection fails} -body {
-    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ninjection_lo -0.0001\ndecision_ns 11.5"
-} -returnCodes error -match glob -result {*no injection_hi*}
+test comparator_missing {a comparator run without its down trial fails} -body {
+    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_index 40\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
+} -returnCodes error -match glob -result {*no trial_down*}
 
 test table_between_words {half codes between words follow the power law in both directions} -body {
     set table [code_table [core_points [synthetic_run {0 12 24 36 48 63}]] $step_level]

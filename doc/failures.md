@@ -365,3 +365,18 @@ the cutoff by 1%. The replica's ramp was taken as its small-signal gm times the 
 while the pair compresses at that step, so the model's ramp was too fast. The block run now
 takes the feedthrough from vin to vout, ota1's transconductance from its vout side, and the
 replica's output current over its ramp for both steps, all on the whole part in place.
+
+## The model's searches sat a third of a code from the transistors'
+
+With the part in place, the model's continuous codes agreed with the whole circuit's, but each
+search did not. On the 30 samples at tt (model_mc in the CI run of commit 7ef6e61 against `make
+mismatch` on commit 810e9b8) the model's held level at the strobe sat 1.63 mV below the
+transistors' in the up search and 1.67 mV below in the down search, with a sigma of 0.2 mV, and
+the same held at ss_1v62_m40c and ff_1v98_85c. A common shift moves the two crossings apart by
+about 0.3 code each way and leaves their mean, so it showed only where a search ended on the
+other side of a code. A transient of one trial at tt, with the logic's timing, split it. The
+mirrors' lag takes about 3.0 mV off the start of each ramp and gives 3.4 mV back after the step,
+the moving node draws about 6 nA that the DC currents miss, and the reset switch's injection
+measured with no step (0.3 and 1.1 mV) does not appear when the step starts on the release
+edge. The block run now takes one trial each way at code 20, and the model starts its ramp from
+the reset level plus the difference between that trial and its own analytic ramp.

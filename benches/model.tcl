@@ -10,6 +10,9 @@ source [file join $bench_dir held_code.tcl]
 source [file join $bench_dir ac_figures.tcl]
 
 set half_codes 128
+
+# The logic's step: eight periods of the 10 MHz clock
+set trial_step 800e-9
 set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
 proc numbers {values what} {
@@ -261,10 +264,10 @@ proc run_model {parameters {extra {}} {log_name model.log}} {
 }
 
 # A deck that writes its table to a file of its own, so that ngspice's notes can't break its lines
-proc run_table_deck {name} {
+proc run_table_deck {name {parameters {}}} {
     set path [file join $::env(SIGNOFF_DIR) $name.txt]
     file delete $path
-    run_deck [file join $::root benches $name.sp] $name {}
+    run_deck [file join $::root benches $name.sp] $name $parameters
     if {![file exists $path]} {error "$name wrote no $path"}
     set in [open $path]
     set text [read $in]
@@ -282,16 +285,41 @@ proc comparator_points {text} {
         numbers [lrange $fields 1 1] "comparator line"
         dict set figures {*}$fields
     }
-    foreach name {trip_hi trip_lo trial_up trial_down trial_index trial_step_ns trial_hold_ns decision_ns} {
+    foreach name {trip_hi trip_lo trial_up trial_down trial_index_up trial_index_down trial_step_ns trial_hold_ns decision_ns} {
         if {![dict exists $figures $name]} {error "comparator run gave no $name"}
     }
     return $figures
 }
 
+# Whole codes whose ramp, at its DC current, travels closest to the span between the reset level
+# and the threshold in one step: up then down. The trial runs are taken there, since what a DC
+# current misses grows with the ramp's current.
+proc trial_codes {table threshold_half step_seconds} {
+    set span [expr {2.0 * $threshold_half}]
+    set codes {}
+    foreach column {21 22} {
+        set best 0
+        set best_gap Inf
+        for {set code 0} {$code < 64} {incr code} {
+            set row [lindex $table [expr {2 * $code}]]
+            set travel [expr {abs([lindex $row $column]) * $step_seconds / [lindex $row 14]}]
+            set gap [expr {abs($travel - $span)}]
+            if {$gap < $best_gap} {
+                set best $code
+                set best_gap $gap
+            }
+        }
+        lappend codes $best
+    }
+    return $codes
+}
+
 proc model_parameters {with_noise} {
     set scalars [bench_levels [file join $::root benches gmc_lpf_analog.inc]]
     set table [code_table [core_points [run_table_deck model_core]] [dict get $scalars step_level]]
-    set scalars [dict merge $scalars [comparator_points [run_table_deck model_comparator]]]
+    lassign [trial_codes $table [dict get $scalars threshold_half] $::trial_step] code_up code_down
+    set trial [dict create trial_step $::trial_step trial_code_up $code_up trial_code_down $code_down]
+    set scalars [dict merge $scalars [comparator_points [run_table_deck model_comparator $trial]]]
 
     # Noise of the replica as a follower at code 20 (half code 40)
     if {$with_noise} {

@@ -16,15 +16,17 @@ Vin_src vin_src 0 {vcm_level}
 .include $ROOT/benches/gmc_lpf_held.inc
 
 * Trial runs: reset released and step raised at 100 ns, as on one logic clock edge, step held for
-* eight clock periods and the level read half a period later, where the logic strobes. The trip
-* runs hold reset low from the start and strobe at 2 ns.
+* trial_step and the level read half a clock period later, where the logic strobes. The runner
+* sets trial_step and the codes of the two trials. The trip runs hold reset low from the start
+* and strobe at 2 ns.
 .param trial_release = 100n
-.param trial_step = 800n
 .param trial_hold = 50n
 .csparam trial_read = {trial_release + trial_step + trial_hold}
 .csparam trial_step_ns = {trial_step * 1e9}
 .csparam trial_hold_ns = {trial_hold * 1e9}
-.csparam trial_index = {held_code}
+.csparam trial_word_up = {trial_code_up}
+.csparam trial_word_down = {trial_code_down}
+.csparam held_whole = {held_word}
 Vrep_rst rep_rst_src 0 pwl(0 {vdd} {trial_release} {vdd} {trial_release + 0.3n} 0)
 Vstep_control step_src 0 pwl(0 0 {trial_release} 0 {trial_release + 0.3n} {vdd}
 + {trial_release + trial_step} {vdd} {trial_release + trial_step + 0.3n} 0)
@@ -44,17 +46,25 @@ set num_threads=1
 set valid = 1
 save xdut.rep_out cmp_out cmp_clk
 
-* One trial each way at the held code, with the node free. The model's ramp is analytic from
-* the DC currents, and the gap to this level (switch injection at release, the mirrors' lag at
-* the step's edges, the current in motion) becomes its start offset.
+* One trial each way, at the code near that search's crossing, with the node free. The model's
+* ramp is analytic from the DC currents, and the gap to this level (switch injection at release,
+* the mirrors' lag at the step's edges, the current in motion) becomes its start offset.
 alter rhold = 1e12
 foreach polarity 1 0
   if $polarity = 1
     alter Vpol dc = $&supply_level
     alter Vhold dc = $&low_threshold
+    let word = trial_word_up
   else
     alter Vpol dc = 0
     alter Vhold dc = $&high_threshold
+    let word = trial_word_down
+  end
+  let weight = 32
+  foreach pin 5 4 3 2 1 0
+    let level = supply_level * (floor(word / weight) - 2 * floor(word / (2 * weight)))
+    alter Vheld_code$pin dc = $&level
+    let weight = weight / 2
   end
   tran 0.5n $&trial_read 0 2n
   let level = v(xdut.rep_out)[length(time) - 1]
@@ -64,6 +74,14 @@ foreach polarity 1 0
     set trial_down = "$&level"
   end
   destroy all
+end
+
+* Back to the held code
+let weight = 32
+foreach pin 5 4 3 2 1 0
+  let level = supply_level * (floor(held_whole / weight) - 2 * floor(held_whole / (2 * weight)))
+  alter Vheld_code$pin dc = $&level
+  let weight = weight / 2
 end
 
 * The replica's offset current moves the node from the source by up to about 20 mV, so each
@@ -158,7 +176,10 @@ if $valid = 1
   echo "trip_lo $trip_lo" >> model_comparator.txt
   echo "trial_up $trial_up" >> model_comparator.txt
   echo "trial_down $trial_down" >> model_comparator.txt
-  echo "trial_index $&trial_index" >> model_comparator.txt
+  let index = 2 * trial_word_up
+  echo "trial_index_up $&index" >> model_comparator.txt
+  let index = 2 * trial_word_down
+  echo "trial_index_down $&index" >> model_comparator.txt
   echo "trial_step_ns $&trial_step_ns" >> model_comparator.txt
   echo "trial_hold_ns $&trial_hold_ns" >> model_comparator.txt
   echo "decision_ns $decision_ns" >> model_comparator.txt

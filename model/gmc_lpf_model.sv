@@ -20,14 +20,14 @@ module gmc_lpf_model (
 );
     localparam int POINTS = 128;
     localparam int COLUMNS = 23;
-    localparam int SCALARS = 14;
+    localparam int SCALARS = 15;
     localparam real PI = 3.14159265358979;
 
     // Bench levels, comparator, and the trial runs with the start offsets they give
     real vcm, step_level, threshold_half;
     real trip_hi, trip_lo, decision_ns;
     real trial_up, trial_down, trial_step_ns, trial_hold_ns;
-    int trial_index;
+    int trial_index_up, trial_index_down;
     real start_lo, start_hi;
 
     // Input-referred noise of a transconductor of gm_noise: white part and flicker (V^2 Hz/Hz)
@@ -94,7 +94,8 @@ module gmc_lpf_model (
                 else if (key == "gm_noise") gm_noise = value;
                 else if (key == "trial_up") trial_up = value;
                 else if (key == "trial_down") trial_down = value;
-                else if (key == "trial_index") trial_index = $rtoi(value);
+                else if (key == "trial_index_up") trial_index_up = $rtoi(value);
+                else if (key == "trial_index_down") trial_index_down = $rtoi(value);
                 else if (key == "trial_step_ns") trial_step_ns = value;
                 else if (key == "trial_hold_ns") trial_hold_ns = value;
                 else $fatal(1, "model: unknown parameter %s", key);
@@ -105,9 +106,10 @@ module gmc_lpf_model (
         if (loaded != POINTS || scalars != SCALARS)
             $fatal(1, "model: %0d rows and %0d scalars in %s, want %0d and %0d",
                    loaded, scalars, path, POINTS, SCALARS);
-        if (trial_index < 0 || trial_index >= POINTS || trial_step_ns <= 0.0 || trial_hold_ns < 0.0)
-            $fatal(1, "model: trial at half code %0d, %f ns and %f ns in %s",
-                   trial_index, trial_step_ns, trial_hold_ns, path);
+        if (trial_index_up < 0 || trial_index_up >= POINTS || trial_index_down < 0
+                || trial_index_down >= POINTS || trial_step_ns <= 0.0 || trial_hold_ns < 0.0)
+            $fatal(1, "model: trials at half codes %0d and %0d, %f ns and %f ns in %s",
+                   trial_index_up, trial_index_down, trial_step_ns, trial_hold_ns, path);
         start_lo = trial_up - trial_level(1'b1);
         start_hi = trial_down - trial_level(1'b0);
     endtask
@@ -115,8 +117,10 @@ module gmc_lpf_model (
     // Analytic level of the trial runs, from the bare reset level
     function automatic real trial_level(input bit up);
         real level;
-        level = ramp_end(trial_index, up ? 1 : 2, reset_level(up), trial_step_ns * 1e-9);
-        return ramp_end(trial_index, 0, level, trial_hold_ns * 1e-9);
+        int index;
+        index = up ? trial_index_up : trial_index_down;
+        level = ramp_end(index, up ? 1 : 2, reset_level(up), trial_step_ns * 1e-9);
+        return ramp_end(index, 0, level, trial_hold_ns * 1e-9);
     endfunction
 
     // Replica ramp

@@ -158,16 +158,39 @@ test ramp_garbled {a ramp line without its current fails} -body {
 } -returnCodes error -match glob -result {garbled ramp line*}
 
 test comparator_known {the comparator run's figures come back by name} -body {
-    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_down 0.7517\ntrial_index 40\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
-} -result {trip_hi 0.0018 trip_lo -0.0027 trial_up 0.9998 trial_down 0.7517 trial_index 40 trial_step_ns 800 trial_hold_ns 50 decision_ns 11.5}
+    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_down 0.7517\ntrial_index_up 36\ntrial_index_down 44\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
+} -result {trip_hi 0.0018 trip_lo -0.0027 trial_up 0.9998 trial_down 0.7517 trial_index_up 36 trial_index_down 44 trial_step_ns 800 trial_hold_ns 50 decision_ns 11.5}
 
 test comparator_failed {a comparator run that did not decide fails} -body {
     comparator_points "model_comparator: a strobe did not decide or a search was not bracketed"
 } -returnCodes error -match glob -result {garbled comparator line*}
 
 test comparator_missing {a comparator run without its down trial fails} -body {
-    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_index 40\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
+    comparator_points "trip_hi 0.0018\ntrip_lo -0.0027\ntrial_up 0.9998\ntrial_index_up 36\ntrial_index_down 44\ntrial_step_ns 800\ntrial_hold_ns 50\ndecision_ns 11.5"
 } -returnCodes error -match glob -result {*no trial_down*}
+
+# A table whose ramps are linear in code: up 50 nA and down 40 nA a unit over a base of 16,
+# on 4 pF
+proc ramp_table {{rows 128}} {
+    set table {}
+    for {set index 0} {$index < $rows} {incr index} {
+        set units [expr {16 + $index / 2.0}]
+        set row [lrepeat 23 1.0]
+        lset row 14 4e-12
+        lset row 21 [expr {5e-8 * $units}]
+        lset row 22 [expr {4e-8 * $units}]
+        lappend table $row
+    }
+    return $table
+}
+
+test trial_codes_known {each search's trial code is the one whose step travels nearest the span} -body {
+    list [trial_codes [ramp_table] 0.1229 800e-9] [trial_codes [ramp_table] 0.1229 1600e-9]
+} -result {{9 15} {0 0}}
+
+test trial_codes_short {a table without every code fails} -body {
+    trial_codes [ramp_table 40] 0.1229 800e-9
+} -returnCodes error -match glob -result *
 
 test table_between_words {half codes between words follow the power law in both directions} -body {
     set table [code_table [core_points [synthetic_run {0 12 24 36 48 63}]] $step_level]

@@ -15,23 +15,32 @@ Ven en_src 0 {vdd}
 Vin_src vin_src 0 {vcm_level}
 .include $ROOT/benches/gmc_lpf_held.inc
 
-* Trial runs: reset released and step raised at 100 ns, as on one logic clock edge, step held for
-* trial_step and the level read half a clock period later, where the logic strobes. The runner
-* sets trial_step and the codes of the two trials. The trip runs hold reset low from the start
-* and strobe at 2 ns.
+* Trial runs: two trials on the logic's timing, each a reset cycle, trial_step of step from the
+* release edge and a cycle that strobes halfway, and the level of the second read where its strobe
+* would come. A trial after a trial starts as in a search. The runner sets trial_step and the
+* codes of the trials. The trip runs hold reset low from the start and strobe at 2 ns.
 .param trial_release = 100n
-.param trial_hold = 50n
-.csparam trial_read = {trial_release + trial_step + trial_hold}
+.param trial_cycle = 100n
+.param trial_hold = {trial_cycle / 2}
+.param trial_period = {trial_step + 2 * trial_cycle}
+.param trial_second = {trial_release + trial_period}
+.param trial_strobe = {trial_release + trial_step + trial_hold}
+.csparam trial_read = {trial_second + trial_step + trial_hold}
 .csparam trial_step_ns = {trial_step * 1e9}
 .csparam trial_hold_ns = {trial_hold * 1e9}
 .csparam trial_word_up = {trial_code_up}
 .csparam trial_word_down = {trial_code_down}
 .csparam held_whole = {held_word}
-Vrep_rst rep_rst_src 0 pwl(0 {vdd} {trial_release} {vdd} {trial_release + 0.3n} 0)
+Vrep_rst rep_rst_src 0 pwl(0 {vdd} {trial_release} {vdd} {trial_release + 0.3n} 0
++ {trial_second - trial_cycle} 0 {trial_second - trial_cycle + 0.3n} {vdd}
++ {trial_second} {vdd} {trial_second + 0.3n} 0)
 Vstep_control step_src 0 pwl(0 0 {trial_release} 0 {trial_release + 0.3n} {vdd}
-+ {trial_release + trial_step} {vdd} {trial_release + trial_step + 0.3n} 0)
++ {trial_release + trial_step} {vdd} {trial_release + trial_step + 0.3n} 0
++ {trial_second} 0 {trial_second + 0.3n} {vdd}
++ {trial_second + trial_step} {vdd} {trial_second + trial_step + 0.3n} 0)
 Vpol pol_src 0 {vdd}
-Vcmp_clk cmp_clk_src 0 pwl(0 0 1u 0)
+Vcmp_clk cmp_clk_src 0 pwl(0 0 {trial_strobe} 0 {trial_strobe + 0.3n} {vdd}
++ {trial_strobe + trial_cycle} {vdd} {trial_strobe + trial_cycle + 0.3n} 0)
 Vdone done_src 0 0
 .include $ROOT/benches/gmc_lpf_control.inc
 xbuf_cmp_out cmp_out vss vss vddd vddd cmp_b sky130_fd_sc_hd__buf_2
@@ -46,7 +55,7 @@ set num_threads=1
 set valid = 1
 save xdut.rep_out cmp_out cmp_clk
 
-* One trial each way, at the code near that search's crossing, with the node free. The model's
+* Trials each way, at the code near that search's crossing, with the node free. The model's
 * ramp is analytic from the DC currents, and the gap to this level (switch injection at release,
 * the mirrors' lag at the step's edges, the current in motion) becomes its start offset.
 alter rhold = 1e12

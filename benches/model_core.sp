@@ -34,12 +34,17 @@ Vcmp_clk cmp_clk_src 0 0
 Vdone done_src 0 0
 .include $ROOT/benches/gmc_lpf_control.inc
 
-* Filter nodes and the replica output held at vcm, each with an AC excitation that the control
-* section switches on one group at a time. n1 is inside the core and is reached by name. The
-* multiplexer drives the replica's inputs from the bench levels, as in a trial.
+* Filter nodes held at the levels that the filter's own loop gives them, and the replica output
+* held at vcm, each with an AC excitation that the control section switches on one group at a
+* time. n1 is inside the core and is reached by name. The filter's holds go through resistors
+* that the control section opens for a first operating point, since the transconductors'
+* offsets move n1 by ten millivolts or more, and an input pair away from balance has less gm.
+* The multiplexer drives the replica's inputs from the bench levels, as in a trial.
 Vin vin 0 dc {vcm_level} ac 0
-Vn1 xdut.xcore.n1 0 dc {vcm_level} ac 0
-Vout vout 0 dc {vcm_level} ac 0
+Vn1 n1_hold 0 dc {vcm_level} ac 0
+Rn1 n1_hold xdut.xcore.n1 1e12
+Vout vout_hold 0 dc {vcm_level} ac 0
+Rout vout_hold vout 1e12
 Vrep_out xdut.rep_out 0 dc {vcm_level} ac 0
 
 .control
@@ -63,6 +68,20 @@ foreach word 0 12 18 24 30 48 63
   alter Vhalf dc = 0
   alter Vstep_control dc = 0
   alter Vpol dc = 0
+
+  * The filter's own levels, then held there
+  alter rn1 = 1e12
+  alter rout = 1e12
+  op
+  let n1_level = v(xdut.xcore.n1)
+  let out_level = v(vout)
+  set n1_level = "$&n1_level"
+  set out_level = "$&out_level"
+  destroy
+  alter Vn1 dc = $n1_level
+  alter Vout dc = $out_level
+  alter rn1 = 1e-2
+  alter rout = 1e-2
 
   * Tail current of the next stage, which copies the filter's tail line, and the replica's
   * output current at vcm with no step
@@ -119,6 +138,7 @@ foreach word 0 12 18 24 30 48 63
     end
   end
   echo "tail $word $itail $rep_dc" >> model_core.txt
+  echo "levels $word $n1_level $out_level" >> model_core.txt
   destroy all
 end
 .endc

@@ -372,11 +372,29 @@ With the part in place, the model's continuous codes agreed with the whole circu
 search did not. On the 30 samples at tt (model_mc in the CI run of commit 7ef6e61 against `make
 mismatch` on commit 810e9b8) the model's held level at the strobe sat 1.63 mV below the
 transistors' in the up search and 1.67 mV below in the down search, with a sigma of 0.2 mV, and
-the same held at ss_1v62_m40c and ff_1v98_85c. A common shift moves the two crossings apart by
+about the same at ss_1v62_m40c and ff_1v98_85c. A common shift moves the two crossings apart by
 about 0.3 code each way and leaves their mean, so it showed only where a search ended on the
-other side of a code. A transient of one trial at tt, with the logic's timing, split it. The
+other side of a code. Transients of single trials at tt, with the logic's timing, split it. The
 mirrors' lag takes about 3.0 mV off the start of each ramp and gives 3.4 mV back after the step,
 the moving node draws about 6 nA that the DC currents miss, and the reset switch's injection
-measured with no step (0.3 and 1.1 mV) does not appear when the step starts on the release
-edge. The block run now takes one trial each way at code 20, and the model starts its ramp from
-the reset level plus the difference between that trial and its own analytic ramp.
+measured with no step (0.3 and 1.1 mV) does not appear when the step starts on the release edge.
+A first fix took one trial each way at code 20. It left the down search 0.25 code off for
+samples whose down crossing sits near code 27, because the part that the DC currents miss grows
+with the ramp's current (the down step goes through one more mirror), and 0.45 mV off at the
+nominal part, because a trial that follows a trial starts differently from one after a long
+reset. The block run now takes two trials in a row each way, at the code nearest that search's
+crossing, and the model starts its ramp from the reset level plus the difference between the
+second trial and its own analytic ramp. At the nominal part and at sample 13 the searches then
+land within 0.04 code of the transistors' (the model_mc bench's command on commit a46c121, run on
+the sign-off's netlists of those two parts).
+
+## The model's filter read 0.9% high on one mismatch sample
+
+After the searches agreed, sample 4 at tt still froze on the same code in the model and in the
+whole circuit (20.5) but read 2.102 MHz against 2.082 MHz. Its gm values at the sampled words
+matched direct runs within 0.04%. The block run held n1 and vout at vcm, while in the filter the
+transconductors' offsets put n1 12 mV below vcm and vout 3.4 mV below. ota2's input pair then
+runs 12 mV from balance and has about 2% less gm. The block run now lets the filter's loop set
+n1 and vout first, with the holds opened through resistors, and holds them at those levels for
+the admittance runs. Sample 4 then reads 2.083 MHz in the model (the model_mc bench's command on
+commit 4f3ba27 with this change applied), and the nominal part is unchanged.

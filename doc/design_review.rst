@@ -263,15 +263,18 @@ runs that the rows name.
      - The model's block runs now place the whole part first, exactly as the whole bench does, so
        sample n of the model is sample n of the whole circuit. They take the input feedthrough,
        ota1's transconductance from its vout side, the replica's output current at the step
-       through the multiplexer, the comparator's trip points behind the multiplexer and the reset
-       switch's injection, which removed the model's 1% (*Design failures*, The model read high at
-       equal codes). Sample by sample the two runs are compared by ``make model-agreement``. The
-       model's corner rows are not added to the sign-off, because each corner's 31 runs would add
-       about 20 minutes of eight cores to CI; that item is on the open list, and the corner runs
-       of the whole circuit stand in.
+       through the multiplexer and the comparator's trip points behind the multiplexer, which
+       removed the model's 1% (*Design failures*, The model read high at equal codes). Two
+       transistor trials in a row each way, at the code near each search's crossing, give the
+       ramp's start offsets, and the filter's nodes are held where its own loop puts them
+       (*Design failures*, The model's searches sat a third of a code from the transistors', and
+       The model's filter read 0.9% high on one mismatch sample). Sample by sample the two runs
+       are compared by ``make model-agreement``. The model's corner rows are not added to the
+       sign-off, because each corner's 31 runs would add about 20 minutes of eight cores to CI;
+       that item is on the open list, and ``make model-agreement`` at each corner stands in.
      - ``model`` (model_fc and its split into searches and filter, every corner); ``make
-       model-agreement`` at tt (*Model against the whole circuit over mismatch*); ``make
-       mismatch`` at ss_1v62_m40c and ff_1v98_85c
+       model-agreement`` at tt, ss_1v62_m40c and ff_1v98_85c (*Model against the whole circuit
+       over mismatch*)
    * - 24
      - Dummy pairs at a fraction of the tail current would no longer load rep_out like a filter
        node, and the replica, both dummy pairs and the DAC's dump idle after done.

@@ -158,9 +158,8 @@ The project needs these tools on the machine:
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. The top level is not drawn, so the wiring between the blocks is estimated. The planted
-circuit fault that moves a figure of the model is not built, and neither are the matched I/Q pair
-and the second range near 10 MHz. The model's mismatch rows at the two other locked corners are
+of every run. The top level is not drawn, so the wiring between the blocks is estimated. The matched
+I/Q pair and the second range near 10 MHz are not built. The model's mismatch rows at the two other locked corners are
 not in the sign-off, because each would add about 20 minutes of CI; `make model-agreement
 CORNER=...` compares the model with the whole circuit there, outside CI. The project's own goals for matching
 (the cutoff against the replica at most 1.4% sigma), for the spread of Q and of the calibrated

@@ -238,8 +238,8 @@ mismatch sample of the model draws the same devices as the same sample of the wh
 
 | block run | what the model takes from it |
 |---|---|
-| `model_core.sp`: the part at 7 DAC words, n1, vout and rep_out held at vcm | tail current of the next stage (a copy of the filter's tail), gm of ota1 from vin and from vout, gm of ota2, ota3's damping conductance, each with its pole and zero from the admittance at 2 MHz, the feedthrough from vin to vout, the node capacitances and output conductances, and the replica's output current at vcm with no step, the up step and the down step, through the multiplexer as in a trial |
-| `model_comparator.sp`: the part with rep_out behind 100 kOhm, and free for two trials | the comparator's trip points at both thresholds, reached through the multiplexer, the decision time, and the held level of one trial each way at code 20 with the logic's timing (reset released and step raised on one edge, 800 ns of step, read 50 ns later) |
+| `model_core.sp`: the part at 7 DAC words, n1 and vout held where the filter's own loop puts them, rep_out held at vcm | tail current of the next stage (a copy of the filter's tail), gm of ota1 from vin and from vout, gm of ota2, ota3's damping conductance, each with its pole and zero from the admittance at 2 MHz, the feedthrough from vin to vout, the node capacitances and output conductances, and the replica's output current at vcm with no step, the up step and the down step, through the multiplexer as in a trial |
+| `model_comparator.sp`: the part with rep_out behind 100 kOhm, and free for the trials | the comparator's trip points at both thresholds, reached through the multiplexer, the decision time, and the held level of two trials in a row each way, on the logic's timing and at the code whose ramp comes nearest that search's threshold |
 | `model_noise.sp` (model bench only) | input-referred noise of the replica as a follower, split into white and flicker parts |
 
 Between the sampled words each figure is interpolated on the logarithm of the tail current. The
@@ -247,10 +247,13 @@ replica's held ramp is C dv/dt = I - go (v - vcm), where I is its measured outpu
 for the input of the moment, so the pair's compression at the 25 mV step and its offset are both
 in it, and go is its output conductance. The hold between the step and the strobe is integrated
 too. The ramp starts from the reset level plus a start offset for each direction, which is the
-transistor trial's held level less the model's own analytic ramp over the same trial. The offset
+second trial's held level less the model's own analytic ramp over the same trial. The offset
 carries what a DC current misses: the reset switch's injection as the step starts on the release
-edge, the mirrors' lag at both edges of the step, and the current that the moving node draws.
-At tt it is +1.40 mV up and +0.07 mV down (model_mc at the nominal part, commit 7365cdc). The biquad is solved
+edge, the mirrors' lag at both edges of the step, the current that the moving node draws, and
+what the previous trial leaves behind. For the nominal part at tt it is +1.28 mV up and +0.58 mV
+down (the model_mc bench's command on commit a46c121). The filter's nodes are held where the
+filter's own loop puts them, because the transconductors' offsets can move n1 by ten millivolts
+and more, and an input pair that far from balance has a few percent less gm. The biquad is solved
 at each frequency from Y1 n1 = g1 vin - g1b vout and Yout vout = g2 n1 + jw Cf vin, where each
 transconductance carries its mirror pole and zero, Yout holds ota3 with the node capacitance, and
 Cf (about 50 fF) is the input pairs' feedthrough. The -3 dB point, Q (read at the -90 degree

@@ -182,51 +182,54 @@ checks mismatch at tt only, but a part at another corner has its own mismatch to
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
-| run | commit 810e9b8, every block extracted, threshold trim 122.9 mV | commit f0261d7, gmc_core extracted, trim 124.9 mV | commit f0261d7, gmc_core extracted, trim 124.9 mV |
-| samples within 1.9 to 2.1 MHz | 30 of 30 | 22 of 30 | 30 of 30 |
-| least and greatest cutoff (MHz) | 1.903 and 2.082 | 1.833 and 2.031 | 1.978 and 2.097 |
-| mean and sigma of the cutoff | 1.981 MHz and 1.96% | 1.931 MHz and 2.36% | 2.026 MHz and 1.76% |
-| the same at the continuous code | 1.986 MHz and 1.82% | 1.939 MHz and 2.16% | 2.025 MHz and 1.45% |
+| run | commit 810e9b8 | commit 61f8a5a | commit 61f8a5a |
+| samples within 1.9 to 2.1 MHz | 30 of 30 | 25 of 30 | 29 of 30 |
+| least and greatest cutoff (MHz) | 1.903 and 2.082 | 1.815 and 2.037 | 1.952 and 2.129 |
+| mean and sigma of the cutoff | 1.981 MHz and 1.96% | 1.934 MHz and 2.27% | 2.025 MHz and 1.82% |
+| the same at the continuous code | 1.986 MHz and 1.82% | 1.941 MHz and 2.15% | 2.027 MHz and 1.72% |
+| frozen code less continuous code, mean | -0.11 code | -0.18 code | -0.05 code |
 | nominal run, no mismatch | 1.972 MHz, code 19.5 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
 
-Every sample calibrated without cal_err. The runs at ss and ff were made before the other five
-blocks were drawn and the trim was derived again, and they have not been run again since. At the
-slow cold corner the nominal part then sat at 1.945 MHz at its continuous code, 2.8% low, because
-the MIM capacitance is at its high corner there (see *Systematic cutoff error*), and with a sigma
-near 2.3% a quarter of the parts fell below 1.9 MHz.
+Every run has every block extracted and the threshold trim at 122.9 mV, and no sample calibrated
+with cal_err. The commits of the three runs differ only in documents and study scripts, so the
+three columns are one design. The nominal part sits 1.7% low at the slow cold corner and 3.4%
+high at the fast hot one against tt, mostly the MIM capacitance through the mirror pole (see
+*Systematic cutoff error*). With a mismatch sigma near 2%, five parts of 30 at ss and one at ff
+fall outside 5%: samples 6, 11, 18, 29 and 30 at ss (1.815 to 1.892 MHz) and sample 4 at ff
+(2.129 MHz), which is also the highest at tt (2.082 MHz).
 
-At the slow cold corner the samples' frozen codes sat on average 0.18 code below their
-continuous codes, where the fast hot run (-0.02 code) and the offset-free cases of *Systematic
-cutoff error* show no such shift. The comparator in place trips at levels that differ between
-its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV at tt,
-and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its
-own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
-corrected mean by about 0.15 code, close to the shift seen, so that is the likely cause. The model
-now carries the trip points in place, but the shift has not been read again on the whole circuit
-at ss.
+At the slow cold corner the frozen codes again sit 0.18 code below the continuous codes on
+average, against 0.11 code at tt and 0.05 code at ff. The comparator in place trips at levels that differ
+between its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV
+at tt, and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where
+its own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
+corrected mean by about 0.15 code, close to the shift seen.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
 runs of each sample. Those block runs place the part exactly as the whole bench does, so sample n
 of the model is sample n of the whole circuit, and `make model-agreement` compares the two sample
-by sample (*Model against the whole circuit over mismatch*, both on commit 810e9b8).
+by sample (*Model against the whole circuit over mismatch*, whole circuit on commit 810e9b8 and
+model on commit a46c121).
 
 | figure | model (model_mc) | whole circuit (make mismatch) |
 |---|---|---|
-| samples within 1.9 to 2.1 MHz | 29 of 30 | 30 of 30 |
-| least and greatest cutoff | 1.909 and 2.124 MHz | 1.903 and 2.082 MHz |
-| mean and sigma | 1.986 MHz and 1.99% | 1.981 MHz and 1.96% |
-| mean and sigma at the continuous code | 1.987 MHz and 1.84% | 1.986 MHz and 1.82% |
+| samples within 1.9 to 2.1 MHz | 30 of 30 | 30 of 30 |
+| least and greatest cutoff | 1.902 and 2.083 MHz | 1.903 and 2.082 MHz |
+| mean and sigma | 1.982 MHz and 2.03% | 1.981 MHz and 1.96% |
+| mean and sigma at the continuous code | 1.985 MHz and 1.82% | 1.986 MHz and 1.82% |
 | frozen codes | 19 to 21.5 | 19 to 21.5 |
-| Q | 0.696 to 0.723 | 0.697 to 0.721 |
+| Q | 0.696 to 0.720 | 0.697 to 0.721 |
 
-The model's mean is 0.25% above the whole circuit's and its sigma 2% above, within the 0.3% and
-15% that the model must hold to stand for the transistors. Sample by sample the cutoffs at the
-continuous code differ by 0.23% rms and the continuous codes by 0.03 code rms. The calibrated
-cutoffs differ by 0.79% rms, because a search that the model places a fraction of a code off
-can end on the other side of a code. That is what puts sample 4 outside in the model (2.124 MHz)
-and inside in the circuit (2.082 MHz): the continuous codes agree (20.57 and 20.59), but the
-model's two searches sit 0.3 code further apart, and its corrected mean rounds half a code
-higher. The row stays on the open list.
+The model's mean is 0.04% above the whole circuit's and its sigma 3.7% above, within the 0.3% and
+15% that the model must hold to stand for the transistors. Sample by sample the continuous codes
+differ by 0.018 code rms, each search's crossing by less than 0.1 code, and the cutoffs at the
+continuous code by 0.08% rms. The calibrated cutoffs differ by 0.52% rms, because a decision
+whose level sits within a few tenths of a millivolt of the comparator's trip point can go either
+way. Samples 6, 14 and 30 freeze half a code apart, and sample 26 a whole code, since both of its
+searches ended 0.2 mV short of the trip point in the whole circuit. Before the model took its
+start offsets from transistor trials and its filter levels from the filter's own loop, its
+searches sat 0.3 code from the transistors' each way, its calibrated cutoffs differed by 0.79%
+rms, and sample 4 read 2.124 MHz (*Design failures*).
 
 ## Real-number model
 

@@ -198,11 +198,11 @@ high at the fast hot one against tt, mostly the MIM capacitance through the mirr
 fall outside 5%: samples 6, 11, 18, 29 and 30 at ss (1.815 to 1.892 MHz) and sample 4 at ff
 (2.129 MHz), which is also the highest at tt (2.082 MHz).
 
-At the slow cold corner the frozen codes again sit 0.18 code below the continuous codes on
-average, against 0.11 code at tt and 0.05 code at ff. The comparator in place trips at levels that differ
-between its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV
-at tt, and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where
-its own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
+At the slow cold corner the frozen codes again sit 0.18 code below the continuous codes on average,
+against 0.11 code at tt and 0.05 code at ff. The comparator in place trips at levels that differ
+between its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV at
+tt, and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its
+own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
 corrected mean by about 0.15 code, close to the shift seen.
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
@@ -454,9 +454,9 @@ alone did not reach, and each costs something.
 
 The open items are listed in `signoff/pending`. Every analog block is drawn, but the top level is
 not, so the wiring between the blocks is an estimate. The specification's mismatch row at tt
-(fc_cal_mismatch) puts 29 of 30 model samples inside 1.9 to 2.1 MHz, where the whole circuit puts
-30 of 30 inside on the same samples, and it stands on the open list with the analysis in
-*Matching of the transconductors*. A part away from tt with its own mismatch does not always stay
-within 5%: 22 of 30 samples did at ss, 1.62 V, -40 C before the other blocks were drawn and the
-trim was derived again, and that corner has not been run again since. The input stays under 1% THD
-up to about 64 mVpp, so the filter wants an input level control ahead of it for larger signals.
+(fc_cal_mismatch) is met with its lowest sample 0.1% inside the limit, in the model and in the
+whole circuit alike, so a fresh draw of 30 parts would miss it about one time in three (see
+*Matching of the transconductors*). A part away from tt with its own mismatch does not always
+stay within 5%: 25 of 30 samples do at ss, 1.62 V, -40 C and 29 of 30 at ff, 1.98 V, 85 C
+(*Mismatch*). The input stays under 1% THD up to about 64 mVpp, so the filter wants an input
+level control ahead of it for larger signals.

@@ -91,11 +91,13 @@ at tt therefore rests on the floor of the random line described above, and it is
 with these records.
 
 Since commit 810e9b8 the model's block runs place the whole part first, exactly as the whole
-bench does, so model_mc's sample n is the same part as the whole bench's sample n. On those 30
-samples at tt the model and the whole circuit agree to 0.25% in the mean cutoff and 2% in its
-sigma, and the whole circuit puts all 30 inside 1.9 to 2.1 MHz while the model puts 29 inside
-(*Model against the whole circuit over mismatch*). The one sample that the model puts outside
-differs from the circuit by one quantization step, not by its continuous code.
+bench does, so model_mc's sample n is the same part as the whole bench's sample n. Since commit
+a46c121 the model also takes its ramp's start offsets from transistor trials and holds the
+filter's nodes where the filter's loop puts them. On the 30 samples at tt the model and the whole
+circuit then agree to 0.04% in the mean cutoff and 3.7% in its sigma, and both put all 30 inside
+1.9 to 2.1 MHz, from 1.902 MHz (sample 18 in both) to 2.083 MHz (*Model against the whole circuit
+over mismatch*). The row is met on these draws, with its lowest sample 0.1% inside the limit, so
+it still sits at its edge as the sigma above predicts.
 
 ## Range at the slow hot end
 
@@ -126,11 +128,10 @@ range at the slow hot end. The row stays on the open list with its best figure.
 
 The goal of 1.0% for a part at any corner is further still, and stays on the open list beside it.
 
-The specification's own mismatch check, the cutoff in the model fed by block mismatch runs, is
-not built yet. Its transistor-level stand-in, the whole circuit calibrated over 30 samples at tt
-(`make mismatch` on commit 5f246b3, extracted core), put every cutoff inside 1.9 to 2.1 MHz, from
-1.901 to 2.063 MHz with a sigma of 2.18% and a mean 0.4% below the nominal run. The lowest sample
-is 0.07% inside the limit, so the row sits at its edge as expected.
+Before the specification's own mismatch check, the cutoff in the model fed by block mismatch
+runs, was built, its transistor-level stand-in was the whole circuit calibrated over 30 samples
+at tt (`make mismatch` on commit 5f246b3, extracted core). It put every cutoff inside 1.9 to 2.1
+MHz, from 1.901 to 2.063 MHz with a sigma of 2.18% and a mean 0.4% below the nominal run.
 
 ## Q over the corners
 

@@ -398,3 +398,10 @@ runs 12 mV from balance and has about 2% less gm. The block run now lets the fil
 n1 and vout first, with the holds opened through resistors, and holds them at those levels for
 the admittance runs. Sample 4 then reads 2.083 MHz in the model (the model_mc bench's command on
 commit 4f3ba27 with this change applied), and the nominal part is unchanged.
+
+## Model mismatch samples cut off at ten minutes
+
+With two trials each way, a model_mc sample takes about six minutes of one core, and with ten
+runs sharing eight cores several samples at ss_1v62_m40c and ff_1v98_85c passed the bench's
+ten-minute limit and were stopped without a figure. The bench now has the half hour of the other
+benches that simulate the whole part.

@@ -158,11 +158,11 @@ The project needs these tools on the machine:
 ## Open items
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints at the end
-of every run. The top level is not drawn, so the wiring between the blocks is estimated. The matched
-I/Q pair and the second range near 10 MHz are not built. The model's mismatch rows at the two other locked corners are
-not in the sign-off, because each would add about 20 minutes of CI; `make model-agreement
-CORNER=...` compares the model with the whole circuit there, outside CI. The project's own goals for matching
-(the cutoff against the replica at most 1.4% sigma), for the spread of Q and of the calibrated
-cutoff over the corners, and for a part with its own mismatch at every corner are missed, and so
-is the specification's mismatch row at tt on its present draws. The analysis is in *Matching of
-the transconductors*.
+of every run. The top level is not drawn, so the wiring between the blocks is estimated. The
+matched I/Q pair and the second range near 10 MHz are not built. The model's mismatch rows at the
+two other locked corners are not in the sign-off, because each would add about 25 minutes of CI;
+`make model-agreement CORNER=...` compares the model with the whole circuit there, outside CI.
+The project's own goals for matching (the cutoff against the replica at most 1.4% sigma), for the
+spread of Q and of the calibrated cutoff over the corners, and for a part with its own mismatch
+at every corner are missed, and the specification's mismatch row at tt is met with its lowest
+sample 0.1% inside the limit. The analysis is in *Matching of the transconductors*.

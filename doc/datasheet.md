@@ -290,6 +290,12 @@ pair compresses by about 1% at 25 mV, so the model's searches froze about half a
 terms are now measured (*Design failures*). The noise is given at each corner's own temperature,
 while the noise row is judged at 85 C on the transistors.
 
+The model_q row holds the model's Q at the nominal part at tt to the specification's Q limits, so a
+slip in the filter shows in the model as well as in the transistors. The sign-off's planted
+circuit fault draws ota3 with the unit's three input parts a side in place of five, in the
+schematic and the layout alike. Its fault run on commit 3b7402e put the model's Q at 0.836 and its
+cutoff at 2.49 MHz, and the row failed.
+
 ## Calibration logic
 
 `logic_tb` runs `gmc_cal` around the model with an emulated replica whose gm rises as I^0.74. It

@@ -294,7 +294,7 @@ The model_q row holds the model's Q at the nominal part at tt to the specificati
 slip in the filter shows in the model as well as in the transistors. The sign-off's planted
 circuit fault draws ota3 with the unit's three input parts a side in place of five, in the
 schematic and the layout alike. Its fault run on commit 3b7402e put the model's Q at 0.836 and its
-cutoff at 2.49 MHz, and the row failed.
+cutoff at 2.46 MHz, and the row failed.
 
 ## Calibration logic
 

@@ -203,7 +203,21 @@ against 0.11 code at tt and 0.05 code at ff. The comparator in place trips at le
 between its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV at
 tt, and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its
 own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
-corrected mean by about 0.15 code, close to the shift seen.
+corrected mean by about 0.15 code, close to the shift seen. The model reproduces the shift at ss (0.24 code), and the
+same model runs with each sample's two trip points replaced by their mean move it to +0.09 code
+and put 27 of 30 samples inside, so the comparator's level-dependent trip point is the cause.
+
+At ss_1v62_m40c `make model-agreement` (model on commit a0a0014) puts 25 of 30 model samples
+inside, from 1.811 to 2.037 MHz, against 25 of 30 for the whole circuit, from 1.815 to 2.037 MHz,
+with the means 0.18% apart and the sigmas 0.3% apart (*Model against the whole circuit over
+mismatch at ss_1v62_m40c*). The model's run at ff_1v98_85c was started and stopped unfinished, so
+at ff only the whole circuit's 29 of 30 stands.
+
+| locked corner | whole circuit inside 5% | model inside 5% |
+|---|---|---|
+| tt | 30 of 30 | 30 of 30 |
+| ss, 1.62 V, -40 C | 25 of 30 | 25 of 30 |
+| ff, 1.98 V, 85 C | 29 of 30 | not run |
 
 The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
 runs of each sample. Those block runs place the part exactly as the whole bench does, so sample n

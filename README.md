@@ -33,8 +33,8 @@ the wiring between the blocks is an estimate.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit 7ef6e61 on 2026-12-25
-(`.ci/run` on a clean clone with an empty HOME, 64 minutes on eight cores). `signoff run
+The table is the sign-off's own `spec/table.md` from the CI run of commit 857f53c on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME, 70 minutes on eight cores). `signoff run
 signoff/gmc_lpf.toml` ended SIGNOFF OPEN, with everything that failed on `signoff/pending`. Every
 analog block is simulated as extracted from its drawn layout, with capacitance only, and the
 wiring between the blocks is the estimate in `cells/gmc_lpf.spice`. Each drawn block's own
@@ -59,8 +59,8 @@ netlist; every block of the project in them is extracted. Rows marked stretch ga
 | transconductor phase margin in unity feedback on a filter node | at least 60 | 81.676 | deg | ff_1v98_85c | 81.676 | 82.774 | met |
 | comparator input offset, sigma | at most 5 | 1.5148 | mV | tt, sigma of 30 samples | 1.5148 | 1.5148 | met on the schematic |
 | time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0551 | us | tt | 1.0297 | 1.0551 | met on the schematic |
-| model calibrated cutoff against the transistors' | at least -3, at most 3 | -1.212 | % | ff_1v98_85c | -1.212 | 1.045 | met |
-| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 2.1237 | MHz | tt sample 4 | 1.9088 | 2.1237 | missed |
+| model calibrated cutoff against the transistors' | at least -3, at most 3 | -0.086 | % | ss_1v62_m40c | -0.086 | -0.053 | met |
+| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 1.9024 | MHz | tt sample 18 | 1.9024 | 2.0833 | met |
 | self-checking bench of the search around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.4264 | ns | tt | 3.4264 | 3.4264 | met |
@@ -79,6 +79,7 @@ netlist; every block of the project in them is extracted. Rows marked stretch ga
 | worst on-resistance times load of the replica switches | at most 2 | 1.2628 | ns | ss_1v62_m40c | 0.22087 | 1.2628 | met on the schematic |
 | decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comparator decision time for 1 mV overdrive at vcm | at most 30 | 16.977 | ns | ss_1v62_m40c | 11.524 | 16.977 | met on the schematic |
+| pole quality factor of the model at its frozen code, nominal part | at least 0.65, at most 0.78 | 0.70525 |  | tt | 0.70525 | 0.70525 | met |
 | cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9349 | MHz | ss_1v62_m40c temp=85 | 1.9349 | 1.9349 | met |
 | cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0687 | MHz | ff_1v98_85c temp=-40 | 2.0687 | 2.0687 | met |
 | least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 6 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 6 | 6 | met |

@@ -11,8 +11,9 @@ capacitors, the bias mirror, the tail DAC, the reset switch, the multiplexer and
 is drawn, and every figure below simulates it as extracted from its layout, with capacitance only.
 The top level is not drawn, so the wiring between the blocks is the estimate in
 `cells/gmc_lpf.spice`. Unless a row says otherwise, the figures come from the sign-off run that CI
-made of commit 7ef6e61 on 2026-12-25 (`signoff run signoff/gmc_lpf.toml`), read from its
-`spec/values.csv` and the run logs beside it.
+made of commit 857f53c on 2026-12-25 (`signoff run signoff/gmc_lpf.toml`), read from its
+`spec/values.csv` and the run logs beside it. Its transistor figures are exactly those of the CI
+run of commit 7ef6e61, since no circuit changed between the two, and only the model's rows moved.
 
 ## How it works
 
@@ -279,19 +280,19 @@ point, as the whole bench reads it) and the output noise from 10 kHz to 10 MHz f
 The model bench also runs the transistors' calibration (the whole bench's decks) at the same
 corner, and prints the model's error against it. It splits the error into the searches, read
 without quantization as the whole bench reads them, and the filter at the transistors' own
-continuous code (CI run named at the top, every block extracted; the error of the model before this
-change is in the last column, from the CI run of commit d74b438):
+continuous code (CI run named at the top, every block extracted; the error of the model before its
+trial offsets is in the last column, from the CI run of commit 7ef6e61):
 
 | corner | model fc (MHz) | transistor fc (MHz) | error | codes (model, transistors) | continuous code, model less transistors | error at the continuous code | error at the transistors' continuous code | model Q | model noise (uV) | error before |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.9927 | 1.9721 | +1.05% | 20.0, 19.5 | +0.007 | -0.10% | -0.11% | 0.706 | 115.3 | -0.04% |
-| ss_1v62_m40c | 1.9377 | 1.9393 | -0.09% | 21.0, 21 | -0.029 | -0.15% | -0.08% | 0.696 | 96.8 | +1.01% |
-| ff_1v98_85c | 2.0150 | 2.0398 | -1.21% | 18.5, 19 | -0.037 | -0.14% | -0.06% | 0.716 | 134.0 | +0.13% |
+| tt | 1.9710 | 1.9721 | -0.05% | 19.5, 19.5 | +0.012 | -0.09% | -0.11% | 0.705 | 115.4 | +1.05% |
+| ss_1v62_m40c | 1.9377 | 1.9393 | -0.09% | 21.0, 21 | -0.003 | -0.09% | -0.08% | 0.696 | 96.8 | -0.09% |
+| ff_1v98_85c | 2.0384 | 2.0398 | -0.07% | 19.0, 19 | -0.007 | -0.07% | -0.05% | 0.716 | 133.9 | -1.21% |
 
-Read without quantization, the model's searches land within 0.04 code of the transistors' and its
-cutoff within 0.15%, at every corner. The quantized error (the model_fc row) is a half code at tt
-and at ff, because a search that sits a fraction of a code off can end on the other side of a
-code, as it did before the change.
+The model now freezes on the transistors' code at every corner, and its cutoff sits within 0.1%
+of theirs. The last column is the error in the CI run of commit 7ef6e61, before the model took
+its start offsets from transistor trials and its filter levels from the filter's own loop, when
+a search that sat a fraction of a code off ended on the other side of a code at tt and at ff.
 
 Before the block runs took the part in place, the model read high at equal codes: 1.0% at
 ss_1v62_m40c (model bench of commit a9debf8, its cutoff at the transistors' continuous code), and

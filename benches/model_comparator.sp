@@ -1,4 +1,4 @@
-model blocks: comparator trip points and one replica trial each way, in the whole part
+model blocks: comparator trip points and two replica trials each way, in the whole part
 .option num_threads=1
 
 * The part is placed first, exactly as the whole bench places it, so that a mismatch sample
@@ -57,7 +57,8 @@ save xdut.rep_out cmp_out cmp_clk
 
 * Trials each way, at the code near that search's crossing, with the node free. The model's
 * ramp is analytic from the DC currents, and the gap to this level (switch injection at release,
-* the mirrors' lag at the step's edges, the current in motion) becomes its start offset.
+* the mirrors' lag at the step's edges, the current in motion, what the first trial leaves)
+* becomes its start offset.
 alter rhold = 1e12
 foreach polarity 1 0
   if $polarity = 1

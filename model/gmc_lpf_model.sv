@@ -2,9 +2,9 @@
 // The replica's output current at vcm is taken for no step, the up step and the down step, so
 // its large-signal gain comes with it, and falls off with the output level by its output
 // conductance. The held ramp is that current integrated on the node's capacitance from the reset
-// level plus a start offset. The offset is what one transistor trial each way adds to the
-// analytic ramp: the switch's injection, the mirrors' lag at the step's edges and the current
-// drawn while the node moves.
+// level plus a start offset. The offset is what the second of two transistor trials in a row,
+// each way, adds to the analytic ramp: the switch's injection, the mirrors' lag at the step's
+// edges, the current drawn while the node moves and what the first trial leaves behind.
 // The comparator judges the held ramp against the threshold plus its own trip point. Once the
 // code is frozen, the biquad's response and output noise follow from the transconductances,
 // node admittances and input feedthrough at that code. Every figure comes from block runs.

@@ -24,22 +24,6 @@ proc read_response {path} {
     return $rows
 }
 
-# Phase unwrapped from the lowest frequency, in degrees
-proc unwrapped_phase {rows} {
-    set pi [expr {acos(-1)}]
-    set result {}
-    set offset 0.0
-    set last [lindex $rows 0 2]
-    foreach row $rows {
-        set phase [lindex $row 2]
-        while {$phase + $offset - $last > $pi} {set offset [expr {$offset - 2 * $pi}]}
-        while {$phase + $offset - $last < -$pi} {set offset [expr {$offset + 2 * $pi}]}
-        set last [expr {$phase + $offset}]
-        lappend result [expr {$last * 180.0 / $pi}]
-    }
-    return $result
-}
-
 # Frequency at which a falling quantity first reaches the target, log-linear between points
 proc falling_crossing {frequencies values target what} {
     for {set i 1} {$i < [llength $values]} {incr i} {
@@ -70,7 +54,241 @@ proc value_at {frequencies values frequency} {
     error "$frequency Hz lies outside the response"
 }
 
-# fc in Hz, Q and the attenuation in dB at a frequency, from one response
+# Complex numbers as {real imaginary}
+proc complex_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc complex_subtract {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]
+}
+
+proc complex_abs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# Polynomial with real coefficients in rising powers, at a complex point
+proc polynomial_at {coefficients point} {
+    set value {0.0 0.0}
+    foreach coefficient [lreverse $coefficients] {
+        set value [complex_add [complex_multiply $value $point] [list $coefficient 0.0]]
+    }
+    return $value
+}
+
+# Least squares of A x = b by Householder reflections, A given as a list of rows. Columns are
+# scaled to unit length first, since the powers of s span many decades.
+proc least_squares {rows values} {
+    set m [llength $rows]
+    set n [llength [lindex $rows 0]]
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach row $rows {set sum [expr {$sum + [lindex $row $j] ** 2}]}
+        if {$sum == 0.0} {error "least squares: column $j is zero"}
+        lappend scales [expr {sqrt($sum)}]
+    }
+    set a [lmap row $rows {
+        set scaled {}
+        foreach value $row scale $scales {lappend scaled [expr {$value / $scale}]}
+        set scaled
+    }]
+    set b $values
+
+    for {set j 0} {$j < $n} {incr j} {
+        set norm 0.0
+        for {set i $j} {$i < $m} {incr i} {set norm [expr {$norm + [lindex $a $i $j] ** 2}]}
+        set norm [expr {sqrt($norm)}]
+        if {$norm < 1e-13} {error "least squares: the columns are dependent"}
+        set top [lindex $a $j $j]
+        set alpha [expr {$top > 0 ? -$norm : $norm}]
+        set v [list [expr {$top - $alpha}]]
+        for {set i [expr {$j + 1}]} {$i < $m} {incr i} {lappend v [lindex $a $i $j]}
+        set vv 0.0
+        foreach x $v {set vv [expr {$vv + $x * $x}]}
+        for {set k $j} {$k < $n} {incr k} {
+            set dot 0.0
+            for {set i $j} {$i < $m} {incr i} {
+                set dot [expr {$dot + [lindex $v [expr {$i - $j}]] * [lindex $a $i $k]}]
+            }
+            set factor [expr {2.0 * $dot / $vv}]
+            for {set i $j} {$i < $m} {incr i} {
+                lset a $i $k [expr {[lindex $a $i $k] - $factor * [lindex $v [expr {$i - $j}]]}]
+            }
+        }
+        set dot 0.0
+        for {set i $j} {$i < $m} {incr i} {set dot [expr {$dot + [lindex $v [expr {$i - $j}]] * [lindex $b $i]}]}
+        set factor [expr {2.0 * $dot / $vv}]
+        for {set i $j} {$i < $m} {incr i} {
+            lset b $i [expr {[lindex $b $i] - $factor * [lindex $v [expr {$i - $j}]]}]
+        }
+    }
+
+    set x [lrepeat $n 0.0]
+    for {set j [expr {$n - 1}]} {$j >= 0} {incr j -1} {
+        set sum [lindex $b $j]
+        for {set k [expr {$j + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $a $j $k] * [lindex $x $k]}]
+        }
+        lset x $j [expr {$sum / [lindex $a $j $j]}]
+    }
+    return [lmap value $x scale $scales {expr {$value / $scale}}]
+}
+
+# Roots of a real polynomial in rising powers, by Durand-Kerner iteration
+proc polynomial_roots {coefficients} {
+    set degree [expr {[llength $coefficients] - 1}]
+    set lead [lindex $coefficients end]
+    set monic [lmap coefficient $coefficients {expr {$coefficient / $lead}}]
+    set bound 1.0
+    foreach coefficient [lrange $monic 0 end-1] {
+        set bound [expr {max($bound, 1.0 + abs($coefficient))}]
+    }
+    set roots {}
+    set seed {0.4 0.9}
+    set point {1.0 0.0}
+    for {set i 0} {$i < $degree} {incr i} {
+        set point [complex_multiply $point $seed]
+        lappend roots [list [expr {$bound * [lindex $point 0]}] [expr {$bound * [lindex $point 1]}]]
+    }
+    for {set iteration 0} {$iteration < 2000} {incr iteration} {
+        set largest 0.0
+        for {set i 0} {$i < $degree} {incr i} {
+            set root [lindex $roots $i]
+            set product {1.0 0.0}
+            for {set j 0} {$j < $degree} {incr j} {
+                if {$j != $i} {
+                    set product [complex_multiply $product [complex_subtract $root [lindex $roots $j]]]
+                }
+            }
+            set step [complex_divide [polynomial_at $monic $root] $product]
+            lset roots $i [complex_subtract $root $step]
+            set largest [expr {max($largest, [complex_abs $step] / max([complex_abs $root], 1e-300))}]
+        }
+        if {$largest < 1e-14} {return $roots}
+    }
+    error "the roots of the fitted denominator did not converge"
+}
+
+# Natural frequency in Hz and Q of the dominant complex pole pair, from a rational fit of the
+# response up to a band edge (Sanathanan-Koerner iteration, weighted for relative error).
+# A pure biquad has its -90 degree point at f0 with gain Q, but the mirror poles and the input
+# pairs' feedthrough move that point, so the pair is taken from the fitted denominator instead.
+proc pole_pair {rows {band 6e6} {zeros 2} {poles 4}} {
+    set reference [expr {$band / 3.0}]
+    set points {}
+    foreach row $rows {
+        lassign $row frequency magnitude phase
+        if {$frequency > $band} break
+        lappend points [list [list 0.0 [expr {$frequency / $reference}]] \
+            [list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]]
+    }
+    if {[llength $points] < 3 * ($zeros + $poles + 1)} {
+        error "too few points below [expr {$band / 1e6}] MHz for the pole fit"
+    }
+
+    set weights [lmap point $points {expr {1.0 / [complex_abs [lindex $point 1]]}}]
+    set denominator [list 1.0 {*}[lrepeat $poles 0.0]]
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set matrix {}
+        set values {}
+        foreach point $points weight $weights {
+            lassign $point s response
+            set real_row {}
+            set imaginary_row {}
+            set power {1.0 0.0}
+            for {set i 0} {$i <= max($zeros, $poles)} {incr i} {
+                if {$i <= $zeros} {
+                    lappend real_row [expr {$weight * [lindex $power 0]}]
+                    lappend imaginary_row [expr {$weight * [lindex $power 1]}]
+                }
+                set term($i) [complex_multiply $response $power]
+                set power [complex_multiply $power $s]
+            }
+            for {set i 1} {$i <= $poles} {incr i} {
+                lappend real_row [expr {-$weight * [lindex $term($i) 0]}]
+                lappend imaginary_row [expr {-$weight * [lindex $term($i) 1]}]
+            }
+            lappend matrix $real_row $imaginary_row
+            lappend values [expr {$weight * [lindex $response 0]}] [expr {$weight * [lindex $response 1]}]
+        }
+        set solution [least_squares $matrix $values]
+        set numerator [lrange $solution 0 $zeros]
+        set previous $denominator
+        set denominator [list 1.0 {*}[lrange $solution [expr {$zeros + 1}] end]]
+        set weights [lmap point $points {
+            lassign $point s response
+            expr {1.0 / ([complex_abs [polynomial_at $denominator $s]] * [complex_abs $response])}
+        }]
+        set change 0.0
+        foreach new $denominator old $previous {
+            set change [expr {max($change, abs($new - $old) / max(abs($new), 1e-300))}]
+        }
+        if {$change < 1e-10} break
+    }
+
+    # A fit that misses the response gives no pair
+    set total 0.0
+    foreach point $points {
+        lassign $point s response
+        set fitted [complex_divide [polynomial_at $numerator $s] [polynomial_at $denominator $s]]
+        set total [expr {$total + ([complex_abs [complex_subtract $fitted $response]] / [complex_abs $response]) ** 2}]
+    }
+    set misfit [expr {sqrt($total / [llength $points])}]
+    if {$misfit > 0.01} {
+        error [format "the pole fit misses the response by %.2f%% rms" [expr {100 * $misfit}]]
+    }
+    if {abs([lindex $denominator end]) < 1e-12} {
+        error "the pole fit has fewer than $poles poles"
+    }
+
+    # A pole that a fitted zero sits beside cancels out of the response, as a fit of more poles
+    # than the response has leaves them
+    set zeros_found {}
+    set trimmed $numerator
+    while {[llength $trimmed] > 1 && abs([lindex $trimmed end]) < 1e-9 * max(abs([lindex $trimmed 0]), 1e-300)} {
+        set trimmed [lrange $trimmed 0 end-1]
+    }
+    if {[llength $trimmed] > 1} {set zeros_found [polynomial_roots $trimmed]}
+
+    set best {}
+    foreach root [polynomial_roots $denominator] {
+        lassign $root real imaginary
+        if {$imaginary <= 1e-6 * [complex_abs $root]} continue
+        set cancelled 0
+        foreach zero $zeros_found {
+            if {[complex_abs [complex_subtract $root $zero]] < 0.05 * [complex_abs $root]} {set cancelled 1}
+        }
+        if {$cancelled} continue
+        if {![llength $best] || [complex_abs $root] < [complex_abs $best]} {
+            set best $root
+        }
+    }
+    if {![llength $best]} {
+        error "no complex pole pair in the fitted response"
+    }
+    if {[lindex $best 0] >= 0} {
+        error "the fitted pole pair is not in the left half plane"
+    }
+    set size [complex_abs $best]
+    return [list [expr {$size * $reference}] [expr {$size / (-2.0 * [lindex $best 0])}]]
+}
+
+# fc in Hz, Q, the attenuation in dB at a frequency and the pole pair's f0 in Hz, from one
+# response
 proc response_figures {rows {stop_frequency 20e6}} {
     set frequencies {}
     set gains {}
@@ -83,16 +301,9 @@ proc response_figures {rows {stop_frequency 20e6}} {
     foreach gain $gains {lappend relative [expr {$gain - $dc}]}
 
     set fc [falling_crossing $frequencies $relative [expr {-10.0 * log10(2.0)}] "-3 dB"]
-
-    set phase [unwrapped_phase $rows]
-    set start [lindex $phase 0]
-    set relative_phase {}
-    foreach value $phase {lappend relative_phase [expr {$value - $start}]}
-    set f90 [falling_crossing $frequencies $relative_phase -90.0 "-90 degree"]
-    set q [expr {pow(10.0, [value_at $frequencies $relative $f90] / 20.0)}]
-
+    lassign [pole_pair $rows] f0 q
     set attenuation [expr {-[value_at $frequencies $relative $stop_frequency]}]
-    return [list $fc $q $attenuation]
+    return [list $fc $q $attenuation $f0]
 }
 
 # Frozen code and its two neighbours in half units, as the held deck ran them
@@ -148,7 +359,7 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
         exit 1
     }
     if {[catch {
-        lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_cal.txt]]] fc q attenuation
+        lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_cal.txt]]] fc q attenuation f0
         lassign [response_figures [read_response [file join $env(SIGNOFF_DIR) ac_uncal.txt]]] fc_uncal
     } message]} {
         puts stderr "ac_figures: $message"
@@ -156,6 +367,7 @@ if {[info exists argv0] && [file tail $argv0] eq "ac_figures.tcl"} {
     }
     puts [format "fc_mhz = %.5f" [expr {$fc / 1e6}]]
     puts [format "q = %.5f" $q]
+    puts [format "f0_mhz = %.5f" [expr {$f0 / 1e6}]]
     puts [format "atten_20m_db = %.3f" $attenuation]
     puts [format "fc_uncal_mhz = %.5f" [expr {$fc_uncal / 1e6}]]
 

@@ -249,7 +249,9 @@ proc run_model {parameters {extra {}} {log_name model.log}} {
     set image [file join $::root build rtl gmc_lpf_model_tb.vvp]
     if {![file exists $image]} {error "$image is missing (make rtl)"}
     set log [file join $::env(SIGNOFF_DIR) $log_name]
-    set status [catch {exec vvp -n $image +parameters=$parameters {*}$extra >& $log}]
+    set response [file join $::env(SIGNOFF_DIR) [file rootname $log_name]_response.txt]
+    file delete $response
+    set status [catch {exec vvp -n $image +parameters=$parameters +response=$response {*}$extra >& $log}]
     set in [open $log]
     set text [read $in]
     close $in
@@ -257,9 +259,14 @@ proc run_model {parameters {extra {}} {log_name model.log}} {
         error "model run failed (see $log)"
     }
     set figures [figures_of $text]
-    foreach name {code_cal cal_error fc_mhz q code_cont fc_cont_mhz} {
+    foreach name {code_cal cal_error fc_mhz code_cont fc_cont_mhz} {
         if {![dict exists $figures $name]} {error "model printed no $name (see $log)"}
     }
+
+    # Q of the dominant pole pair of the response at the frozen code, as the whole bench reads it
+    lassign [pole_pair [read_response $response]] f0 q
+    dict set figures q [format %.5f $q]
+    dict set figures f0_mhz [format %.5f [expr {$f0 / 1e6}]]
     return $figures
 }
 
@@ -377,7 +384,7 @@ if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
         puts stderr "model: $message"
         exit 1
     }
-    foreach name {code_cal cal_error fc_mhz q mirror_pole_mhz gm_exponent vos_rep_mv code_cont fc_cont_mhz} {
+    foreach name {code_cal cal_error fc_mhz q f0_mhz mirror_pole_mhz gm_exponent vos_rep_mv code_cont fc_cont_mhz} {
         puts "$name = [dict get $model $name]"
     }
 

@@ -269,10 +269,6 @@ module gmc_lpf_model (
         return magnitude_squared(biquad(index, frequency, 0));
     endfunction
 
-    function automatic real gain_real(input int index, input real frequency);
-        return re(biquad(index, frequency, 0));
-    endfunction
-
     // -3 dB point against the gain at 1 kHz, by bisection in log frequency
     function automatic real cutoff_hz(input int index);
         real target, low, high, middle;
@@ -300,18 +296,21 @@ module gmc_lpf_model (
         return (1.0 - fraction) * cutoff_hz(lower) + fraction * cutoff_hz(lower + 1);
     endfunction
 
-    // Q as the gain at the -90 degree point over the gain at 1 kHz, as the whole bench reads it
-    function automatic real quality(input int index);
-        real low, high, middle;
-        low = 1e5;
-        high = 3.0 * cutoff_hz(index);
-        repeat (60) begin
-            middle = $sqrt(low * high);
-            if (gain_real(index, middle) > 0.0) low = middle;
-            else high = middle;
+    // Response vout/vin from 1 kHz to 100 MHz, 40 points a decade, as the whole bench writes it.
+    // Q is read from it by the same pole fit as the transistors' response.
+    task automatic write_response(input int index, input string path);
+        int file;
+        real frequency;
+        complex_t response;
+        file = $fopen(path, "w");
+        if (file == 0) $fatal(1, "cannot write %s", path);
+        for (int point = 0; point <= 200; point++) begin
+            frequency = 1e3 * $pow(10.0, real'(point) / 40.0);
+            response = biquad(index, frequency, 0);
+            $fdisplay(file, " %.8e %.8e %.8e", frequency, re(response), im(response));
         end
-        return $sqrt(gain_squared(index, middle) / gain_squared(index, 1e3));
-    endfunction
+        $fclose(file);
+    endtask
 
     // Output noise from 10 kHz to 10 MHz, trapezoids in log frequency
     function automatic real noise_rms(input int index);

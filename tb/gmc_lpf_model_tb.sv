@@ -6,7 +6,7 @@ module gmc_lpf_model_tb;
     logic       cmp_out;
     logic [5:0] code;
     logic       half, rep_rst, step, pol, cmp_clk, done, cal_err;
-    string      path;
+    string      path, response_path;
     int         index;
     real        up, down, spread, frozen, other_code;
 
@@ -32,13 +32,15 @@ module gmc_lpf_model_tb;
         $display("code_cal = %.1f", code + 0.5 * half);
         $display("cal_error = %0d", cal_err);
         $display("fc_mhz = %.5f", model.cutoff_hz(index) / 1e6);
-        $display("q = %.5f", model.quality(index));
         $display("vn_uv = %.3f", model.noise_rms(index) * 1e6);
         $display("mirror_pole_mhz = %.3f", model.mirror_pole_hz(index) / 1e6);
         $display("gm_exponent = %.4f", model.gm_exponent(index));
         $display("vos_rep_mv = %.4f", model.vos_rep[index] * 1e3);
         $display("start_lo_mv = %.4f", model.start_lo * 1e3);
         $display("start_hi_mv = %.4f", model.start_hi * 1e3);
+
+        if ($value$plusargs("response=%s", response_path))
+            model.write_response(index, response_path);
 
         // Searches read without quantization, and the logic's mean without its floor and rounding
         up = model.crossing_code(1'b1);

@@ -19,21 +19,70 @@ proc figures_of {f0 q} {
 }
 
 test butterworth {Butterworth at 2 MHz: fc = f0, Q = 0.707} -body {
-    lassign [figures_of 2.0e6 0.70711] fc q attenuation
-    list [near $fc 2.0e6 2e3] [near $q 0.70711 0.002] \
+    lassign [figures_of 2.0e6 0.70711] fc q attenuation f0
+    list [near $fc 2.0e6 2e3] [near $q 0.70711 0.002] [near $f0 2.0e6 2e3] \
         [near $attenuation [biquad_attenuation_db 2.0e6 0.70711 20e6] 0.05]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
-test peaked {Q 0.9 at 1.6 MHz: fc above f0, Q read at -90 degrees} -body {
-    lassign [figures_of 1.6e6 0.9] fc q attenuation
-    list [near $fc [biquad_fc 1.6e6 0.9] 2e3] [near $q 0.9 0.003] \
+test peaked {Q 0.9 at 1.6 MHz: fc above f0} -body {
+    lassign [figures_of 1.6e6 0.9] fc q attenuation f0
+    list [near $fc [biquad_fc 1.6e6 0.9] 2e3] [near $q 0.9 0.003] [near $f0 1.6e6 2e3] \
         [near $attenuation [biquad_attenuation_db 1.6e6 0.9 20e6] 0.05]
+} -result {1 1 1 1}
+
+test overdamped {Q 0.55 at 2.5 MHz: fc below f0} -body {
+    lassign [figures_of 2.5e6 0.55] fc q attenuation f0
+    list [near $fc [biquad_fc 2.5e6 0.55] 3e3] [near $q 0.55 0.002] [near $f0 2.5e6 3e3]
 } -result {1 1 1}
 
-test overdamped {Q 0.5 at 2.5 MHz: fc below f0} -body {
-    lassign [figures_of 2.5e6 0.5] fc q
-    list [near $fc [biquad_fc 2.5e6 0.5] 3e3] [near $q 0.5 0.002]
+proc rational_figures {name pairs poles zero_pairs} {
+    set path [file join $::scratch $name.txt]
+    set rows [rational_rows $pairs $poles $zero_pairs]
+    write_rows $path $rows
+    return [list {*}[response_figures [read_response $path]] [gain_at_quadrature $rows]]
+}
+
+# Q 0.6 at 2.5 MHz behind a pole at 13 MHz, with a zero pair at 20 MHz and its pole at 30 MHz:
+# the phase reaches -90 degrees near 2.1 MHz, where the gain is about 0.68
+test extra_pole {the pair is read through an extra pole and a zero pair, where the -90 degree gain is not Q} -body {
+    lassign [rational_figures extra_pole {{2.5e6 0.6}} {13e6 30e6} {{20e6 2.0}}] fc q attenuation f0 quadrature
+    list [near $q 0.6 0.002] [near $f0 2.5e6 3e3] [expr {abs($quadrature - $q) > 0.05}]
+} -result {1 1 1}
+
+# Five poles and a right-half-plane zero pair, as the filter's mirror poles and feedthrough give,
+# fitted with four poles below 6 MHz
+test mirror_poles {the pair behind two mirror poles and a feedthrough zero pair, fitted with fewer poles} -body {
+    lassign [rational_figures mirror_poles {{2.5e6 0.59}} {13e6 15e6 40e6} {{25e6 -3.0}}] fc q attenuation f0 quadrature
+    list [near $q 0.59 0.005] [near $f0 2.5e6 0.01e6] [expr {abs($quadrature - $q) > 0.05}]
+} -result {1 1 1}
+
+test pair_order_low {of two pairs the one at the lower frequency is taken, the damped one first} -body {
+    lassign [rational_figures low_damped {{2.5e6 0.6} {5e6 2.0}} {} {}] fc q attenuation f0
+    list [near $q 0.6 0.002] [near $f0 2.5e6 3e3]
 } -result {1 1}
+
+test pair_order_high {of two pairs the one at the lower frequency is taken, the peaked one first} -body {
+    lassign [rational_figures low_peaked {{5e6 0.6} {2.5e6 2.0}} {} {}] fc q attenuation f0
+    list [near $q 2.0 0.005] [near $f0 2.5e6 3e3]
+} -result {1 1}
+
+test real_poles {a response with real poles only fails} -body {
+    rational_figures real_poles {} {1.5e6 4e6} {}
+} -returnCodes error -match glob -result {no complex pole pair*}
+
+test misfit {a response that four poles cannot follow fails} -body {
+    set rows {}
+    set index 0
+    foreach row [biquad_rows 2.0e6 0.70711] {
+        lassign $row f real imaginary
+        set ripple [expr {1.0 + 0.05 * (($index * 7919) % 13 - 6) / 6.0}]
+        lappend rows [list $f [expr {$ripple * $real}] [expr {$ripple * $imaginary}]]
+        incr index
+    }
+    set path [file join $::scratch ripple.txt]
+    write_rows $path $rows
+    response_figures [read_response $path]
+} -returnCodes error -match glob -result {the pole fit misses the response*}
 
 test inverted {an inverting response gives the same figures} -body {
     set rows {}
@@ -180,7 +229,7 @@ test command_continuous {the command prints the continuous codes and the cutoff 
     list [dict get $figures code_up_cont] [dict get $figures code_down_cont] \
         [near [dict get $figures code_cont] $code 1e-4] [near [dict get $figures fc_cont_mhz] $fc 2e-5] \
         [lrange [dict keys $figures] 0 3]
-} -result {19.3000 18.6000 1 1 {fc_mhz q atten_20m_db fc_uncal_mhz}}
+} -result {19.3000 18.6000 1 1 {fc_mhz q f0_mhz atten_20m_db}}
 
 test command_rail {a search on the rail keeps the cutoff and leaves out the continuous figures, saying why} -body {
     set folder [command_folder command_rail]

@@ -405,3 +405,16 @@ With two trials each way, a model_mc sample takes about six minutes of one core,
 runs sharing eight cores several samples at ss_1v62_m40c and ff_1v98_85c passed the bench's
 ten-minute limit and were stopped without a figure. The bench now has the half hour of the other
 benches that simulate the whole part.
+
+## Q read at the -90 degree point
+
+The whole bench and the model read Q as the gain at the frequency where the phase of vout/vin
+falls through -90 degrees. That equals Q only for a pure biquad. The mirror poles and the input
+pairs' feedthrough add phase lag, which moved the -90 degree point from the pole pair's 2.51 MHz
+down to 1.97 MHz, where the gain was still 0.71, while the dominant pole pair had Q 0.589 (whole
+bench at tt, every block extracted). C1 and C2 had been sized to that reading, so q_cal passed
+while the filter's response was that of a Q 0.59 lowpass, 0.4 dB low at 1 MHz and 2 dB short of
+a Butterworth response at 4 MHz. Q is now the Q of the dominant complex pole pair, from a
+rational fit of the response up to 6 MHz (two zeros, four poles), in the whole bench and in the
+model alike. Its known-answer tests put an extra pole, a zero pair and a second pair beside the
+dominant one, where the -90 degree reading is wrong.

@@ -17,13 +17,13 @@ Xdiode_9 itail itail vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.
 Xota1 vin vout n1 itail vdd vss ota
 Xota2 n1 vcm vout itail vdd vss ota
 Xota3 vcm vout vout itail vdd vss ota_damp
-Xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=44.87 l=44.87 $ 4.03 pF; the ratio to C2 sets Q at 0.707 at tt, drawn and extracted
-Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 $ 3.59 pF; vout also carries ota3, eight input gates and the next stage
+Xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=51.5 l=51.5 $ 5.30 pF; w0 of 2.0 MHz at the gm that the replica calibrates, drawn and extracted
+Xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=43.6 l=43.6 $ 3.80 pF; against C1 it sets Q near 0.71, since ota3's lag takes capacitance off vout
 
 * replica integrator
 * Its tail line is switched off by the DAC once the code is frozen
 Xrep rep_p rep_n rep_out rep_tail vdd vss ota
-Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=44.82 l=44.82 $ 4.02 pF; replica ramp equal to the filter w0 at tt, drawn and extracted
+Xcrep rep_out vss sky130_fd_pr__cap_mim_m3_1 w=44.82 l=44.82 $ 4.02 pF; with the threshold trim the ramp spans the thresholds at the gm of a 2.0 MHz cutoff
 
 * dummy input pairs on rep_out
 Xdummy1_p_1 vdd rep_out dummy1 vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.56 ad=1.48 as=1.48 pd=10.78 ps=10.78 $ unit input part, three a side as in the filter

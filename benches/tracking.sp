@@ -42,30 +42,11 @@ let gm_over_c = (ramp_up_mv + ramp_down_mv) / 2 / (step_mv * 800n)
 let f_replica_mhz = gm_over_c / (2 * pi) / 1e6
 echo "replica_vos_mv = $&replica_vos_mv"
 echo "f_replica_mhz = $&f_replica_mhz"
-set f_replica = $&f_replica_mhz
+echo "$&f_replica_mhz" > f_replica.txt
 
-* Filter at the same code
-ac dec 100 10k 100Meg
+* Filter at the same code; the post script reads its pole pair and -3 dB point
+ac dec 40 1k 100Meg
 let response = v(vout) / v(vin)
-let gain_db = db(response)
-let phase = cph(response)
-let gain_dc = gain_db[0]
-let gain_3db = gain_dc - 3.0103
-meas ac f_natural when phase=-1.5707963 fall=1 > /dev/null
-meas ac fc_hz when gain_db=gain_3db fall=1 > /dev/null
-meas ac gain_natural find gain_db at=$&f_natural > /dev/null
-let q_bench = 10 ^ ((gain_natural - gain_dc) / 20)
-let f_natural_mhz = f_natural / 1e6
-let fc_bench_mhz = fc_hz / 1e6
-let tracking_pct = (f_natural_mhz / $f_replica - 1) * 100
-
-* A Butterworth section's -3 dB point equals its natural frequency, so this is the cutoff error
-* that a calibration to the replica's ramp leaves, Q error included
-let cutoff_tracking_pct = (fc_bench_mhz / $f_replica - 1) * 100
-echo "f_natural_mhz = $&f_natural_mhz"
-echo "fc_bench_mhz = $&fc_bench_mhz"
-echo "q_bench = $&q_bench"
-echo "tracking_pct = $&tracking_pct"
-echo "cutoff_tracking_pct = $&cutoff_tracking_pct"
+wrdata ac_tracking.txt response
 .endc
 .end

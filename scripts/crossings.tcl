@@ -35,11 +35,16 @@ set benches {
     thd        {thd_pct}
 }
 
-# Noise only where it is hot, THD only where the devices are slow
+# Noise only where it is hot; THD where the devices are slow, and at fast, cold, 1.98 V, where
+# the calibrated tail current is least
 proc bench_applies {bench crossing} {
     switch $bench {
         noise {return [expr {[dict get $crossing temp] == 85}]}
-        thd {return [expr {[dict get $crossing process] eq "ss"}]}
+        thd {
+            dict with crossing {
+                return [expr {$process eq "ss" || ($process eq "ff" && $temp == -40 && $vdd == 1.98)}]
+            }
+        }
         default {return 1}
     }
 }
@@ -357,7 +362,8 @@ puts $out ""
 puts $out "The locked corners pair slow devices with cold, 1.62 V and a high MIM capacitance, and fast\
     devices with hot, 1.98 V and a low MIM capacitance. The crossings below are the other ends\
     that the specification's ranges allow. Each block is run with its shortest bench and no\
-    mismatch samples, noise only at 85 C and THD only with slow devices."
+    mismatch samples, noise only at 85 C, and THD with slow devices and at fast, cold, 1.98 V, where\
+    the calibrated tail current is least."
 puts $out ""
 puts $out "The MIM crossings take the two range-end crossings (slow, hot, 1.62 V and fast, cold,\
     1.98 V) with the MIM capacitance flipped, so that together with the locked corners every\

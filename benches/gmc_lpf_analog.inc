@@ -6,9 +6,9 @@
 
 .param vcm_level = 0.875
 .param step_level = 0.025
-* Half the ramp at 2.0 MHz (125.6 mV), lowered 5.1% so that the cutoff read without quantization
+* Half the ramp at 2.0 MHz (125.6 mV), lowered 4.4% so that the cutoff read without quantization
 * over the corners, crossings and offset cases centres on 2.0 MHz with every block extracted
-.param threshold_half = 0.1192
+.param threshold_half = 0.1201
 
 * Supplies
 Vdda vdda 0 {vdd}

@@ -19,10 +19,14 @@ run of commit 7ef6e61, since no circuit changed between the two, and only the mo
 
 The filter has a first integrator (ota1 into C1), a second integrator (ota2 into C2) and a damping
 transconductor (ota3) on the output, so that w0 = gm/sqrt(C1 C2) and Q = (gm/gm3) sqrt(C2/C1)
-with C1 and C2 the whole node capacitances. The damping transconductor has five input parts
-against the unit's three and one tail part over five thirds of the unit's. The drawn mirror pole
-(13.1 MHz at tt) raises Q, and C1 and C2 are sized apart (4.03 and 3.59 pF) to bring it back to
-0.707 at tt on the extracted core.
+with C1 and C2 the whole node capacitances. The damping transconductor has four input parts and
+twelve tail parts against the unit's three and nine, so its pair runs at the unit's current
+density and gm3 is four thirds of gm. The mirror poles (near 13 MHz at tt) make every
+transconductor lag its input. The lag of ota1 and ota2 takes from the damping and raises Q, and ota3's
+lag turns part of its damping current into a negative capacitance on vout, which raises w0 and
+lowers Q. C1 (5.30 pF) and C2 (3.80 pF) are sized on the extracted core for a pole pair near
+Q 0.71 at tt, with the calibrated cutoff near 2.0 MHz at the gm that the replica sets on C_rep
+(4.02 pF).
 
 Each transconductor is a symmetrical current-mirror OTA whose PMOS diode loads copy at 3:1, so
 the input pair runs at three times the output branch current and near gm/Id 17 at the typical

@@ -418,3 +418,16 @@ a Butterworth response at 4 MHz. Q is now the Q of the dominant complex pole pai
 rational fit of the response up to 6 MHz (two zeros, four poles), in the whole bench and in the
 model alike. Its known-answer tests put an extra pole, a zero pair and a second pair beside the
 dominant one, where the -90 degree reading is wrong.
+
+## Filter Q 0.59 behind ota3's lag
+
+Read by the pole fit, the calibrated filter had Q 0.587 to 0.595 at every locked corner and
+crossing. ota3's mirror lag turns part of its damping into a negative capacitance on vout, and
+the lag of ota1 and ota2 takes from the damping as well, so C2 at 3.59 pF against C1 at 4.03 pF
+left the pair at 2.51 MHz with Q 0.589 at tt. Keeping ota3 at five thirds of the unit and
+raising C2 to 5.0 pF brought Q to 0.711, but THD at ff, 1.98 V, -40 C, the least tail current
+of the range, rose from 1.02% to 1.18% (thd bench, threshold 119.2 mV). ota3 is now four thirds
+of the unit (four input parts a side, twelve tail parts), with C1 at 5.30 pF and C2 at 3.80 pF.
+The cubic currents of ota2 and ota3 on vout cancel in proportion to 1 - (gm3/gm)^2, so THD there
+fell to 0.51% while Q came to 0.702 to 0.722 at the locked corners (held-code responses at the
+frozen codes, every block extracted).

@@ -287,3 +287,21 @@ runs that the rows name.
        floating unused units do not leak into itail.
      - ``power_edges`` rows done_settle, reset_settle and power_ramp_change at every corner;
        ``whole`` (idd at tt)
+
+Found after the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Q read at the -90 degree point hid a pole pair at Q 0.59.
+     - serious
+     - Q from a pole fit; ota3 at four thirds, C1 5.30 pF, C2 3.80 pF.
+     - ``whole`` (q_cal), ``model_mc`` (model_q), ``make crossings``

@@ -70,6 +70,10 @@ test real_poles {a response with real poles only fails} -body {
     rational_figures real_poles {} {1.5e6 4e6} {}
 } -returnCodes error -match glob -result {no complex pole pair*}
 
+test unstable_pair {a pole pair in the right half plane fails} -body {
+    rational_figures unstable {{2.5e6 -0.6}} {13e6} {}
+} -returnCodes error -match glob -result {*not in the left half plane*}
+
 test misfit {a response that four poles cannot follow fails} -body {
     set rows {}
     set index 0

@@ -164,6 +164,9 @@ matched I/Q pair and the second range near 10 MHz are not built. The model's mis
 two other locked corners are not in the sign-off, because each would add about 25 minutes of CI;
 `make model-agreement CORNER=...` compares the model with the whole circuit there, outside CI.
 The project's own goals for matching (the cutoff against the replica at most 1.4% sigma), for the
-spread of Q and of the calibrated cutoff over the corners, and for a part with its own mismatch
-at every corner are missed, and the specification's mismatch row at tt is met with its lowest
-sample 0.1% inside the limit. The analysis is in *Matching of the transconductors*.
+spread of the calibrated cutoff over the corners, and for a part with its own mismatch at every
+corner are missed. The specification's mismatch row at tt (fc_cal_mismatch) is missed on the
+present draws by one sample of 30, 0.15% above the limit; at this random floor and quantization
+a set of 30 samples lands whole between one time in three and two in three, and the circuit
+before ota3 was cut to four input parts met it on its own draws. The analysis is in *Matching of
+the transconductors*.

@@ -64,7 +64,7 @@ the frozen code is 19.5. After done the replica is held at the reset level with 
 | vin, vout | in, out | filter input and output, biased at vcm |
 | vcm | in | common-mode level, 0.875 V |
 | vstep | in | replica step level, vcm + 25 mV |
-| vth_hi, vth_lo | in | thresholds and reset levels, vcm + 122.9 mV and vcm - 122.9 mV, low impedance |
+| vth_hi, vth_lo | in | thresholds and reset levels, vcm + 120.1 mV and vcm - 120.1 mV, low impedance |
 | iref | in | reference current, 5 uA into the pin |
 | en | in | bias enable, raised with rst_n of the logic |
 | code5 to code0, half | in | DAC code and its half-unit cell, from gmc_cal |
@@ -77,14 +77,13 @@ rep_rst, step, pol, cmp_clk, done and cal_err. cal_err is set when either search
 or 63. done rises 13.6 us (136 clock periods) after rst_n is released, and the code stays frozen
 until the next reset.
 
-The thresholds are 245.8 mV apart, 2.2% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
+The thresholds are 240.2 mV apart, 4.4% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
 The trim is set from the cutoff read without quantization (*Systematic cutoff error*, `make
-systematic` on commit a3a06a0, every block extracted). With the thresholds 249.8 mV apart, the
-cutoff at each case's continuous frozen code spanned 1.962 to 2.103 MHz over the locked corners,
+systematic` on commit c84897d, every block extracted). With the thresholds 238.4 mV apart, the
+cutoff at each case's continuous frozen code spanned 1.922 to 2.048 MHz over the locked corners,
 the six crossings and the four emulated-offset cases of the range_end bench, and its centre was
-2.0327 MHz. The cutoff is proportional to the threshold span, so the span was narrowed by the
-same 1.6% to put the centre on 2.0 MHz. With only gmc_core drawn the centre had been 2.0017 MHz
-(`make systematic` on commit f0261d7), so drawing the other five blocks moved it up by 1.5%.
+1.9846 MHz. The cutoff is proportional to the threshold span, so the span was widened by the same
+0.77% to put the centre on 2.0 MHz.
 
 The DAC sources (16 + code + half/2) units of 3 iref/23 into the tail line, 0.636 uA a unit at tt
 (dac_sweep), and every transconductor's tail copies that current part for part. The base was
@@ -278,8 +277,9 @@ filter's own loop puts them, because the transconductors' offsets can move n1 by
 and more, and an input pair that far from balance has a few percent less gm. The biquad is solved
 at each frequency from Y1 n1 = g1 vin - g1b vout and Yout vout = g2 n1 + jw Cf vin, where each
 transconductance carries its mirror pole and zero, Yout holds ota3 with the node capacitance, and
-Cf (about 50 fF) is the input pairs' feedthrough. The -3 dB point, Q (read at the -90 degree
-point, as the whole bench reads it) and the output noise from 10 kHz to 10 MHz follow.
+Cf (about 50 fF) is the input pairs' feedthrough. The -3 dB point and the output noise from
+10 kHz to 10 MHz follow, and Q is read from the model's response at the frozen code by the same
+pole fit as the whole bench uses.
 
 The model bench also runs the transistors' calibration (the whole bench's decks) at the same
 corner, and prints the model's error against it. It splits the error into the searches, read
@@ -341,31 +341,14 @@ bottom to 0.36% at the top.
 ## Cutoff budget
 
 The cutoff error of a part at a corner is the systematic error of the calibration, read at the
-continuous frozen code, plus the quantization of its frozen code and its own mismatch. The split
-below was made on commit f0261d7, with only gmc_core drawn and the trim at 124.9 mV, and it has
-not been made again. With every block drawn and the trim at 122.9 mV, the cutoff at the
-continuous code reads 1.987, 1.941 and 2.029 MHz at tt, ss_1v62_m40c and ff_1v98_85c (CI run
-named at the top), and the line over the corners, crossings and offset cases spans 1.962 to
-2.103 MHz at the old trim (`make systematic` on commit a3a06a0), which the new trim scales to
-about 1.931 to 2.069 MHz. The systematic part at the locked corners split as below on commit
-f0261d7. The Q line is computed from the measured
-Q, the tracking line is read from the tracking bench at code 20, and the rest is what remains.
-
-| contributor | tt | ss | ff |
-|---|---|---|---|
-| Q away from 0.707, seen in the -3 dB point | -0.05% | -1.53% | +1.46% |
-| replica-to-filter tracking at code 20 | +0.01% | -0.22% | -0.15% |
-| threshold trim | -0.60% | -0.60% | -0.60% |
-| the rest (offset residue, exponent of gm, the tracking away from code 20), by difference | +0.09% | -0.42% | +0.75% |
-| cutoff at the continuous code | -0.55% | -2.76% | +1.46% |
-| quantization of the frozen code | +0.33% | -0.28% | +0.52% |
-| cutoff after calibration | -0.22% | -3.03% | +1.99% |
-
-Over the locked corners, the six crossings and the four offset cases the cutoff at the continuous
-code spans 1.934 to 2.069 MHz (-3.3% to +3.5%). The budget asked for +/-1.5%, and most of the
-difference is the MIM corner, which moves the mirror pole against w0 (*Matching of the
-transconductors*, section Q over the corners). Random mismatch adds a sigma of 1.8 to 2.4% at the
-locked corners (see *Mismatch*).
+continuous frozen code, plus the quantization of its frozen code and its own mismatch. Over the
+locked corners, the six crossings and the four offset cases the cutoff at the continuous code
+spans 1.922 to 2.048 MHz with the thresholds 238.4 mV apart (`make systematic` on commit
+c84897d), a half spread of 3.14% about its centre, which the trim to 240.2 mV moves onto 2.0 MHz.
+The budget asked for +/-1.5%, and most of the difference is the MIM corner, which moves the
+transconductors' lag against w0 (*Matching of the transconductors*, section Q over the corners).
+Quantization of the frozen code adds -1.6% to +0.5% over the same cases, and random mismatch a
+sigma of 2.0 to 2.7% at the locked corners (see *Mismatch*).
 
 ## Layout
 
@@ -407,8 +390,8 @@ The other blocks are pictured in `doc/layout_cal_dac.png`,
 ### gmc_core
 
 gmc_core is drawn by `layout/gmc_core.tcl`, with every
-size read from `layout/gmc_core_sizes.tcl`. The block measures 206.7 by 286.6 um
-(59,226 um2). Devices that must match across transconductors share rows: the tails and the tail
+size read from `layout/gmc_core_sizes.tcl`. The block measures 192.2 by 292.9 um
+(56,331 um2). Devices that must match across transconductors share rows: the tails and the tail
 diode are spread over three tail rows, and every input pair and both dummy pairs sit in one input
 row. Each transconductor has its own PMOS and NMOS rows, because a mirror ratio depends only on
 the devices inside one transconductor. Every matched group has its centroid on the block's axis,
@@ -424,25 +407,23 @@ three locked corners.
 
 | net, extracted wiring (fF) | ota1 | ota2 | replica | ota3 |
 |---|---|---|---|---|
-| input pair drains (dp, dn) | 55.1, 52.6 | 54.8, 52.1 | 58.3, 56.8 | 97.1, 93.7 |
-| NMOS mirror gates | 20.2 | 19.8 | 19.6 | 31.2 |
-| tail | 107.9 | 101.1 | 96.2 | 143.7 |
+| input pair drains (dp, dn) | 54.9, 52.8 | 54.8, 52.3 | 58.3, 57.0 | 82.6, 79.3 |
+| NMOS mirror gates | 20.0 | 20.1 | 19.9 | 26.0 |
+| tail | 108.3 | 101.5 | 96.4 | 132.2 |
 
 The figures sum every wiring capacitance on a net, to ground and coupling, from
-`signoff extract signoff/gmc_core.toml gmc_core` on commit 5f246b3. About 34 fF of each unit
+`signoff extract signoff/gmc_core.toml gmc_core` on commit 22fd05d. About 34 fF of each unit
 dp and dn and 14 fF of each mirror node is inside the device cells (poly heads, contacts and the
-metal1 on each strip). The drawn mirror nodes moved the mirror pole from 14.7 to 13.1 MHz at tt.
-Since rep_tail was drawn (commit 6b4e45e), the same extraction gives 234.7 fF of wiring on
-rep_tail, 61.4 fF of it coupling to itail, and 310.6 fF on itail, against 404.8 fF on itail
-before.
+metal1 on each strip). The drawn mirror nodes moved the mirror pole from 14.7 to 13.1 MHz at tt
+when the core was first drawn. The same extraction gives 233.8 fF of wiring on rep_tail, 60.8 fF
+of it coupling to itail, and 288.7 fF on itail.
 
 Magic also reports about 0.089 fF per um2 of MIM area between the two plates of each capacitor,
 on top of the MIM device, which is 4.4% of its value. All three capacitors carry the same share,
 so it cancels in the ratio that the calibration sets, and the MIM sizes were set on the
-extraction as it stands. Without that term the output nodes carry 60 fF (n1), 103 fF (vout) and
-85 fF (rep_out) of wiring. C1 and C2 are sized apart (4.03 and 3.59 pF) to hold Q at 0.707 at tt
-with that wiring and the lower mirror pole, and C_rep (4.02 pF) puts the replica ramp on the
-filter's w0 at tt.
+extraction as it stands. Without that term the output nodes carry 60 fF (n1), 98 fF (vout) and
+86 fF (rep_out) of wiring. C1 (5.30 pF) and C2 (3.80 pF) were sized on this extraction, as
+*How it works* describes.
 
 ## Calibration logic layout
 
@@ -469,11 +450,11 @@ alone did not reach, and each costs something.
 |---|---|---|---|
 | input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 150 uA after calibration at tt | linear range: THD reaches 1% at 64.4 mVpp at tt, a dynamic range of 45.4 dB over the output noise at 85 C (*THD against input amplitude*) |
 | cascodes on nfet_01v8 and pfet_01v8 | NMOS cascodes on nfet_01v8_lvt | the cascode bias source stays out of triode at ss, 1.62 V, 85 C, where regular-Vt cascodes left it 50 to 90 mV in (*Design failures*) | a second threshold flavour in every NMOS row; no figure of the design moved for it |
-| two equal 4 pF capacitors | C1 4.03 pF and C2 3.59 pF | Q 0.707 at tt on the extracted core, against the drawn mirror pole and the unequal wiring of n1 and vout | two MIM unit sizes in the array, and the ratio is tied to this layout's wiring |
-| gm3 about 1.41 times gm | ota3 at five thirds of the unit (16 tail parts against 9) | Q back to 0.705 at tt, since the mirror pole adds about 0.23 to 1/Q | about 3.3 tail parts more than 1.41 times the unit would take, near 7 uA at tt, and ota3's noise share rises with it |
+| two equal 4 pF capacitors | C1 5.30 pF and C2 3.80 pF | a pole pair near Q 0.71 with ota3 at four thirds, since ota3's lag takes capacitance off vout and the lag of ota1 and ota2 takes from the damping | 9.1 pF of MIM against 8 pF, two MIM unit sizes in the array, and the ratio is tied to this layout's wiring |
+| gm3 about 1.41 times gm | ota3 at four thirds of the unit (four input parts and twelve tail parts against three and nine) | n1 swings 4/3 of vout, and the cubic currents of ota2 and ota3 on vout cancel in proportion to 1 - (gm3/gm)^2, which halved THD at ff, 1.98 V, -40 C against five thirds (*Design failures*) | ota3's gm error weighs a little more with four parts than with five: the cutoff's sigma is about 1.94 times one transconductor's, against 1.90 |
 | a binary-weighted 6-bit DAC | 16 fixed units plus the 6-bit code and a half-unit cell, of 3 iref/23 | a span of 4.1 from code 2 to 61, which holds the range ends with offsets at 1.15 times three sigma, and half-unit steps for the corrected mean | a whole code moves gm by about 2.05% at tt, so quantization is up to +/-1.0% of the cutoff (on the open list) |
 | the tails set by the DAC throughout | the replica, its dummy pairs and the DAC's unused units switched off once done rises | 150.2 uA at tt after calibration, against 264.5 uA before | a switch on rep_tail and gated dumps in the DAC; after a reset the tail lines need about 0.3 us, inside the 1.6 us wait |
-| thresholds for a 250 mV ramp | thresholds 245.8 mV apart, 2.2% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
+| thresholds for a 250 mV ramp | thresholds 240.2 mV apart, 4.4% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
 
 ## Limitations
 

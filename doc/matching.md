@@ -4,7 +4,7 @@ The calibration sets the replica's gm/C, and the filter follows only as far as i
 transconductors match the replica. To first order the calibrated cutoff of one part moves by
 e1 + e2 - e3 - e_rep, the relative gm errors of ota1, ota2, ota3 and the replica, because w0
 follows the mean of e1 and e2 and the -3 dB point of a Butterworth section moves one for one with
-Q. With ota3 at five thirds of the unit, the cutoff's sigma is about 1.9 times one
+Q. With ota3 at four thirds of the unit, the cutoff's sigma is about 1.94 times one
 transconductor's sigma(gm). This note records how the transconductor was resized for matching,
 what each step bought, and why the project's own goal for it is still missed.
 
@@ -57,7 +57,10 @@ The kept transconductor on the schematic and as drawn, from the two CI runs:
 
 The drawn core has the same devices. Its mirror pole is about 11% lower because of the wiring on
 the mirror nodes, and the MIMs were sized again so that Q and the replica's ramp stay where the
-schematic had them at tt.
+schematic had them at tt. Q in this table was read at the -90 degree point, as the benches then
+read it. The pole fit that replaced that reading puts the same five-thirds damping at 0.587 to
+0.593 over the locked corners (whole bench on commit 23beafe with the pole fit), which is why
+ota3 and the MIMs were sized again.
 
 The cascodes on both turn-around copies did more than remove the systematic offset. The PMOS
 output copy used to sit 22 mV above its Vdsat at ss, so its current followed the cascode bias,
@@ -99,6 +102,26 @@ circuit then agree to 0.04% in the mean cutoff and 3.7% in its sigma, and both p
 over mismatch*). The row is met on these draws, with its lowest sample 0.1% inside the limit, so
 it still sits at its edge as the sigma above predicts.
 
+Cutting ota3 from five input parts a side to four (commit c84897d) removed sixteen devices from
+the core, so every later device drew again. The tracking bench was run on both circuits with
+their own draws and with 40 unconnected devices ahead of the part, which shifts every draw
+(`signoff sim` with 30 samples at tt, the pole fit's Q in both, every block extracted):
+
+| figure, sigma over 30 samples at tt | five thirds (commit 23beafe with this tracking bench), own draws | five thirds, draws shifted | four thirds (commit 22fd05d), own draws | four thirds, draws shifted |
+|---|---|---|---|---|
+| cutoff against the replica | 1.81% | 2.08% | 2.25% | 1.75% |
+| Q of the pole pair | 0.89% | 1.19% | 1.37% | 1.48% |
+| replica offset | 2.28 mV | 2.17 mV | 1.86 mV | 1.77 mV |
+
+The cutoff's sigma is the same on both circuits within what 30 samples can tell. Q spreads
+about a third more with four thirds, but at Q 0.71 the -3 dB point moves 0.98% for 1% of Q,
+against 1.31% at the old Q of 0.59, so the cutoff sees the same. On its own draws the
+four-thirds circuit puts 29 of 30 model_mc samples inside 1.9 to 2.1 MHz at tt, from 1.920 to
+2.103 MHz (sample 27, frozen 0.36 code above its continuous code), where the five-thirds circuit
+had put 30 of 30 on its draws. At a cutoff sigma near 2% and a quantization of up to +/-1.1%,
+a set of 30 samples lands whole between one time in three and two in three, so the
+specification's mismatch row at tt is met or missed by the draw.
+
 ## Range at the slow hot end
 
 The step that gave the best matching (1.50%) failed the range-end check. At ss, 1.62 V, 85 C its
@@ -135,27 +158,30 @@ MHz, from 1.901 to 2.063 MHz with a sigma of 2.18% and a mean 0.4% below the nom
 
 ## Q over the corners
 
-The design review asked for the systematic Q spread to shrink by at least 1.3 times. On the
-extracted core Q after calibration reads 0.691 (ff, 1.98 V, -40 C, MIM high) to 0.723 (ss, 1.62 V,
-85 C, MIM low) over the locked corners and the crossings (CI run of commit 5f246b3 and `make
-crossings` on commit d11d3bc), against 0.686 to 0.722 in the first build, so that goal is not met.
+The design review asked for the systematic Q spread to shrink by at least 1.3 times. Read by the
+pole fit, Q after calibration spans 0.6995 (ff, 1.98 V, -40 C, MIM high) to 0.7243 (ss, 1.62 V,
+85 C, MIM low) over the locked corners and the crossings (`make systematic` on commit c84897d,
+every block extracted), +/-1.7% about its centre. The first build's 0.686 to 0.722 was read at the
+-90 degree point, which the pole fit replaced, so the two are not read alike and the goal stays
+open.
 
-*Systematic cutoff error* (`make systematic` on commit f0261d7) reads every case at its
-continuous frozen code, without the searches' quantization, and shows where the spread comes from.
-The MIM corner alone moves the calibrated cutoff by more than 5%:
+*Systematic cutoff error* reads every case at its continuous frozen code, without the searches'
+quantization, and shows where the spread of the cutoff comes from. The MIM corner alone moves the
+calibrated cutoff by more than 5% (same run, thresholds 238.4 mV apart):
 
 | process, supply, temperature | MIM low | MIM high | difference |
 |---|---|---|---|
-| ff, 1.98 V, -40 C | 2.0569 MHz | 1.9427 MHz | 5.7% |
-| ss, 1.62 V, 85 C | 2.0459 MHz | 1.9443 MHz | 5.1% |
+| ff, 1.98 V, -40 C | 2.0374 MHz | 1.9328 MHz | 5.4% |
+| ss, 1.62 V, 85 C | 2.0431 MHz | 1.9384 MHz | 5.4% |
 
-Process, supply and temperature at one MIM corner move it much less, by 0.5% over the four
-MIM-high cases (1.9344 to 1.9447 MHz) and 1.4% over the four MIM-low ones (2.0293 to 2.0569 MHz). The mechanism is the
-mirror pole. The kit moves the MIM capacitance by +/-11.5% between its corners, and the
-calibration moves gm with it to hold gm/C. The tail current then moves by more than gm does,
-because gm rises as about I^0.74, and the PMOS mirrors' gm follows the current, while the mirror
-node's own capacitance stays put. So wp/w0 rises with the MIM capacitance, Q falls, and the -3 dB
-point falls with it. The measured sensitivity is about -0.25% of cutoff for +1% of MIM.
+Process, supply and temperature at one MIM corner move it much less, by 0.9% over the four
+MIM-high cases (1.9218 to 1.9384 MHz) and 0.7% over the four MIM-low ones (2.0286 to 2.0431 MHz).
+The mechanism is the mirror pole. The kit moves the MIM capacitance by +/-11.5% between its
+corners, and the calibration moves gm with it to hold gm/C. The tail current then moves by more
+than gm does, because gm rises as about I^0.75, and the PMOS mirrors' gm follows the current,
+while the mirror node's own capacitance stays put. So wp/w0 rises with the MIM capacitance, the
+transconductors' lag falls, and the -3 dB point falls with it. The measured sensitivity is about
+-0.23% of cutoff for +1% of MIM.
 
 We worked through the levers on paper before spending a run on them, and none of them reaches the
 review's goal without losing another row.
@@ -181,4 +207,5 @@ review's goal without losing another row.
   mismatch row (every one of 30 samples at tt inside 1.9 to 2.1 MHz) at risk.
 
 The spread stays on the open list with this analysis. The threshold trim is already centred on
-the continuous line (centre 2.0017 MHz, half spread 3.37%), so the trim cannot narrow it either.
+the continuous line (centre 1.9846 MHz at 119.2 mV with a half spread of 3.14%, and 120.1 mV puts
+it on 2.0 MHz), so the trim cannot narrow it either.

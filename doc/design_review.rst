@@ -305,3 +305,9 @@ Found after the third round
      - serious
      - Q from a pole fit; ota3 at four thirds, C1 5.30 pF, C2 3.80 pF.
      - ``whole`` (q_cal), ``model_mc`` (model_q), ``make crossings``
+   * - 26
+     - The calibrated cutoff's spread over mismatch left one of 30 samples at tt at 2.103 MHz.
+     - minor
+     - Open: filter transconductors at two units, tried once, left sample 23 at 2.111 MHz on
+       their own draw and were left out.
+     - ``model_mc`` (fc_cal_mismatch), ``tracking``

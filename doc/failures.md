@@ -431,3 +431,49 @@ of the unit (four input parts a side, twelve tail parts), with C1 at 5.30 pF and
 The cubic currents of ota2 and ota3 on vout cancel in proportion to 1 - (gm3/gm)^2, so THD there
 fell to 0.51% while Q came to 0.702 to 0.722 at the locked corners (held-code responses at the
 frozen codes, every block extracted).
+
+## The mismatch row missed by one sample of 30 after ota3 was cut to four thirds
+
+With ota3 at four input parts a side, the model fed by block mismatch runs puts 29 of the 30
+fixed-seed samples at tt inside 1.9 to 2.1 MHz, from 1.9199 to 2.1031 MHz, with sample 27 frozen
+0.36 code above its continuous code and a sigma of 2.30% (model_mc, signoff sim on commit
+22fd05d, every block extracted). The five-thirds circuit had met the row on its own draws, but
+cutting ota3 removed sixteen devices and redrew every later one. The cause is the spread itself:
+the calibrated cutoff moves by e1 + e2 - e3 - e_rep, the relative gm errors of ota1, ota2, ota3
+and the replica, so its sigma is about 1.94 times one transconductor's, and a whole code, about
+2% of gm, lets the frozen code add up to +/-1.0%. At that sigma a set of 30 samples lands whole
+about one time in two, so the row has no margin and the draw decides it. The row is still missed;
+one of the three attempts that the issue allows has been made.
+
+Each lever was judged first by the tracking bench's 30 samples at tt on the schematic
+(`signoff sim ... tracking --schematic --samples 30`), whose cutoff against the replica's ramp at
+one held code is the spread that a perfect calibration leaves. The circuit of commit aaad354 read
+1.89% there (1.13% tracking, 1.90 mV replica offset, each netlist on its own draws).
+
+- A finer frozen code (a quarter-unit cell and seven trials a search) halves the quantization,
+  whose share is a uniform +/-0.5 code, about 0.6% sigma. Against a random sigma near 2.2% that
+  moves the whole sigma by about 0.06 points, so it was not built.
+- Every transconductor and the replica at two units' parts, ota3 at eight thirds, the dummy pairs
+  and all three MIM capacitors doubled: 1.06% (0.55% tracking, 1.32 mV). The tail line then
+  carries about twice the gate capacitance, and the start-up bench's enable-to-settled time rose
+  from 0.84 to 0.86 us to 1.18 to 1.23 us on the schematic, where the extraction had added about
+  0.2 us before, against the specification's 1.5 us; the 9.2 pF replica node would also double
+  the replica switches' on-resistance times load, 1.26 ns at ss against the project's 2 ns. Not
+  built.
+- Attempt 1: ota1 and ota2 at two units' parts and ota3 at eight thirds, at the replica's current
+  density, with C1 (10.64 pF) and C2 (7.71 pF) doubled and sized again on the extraction, the
+  replica left as the unit. On paper the cutoff's sigma falls from 1.94 to 1.54 times the unit's,
+  and the schematic's own draw read 1.13% (0.67% tracking, 1.61 mV). Drawn and extracted (gmc_core
+  299 x 314 um, SIGNOFF PASS on its own configuration), it calibrated at tt to code 19, 2.008 MHz,
+  Q 0.712, with 228 uA against 132 uA, and at the other locked corners to 1.954 MHz (ss, Q 0.698)
+  and 2.062 MHz (ff, Q 0.717) before the last 0.5% trim of C1 and C2. On its own extracted draw
+  the tracking bench read 1.74% for the cutoff against the replica (1.04% tracking, 2.11 mV
+  replica offset), and model_mc over samples 1 to 23 read a sigma of 2.31% (1.96% at the
+  continuous code), with sample 23 at 2.1111 MHz, 0.53% over the limit, frozen 0.19 code below its
+  continuous code (signoff sim with --samples 23 on the circuit of this attempt, every block
+  extracted). Sample 23's pole Q was 0.736 against 0.712 nominal, so ota3's error against ota1 and
+  ota2 carried most of it. The miss grew from 0.15% to 0.53% over the limit and the replica
+  offset's sigma from 1.86 to 2.11 mV, while the supply current rose by 96 uA, so the change was
+  left out. On this draw the Q term carried most of the worst sample, and on paper the
+  replica's error, which this attempt left at the unit's, is now the largest single share of the
+  cutoff's variance (1 of 2.375 unit variances).

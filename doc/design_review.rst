@@ -4,8 +4,9 @@ Design review
 The plan of gmc_lpf was reviewed before any circuit was drawn, by working concrete cases through it
 at the worst corner and recomputing its budgets. Each finding below changed the plan. The table keeps
 the failing case, how serious it was, what we did about it and the test or run that now covers it.
-The model figures named here come from the CI run of commit 857f53c, every block extracted
-(model_fc -0.05% at tt, -0.09% at ss_1v62_m40c, -0.07% at ff_1v98_85c).
+The model figures named here come from the CI run of commit 82cf084, every block extracted
+(model_fc -0.06% at tt, -1.15% at ss_1v62_m40c, where the model froze half a code below the
+transistors while the continuous codes agree within 0.007 code, and -0.03% at ff_1v98_85c).
 
 First review
 ------------

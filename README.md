@@ -2,12 +2,14 @@
 
 gmc_lpf is a self-calibrating second-order gm-C lowpass for the zero-IF receive baseband of a radio
 on SKY130 at 1.8 V. It is a 2.0 MHz Butterworth channel-select filter whose cutoff a start-up
-calibration holds within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C).
+calibration sets within 5% at the process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C)
+where it runs. The code is then held, so a later change of temperature moves the cutoff, and a
+move across the range takes it out of the 5% window until a reset of the logic calibrates again.
 The biquad has three symmetrical current-mirror transconductors and two MIM capacitors near 4 pF. A
 replica gm-C integrator is timed against the 10 MHz clock, a StrongARM comparator judges its ramp,
 and a successive-approximation search in SystemVerilog sets one 6-bit tail DAC that feeds every
 transconductor, so Q stays put while the cutoff moves. Once the code is frozen the replica, its
-dummy loads and the DAC's unused units are switched off, and the filter draws about 150 uA at tt.
+dummy loads and the DAC's unused units are switched off, and the filter draws about 132 uA at tt.
 Every analog block is one SPICE subcircuit
 in `cells/`, drawn in Magic (`layout/`) and signed off as extracted. The top level is not drawn, so
 the wiring between the blocks is an estimate.
@@ -33,8 +35,8 @@ the wiring between the blocks is an estimate.
 
 ## Results
 
-The table is the sign-off's own `spec/table.md` from the CI run of commit 857f53c on 2026-12-25
-(`.ci/run` on a clean clone with an empty HOME, 70 minutes on eight cores). `signoff run
+The table is the sign-off's own `spec/table.md` from the CI run of commit 82cf084 on 2026-12-26
+(`.ci/run` on a clean clone with an empty HOME, 56 minutes on eight cores). `signoff run
 signoff/gmc_lpf.toml` ended SIGNOFF OPEN, with everything that failed on `signoff/pending`. Every
 analog block is simulated as extracted from its drawn layout, with capacitance only, and the
 wiring between the blocks is the estimate in `cells/gmc_lpf.spice`. Each drawn block's own
@@ -46,46 +48,46 @@ netlist; every block of the project in them is extracted. Rows marked stretch ga
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9393 | MHz | ss_1v62_m40c | 1.9393 | 2.0398 | met |
-| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 1.9721 | MHz | tt | 1.9721 | 1.9721 | met |
-| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.69646 |  | ss_1v62_m40c | 0.69646 | 0.71756 | met |
-| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 131.48 | uV | ff_1v98_85c temp=85 | 115.59 | 131.48 | met |
-| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.79876 | % | ss_1v62_m40c | 0.46345 | 0.79876 | met on the schematic |
+| -3 dB cutoff after calibration | at least 1.9, at most 2.1 | 1.9424 | MHz | ss_1v62_m40c | 1.9424 | 2.056 | met |
+| whole circuit calibrates and filters at the typical corner | at least 1.9, at most 2.1 | 1.9884 | MHz | tt | 1.9884 | 1.9884 | met |
+| pole quality factor after calibration | at least 0.65, at most 0.78 | 0.7013 |  | ss_1v62_m40c | 0.7013 | 0.72112 | met |
+| output noise 10 kHz to 10 MHz, code held, 85 C | at most 200 | 136.9 | uV | ff_1v98_85c temp=85 | 120.24 | 136.9 | met |
+| THD, 50 mVpp 400 kHz input, code held | at most 1 | 0.41665 | % | ss_1v62_m40c | 0.24164 | 0.41665 | met on the schematic |
 | reset release to frozen code, 10 MHz clock | at most 16 | 13.601 | us | ss_1v62_m40c | 13.601 | 13.601 | met |
-| supply current with the calibrated code held | at most 280 | 148.28 | uA | tt | 148.28 | 148.28 | met |
-| attenuation at 20 MHz after calibration | at least 38 | 33.946 | dB | ff_1v98_85c | 33.946 | 35.201 | missed (stretch) |
-| -3 dB cutoff before calibration, reported only | no limit | 2.4817 | MHz | tt | 2.3593 | 2.6107 | measured (stretch) |
+| supply current with the calibrated code held | at most 280 | 132.25 | uA | tt | 132.25 | 132.25 | met |
+| attenuation at 20 MHz after calibration | at least 38 | 35.505 | dB | ff_1v98_85c | 35.505 | 36.782 | missed (stretch) |
+| -3 dB cutoff before calibration, reported only | no limit | 2.5449 | MHz | tt | 2.4088 | 2.6769 | measured (stretch) |
 | transconductor open-loop DC gain, least over the replica output range | at least 50 | 73.752 | dB | ss_1v62_m40c | 73.752 | 75.574 | met |
-| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.676 | deg | ff_1v98_85c | 81.676 | 82.774 | met |
+| transconductor phase margin in unity feedback on a filter node | at least 60 | 81.669 | deg | ff_1v98_85c | 81.669 | 82.768 | met |
 | comparator input offset, sigma | at most 5 | 1.5148 | mV | tt, sigma of 30 samples | 1.5148 | 1.5148 | met on the schematic |
-| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0551 | us | tt | 1.0297 | 1.0551 | met on the schematic |
-| model calibrated cutoff against the transistors' | at least -3, at most 3 | -0.086 | % | ss_1v62_m40c | -0.086 | -0.053 | met |
-| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 1.9024 | MHz | tt sample 18 | 1.9024 | 2.0833 | met |
+| time from enable until the tail current stays within 0.2% of final | at most 1.5 | 1.0151 | us | tt | 0.98772 | 1.0151 | met on the schematic |
+| model calibrated cutoff against the transistors' | at least -3, at most 3 | -1.15 | % | ss_1v62_m40c | -1.15 | -0.028 | met |
+| -3 dB cutoff after calibration, model fed by block mismatch runs | at least 1.9, at most 2.1 | 2.1031 | MHz | tt sample 27 | 1.9199 | 2.1031 | missed |
 | self-checking bench of the search around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.4264 | ns | tt | 3.4264 | 3.4264 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2065 | ns | tt | 0.2065 | 0.2065 | met |
 | routing DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| filter natural frequency against the replica's offset-free ramp at one code | no limit | 1.4846 | % | tt | 1.1466 | 1.4846 | measured on the schematic (stretch) |
-| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 0.99122 | % | tt, sigma of 30 samples | 0.99122 | 0.99122 | missed on the schematic (stretch) |
-| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 1.8056 | % | tt, sigma of 30 samples | 1.8056 | 1.8056 | missed on the schematic (stretch) |
-| sigma of the cutoff against the replica's ramp over mismatch, goal for a part at any corner | at most 1 | 1.8056 | % | tt, sigma of 30 samples | 1.8056 | 1.8056 | missed on the schematic (stretch) |
-| systematic replica transconductor offset, from its two ramps | at least -0.5, at most 0.5 | 0.17486 | mV | ss_1v62_m40c | -0.0022903 | 0.17486 | met on the schematic |
-| sigma of the replica transconductor offset over mismatch | at most 1.5 | 2.2816 | mV | tt, sigma of 30 samples | 2.2816 | 2.2816 | missed on the schematic |
-| time from done rising until the filter tail current stays within 0.2% of final | at most 1 | 0.37136 | us | ff_1v98_85c | 0.31382 | 0.37136 | met on the schematic |
-| time from reset until the filter and replica tail currents stay within 0.2% of final | at most 1.6 | 0.30264 | us | ss_1v62_m40c | 0.26793 | 0.30264 | met on the schematic |
-| change of the replica ramp after the wait that follows reset, against one before done | at most 0.1 | 0.0044365 | % | tt | 0.0015826 | 0.0044365 | met on the schematic |
+| filter natural frequency against the replica's offset-free ramp at one code | no limit | 6.1245 | % | tt | 4.244 | 7.5243 | measured on the schematic (stretch) |
+| sigma of the replica-to-filter tracking over mismatch | at most 0.4 | 1.2379 | % | tt, sigma of 30 samples | 1.2379 | 1.2379 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, Q error included | at most 1.4 | 2.2469 | % | tt, sigma of 30 samples | 2.2469 | 2.2469 | missed on the schematic (stretch) |
+| sigma of the cutoff against the replica's ramp over mismatch, goal for a part at any corner | at most 1 | 2.2469 | % | tt, sigma of 30 samples | 2.2469 | 2.2469 | missed on the schematic (stretch) |
+| systematic replica transconductor offset, from its two ramps | at least -0.5, at most 0.5 | 0.17419 | mV | ss_1v62_m40c | -0.00066315 | 0.17419 | met on the schematic |
+| sigma of the replica transconductor offset over mismatch | at most 1.5 | 1.8587 | mV | tt, sigma of 30 samples | 1.8587 | 1.8587 | missed on the schematic |
+| time from done rising until the filter tail current stays within 0.2% of final | at most 1 | 0.36785 | us | ff_1v98_85c | 0.30885 | 0.36785 | met on the schematic |
+| time from reset until the filter and replica tail currents stay within 0.2% of final | at most 1.6 | 0.29083 | us | ss_1v62_m40c | 0.24907 | 0.29083 | met on the schematic |
+| change of the replica ramp after the wait that follows reset, against one before done | at most 0.1 | 0.0015834 | % | ff_1v98_85c | 0.00020615 | 0.0015834 | met on the schematic |
 | sigma of the change in comparator offset between the two decision levels | at most 0.5 | 0.093165 | mV | tt, sigma of 30 samples | 0.093165 | 0.093165 | met on the schematic |
 | worst on-resistance times load of the replica switches | at most 2 | 1.2628 | ns | ss_1v62_m40c | 0.22087 | 1.2628 | met on the schematic |
 | decreasing steps of the tail DAC over every code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comparator decision time for 1 mV overdrive at vcm | at most 30 | 16.977 | ns | ss_1v62_m40c | 11.524 | 16.977 | met on the schematic |
-| pole quality factor of the model at its frozen code, nominal part | at least 0.65, at most 0.78 | 0.70525 |  | tt | 0.70525 | 0.70525 | met |
-| cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9349 | MHz | ss_1v62_m40c temp=85 | 1.9349 | 1.9349 | met |
-| cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0687 | MHz | ff_1v98_85c temp=-40 | 2.0687 | 2.0687 | met |
-| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 6 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 6 | 6 | met |
-| least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 4 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 4 | 5 | met |
-| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9349 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9349 | 1.9349 | met |
-| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.1007 | MHz | ff_1v98_85c offset_sign=1 temp=-40 | 2.0687 | 2.1007 | missed (stretch) |
+| pole quality factor of the model at its frozen code, nominal part | at least 0.65, at most 0.78 | 0.71154 |  | tt | 0.71154 | 0.71154 | met |
+| cutoff after calibration, ss, 1.62 V, 85 C, MIM high | at least 1.9, at most 2.1 | 1.9354 | MHz | ss_1v62_m40c temp=85 | 1.9354 | 1.9354 | met |
+| cutoff after calibration, ff, 1.98 V, -40 C, MIM low | at least 1.9, at most 2.1 | 2.0485 | MHz | ff_1v98_85c temp=-40 | 2.0485 | 2.0485 | met |
+| least distance of either search's code from a rail, ss, 1.62 V, 85 C, offsets emulated | at least 2 | 9 |  | ss_1v62_m40c offset_sign=-1 temp=85 | 9 | 9 | met |
+| least distance of either search's code from a rail, ff, 1.98 V, -40 C, offsets emulated | at least 2 | 4 |  | ff_1v98_85c offset_sign=-1 temp=-40 | 4 | 4 | met |
+| cutoff after calibration, ss, 1.62 V, 85 C, offsets emulated | at least 1.9, at most 2.1 | 1.9509 | MHz | ss_1v62_m40c offset_sign=-1 temp=85 | 1.9509 | 1.9509 | met |
+| cutoff after calibration, ff, 1.98 V, -40 C, offsets emulated | at least 1.9, at most 2.1 | 2.0808 | MHz | ff_1v98_85c offset_sign=-1 temp=-40 | 2.0485 | 2.0808 | met (stretch) |
 
 The model rows compare the real-number model with the transistors at each corner and over 30
 mismatch samples, and the logic rows come from Icarus and the OpenROAD flow. The datasheet has the
@@ -165,8 +167,8 @@ two other locked corners are not in the sign-off, because each would add about 2
 `make model-agreement CORNER=...` compares the model with the whole circuit there, outside CI.
 The project's own goals for matching (the cutoff against the replica at most 1.4% sigma), for the
 spread of the calibrated cutoff over the corners, and for a part with its own mismatch at every
-corner are missed. The specification's mismatch row at tt (fc_cal_mismatch) is missed on the
-present draws by one sample of 30, 0.15% above the limit; at this random floor and quantization
-a set of 30 samples lands whole between one time in three and two in three, and the circuit
-before ota3 was cut to four input parts met it on its own draws. The analysis is in *Matching of
-the transconductors*.
+corner are missed. The specification's mismatch row at tt (fc_cal_mismatch) is missed by one
+sample of 30, 0.15% above the limit; at this random floor and quantization a set of 30 samples
+lands whole about one time in two. The analysis is in *Matching of the transconductors*, and the
+first of the attempts to narrow the spread (ota1 and ota2 at two units, left out) is in *Design
+failures*.

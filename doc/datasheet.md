@@ -11,9 +11,11 @@ capacitors, the bias mirror, the tail DAC, the reset switch, the multiplexer and
 is drawn, and every figure below simulates it as extracted from its layout, with capacitance only.
 The top level is not drawn, so the wiring between the blocks is the estimate in
 `cells/gmc_lpf.spice`. Unless a row says otherwise, the figures come from the sign-off run that CI
-made of commit 857f53c on 2026-12-25 (`signoff run signoff/gmc_lpf.toml`), read from its
-`spec/values.csv` and the run logs beside it. Its transistor figures are exactly those of the CI
-run of commit 7ef6e61, since no circuit changed between the two, and only the model's rows moved.
+made of commit 82cf084 on 2026-12-26 (`signoff run signoff/gmc_lpf.toml`), read from its
+`spec/values.csv` and the run logs beside it. That commit has the circuit of commit c84897d (ota3
+at four thirds of the unit, C1 5.30 pF, C2 3.80 pF) with the threshold trim of commit 22fd05d
+(120.1 mV). On it the specification's mismatch row at tt (fc_cal_mismatch) is missed by one
+sample of 30 (see *Mismatch*).
 
 ## How it works
 
@@ -53,15 +55,16 @@ current in about 0.3 us, well inside the 16-cycle wait before the first trial.
 ![Calibration at tt](calibration.png)
 
 The plot shows the replica node and the threshold during both searches at tt, and the DAC code
-of each trial (CI run named at the top, every block extracted). Both searches end on code 19, and
-the frozen code is 19.5. After done the replica is held at the reset level with its tails off.
+of each trial (CI run named at the top, every block extracted). Both searches end on code 18, and
+the frozen code is 18.5. After done the replica is held at the reset level with its tails off.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vin, vout | in, out | filter input and output, biased at vcm |
+| vin | in | filter input, biased at vcm; the benches drive it through 1 kOhm |
+| vout | out | filter output, biased at vcm. It drives one unit transconductor input, as in the benches, and the figures hold for that load. vout is C2's node, so a further load on it adds to C2, which the calibration does not see, and raises Q: at the tt frozen code, 0.3 pF more reads Q 0.741 and 1 pF reads 0.804 against 0.712, and at ff, 1.98 V, 85 C 1 pF reads 0.825 against 0.721, over the specification's 0.78 (see below) |
 | vcm | in | common-mode level, 0.875 V |
 | vstep | in | replica step level, vcm + 25 mV |
 | vth_hi, vth_lo | in | thresholds and reset levels, vcm + 120.1 mV and vcm - 120.1 mV, low impedance |
@@ -75,7 +78,15 @@ the frozen code is 19.5. After done the replica is held at the reset level with 
 The logic gmc_cal has the inputs clk (10 MHz), rst_n and cmp_out, and the outputs code, half,
 rep_rst, step, pol, cmp_clk, done and cal_err. cal_err is set when either search ends on code 0
 or 63. done rises 13.6 us (136 clock periods) after rst_n is released, and the code stays frozen
-until the next reset.
+until the next reset. The frozen code does not follow temperature. With iref held at 5 uA and the
+code held, a part calibrated at tt and 27 C (code 18.5) reads 1.989 MHz there, 1.794 MHz at 85 C
+and 2.212 MHz at -40 C; one calibrated at ss, 1.62 V, -40 C (code 20) reads 1.603 MHz at 85 C,
+and one calibrated at ff, 1.98 V, 85 C (code 18) reads 2.557 MHz at -40 C. A part calibrated at
+one end of the temperature range and run at the other is outside the 5% window until a reset of
+the logic calibrates it again. A change of supply alone moves it little: the tt part reads 1.950
+MHz at 1.62 V and 2.007 MHz at 1.98 V. These figures are the filter's .ac at the held code, read
+by the tracking bench's deck with its held_code set to each frozen code (and, for the pin table's
+Q figures, a capacitor added on vout), signoff sim on commit aaad354, every block extracted.
 
 The thresholds are 240.2 mV apart, 4.4% narrower than the 251.3 mV of an ideal 2.0 MHz ramp.
 The trim is set from the cutoff read without quantization (*Systematic cutoff error*, `make
@@ -86,10 +97,10 @@ the six crossings and the four emulated-offset cases of the range_end bench, and
 0.77% to put the centre on 2.0 MHz.
 
 The DAC sources (16 + code + half/2) units of 3 iref/23 into the tail line, 0.636 uA a unit at tt
-(dac_sweep), and every transconductor's tail copies that current part for part. The base was
-sized from the range_end bench with the offsets at 1.15 times their three-sigma values, and every
-search there ends at least 4 codes from a rail (see *Range ends*). A whole code moves gm by about
-2.05% near the typical code 20, so a part whose two searches end on the same code sits up to
+(dac_sweep), and every transconductor's tail copies that current part for part. The base was sized
+from the range_end bench with the offsets at 1.15 times their three-sigma values, and every search
+there ends at least 4 codes from a rail (see *Range ends*). A whole code moves gm by about 2.05%
+near the typical codes of 18 to 20, so a part whose two searches end on the same code sits up to
 +/-1.0% from the cutoff of its continuous code. A part with offsets has searches that differ by a
 few codes, and their mean then errs by about 0.2 code rms.
 
@@ -101,23 +112,23 @@ quantization, as *Systematic cutoff error* explains.
 
 | figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C | limit |
 |---|---|---|---|---|---|---|
-| frozen code | 19.5 | 21.0 | 19.0 | 32.5 | 11.0 | |
-| codes of the two searches | 19, 19 | 20, 21 | 19, 18 | 32, 32 | 11, 10 | |
-| continuous frozen code | 19.82 | 21.04 | 18.78 | 32.70 | 10.81 | |
-| cutoff after calibration (MHz) | 1.972 | 1.939 | 2.040 | 1.935 | 2.069 | 1.9 to 2.1 |
-| cutoff at the continuous code (MHz) | 1.987 | 1.941 | 2.029 | 1.941 | 2.056 | |
-| Q after calibration | 0.706 | 0.696 | 0.718 | 0.695 | 0.722 | 0.65 to 0.78 |
-| cutoff at code 32, before calibration (MHz) | 2.482 | 2.359 | 2.611 | 1.921 | 3.281 | reported |
+| frozen code | 18.5 | 20.0 | 18.0 | 30.5 | 10.0 | |
+| codes of the two searches | 18, 18 | 19, 20 | 18, 17 | 30, 30 | 10, 9 | |
+| continuous frozen code | 18.77 | 19.94 | 17.75 | 31.10 | 10.08 | |
+| cutoff after calibration (MHz) | 1.988 | 1.942 | 2.056 | 1.935 | 2.048 | 1.9 to 2.1 |
+| cutoff at the continuous code (MHz) | 2.001 | 1.940 | 2.044 | 1.954 | 2.053 | |
+| Q after calibration | 0.712 | 0.701 | 0.721 | 0.705 | 0.718 | 0.65 to 0.78 |
+| cutoff at code 32, before calibration (MHz) | 2.545 | 2.409 | 2.677 | 1.981 | 3.340 | reported |
 | reset release to done (us) | 13.60 | 13.60 | 13.60 | 13.60 | 13.60 | 16 |
-| supply current, code held (uA) | 148.3 | 146.6 | 150.9 | 196.0 | 115.6 | 280 at tt |
-| output noise, 10 kHz to 10 MHz, at 85 C (uV rms) | 123.0 | 115.6 | 131.5 | | | 200 |
-| THD, 50 mVpp at 400 kHz (%) | 0.58 | 0.80 | 0.46 | | | 1 |
-| attenuation at 20 MHz (dB) | 34.7 | 35.2 | 33.9 | 35.8 | 33.4 | 38 (stretch) |
+| supply current, code held (uA) | 132.3 | 131.0 | 134.5 | 172.2 | 102.7 | 280 at tt |
+| output noise, 10 kHz to 10 MHz, at 85 C (uV rms) | 128.1 | 120.2 | 136.9 | | | 200 |
+| THD, 50 mVpp at 400 kHz (%) | 0.30 | 0.42 | 0.24 | | | 1 |
+| attenuation at 20 MHz (dB) | 36.2 | 36.8 | 35.5 | 37.4 | 35.1 | 38 (stretch) |
 
 The noise figure is an estimate from .noise at the frozen code, with the calibration clock and
 the comparator idle, because ngspice has no periodic noise analysis. The supply current is
 averaged over a transient window after done, with the replica, its dummies and the DAC's unused
-units off. The power-edge bench reads 252.8 uA before done and 150.2 uA after it at tt.
+units off. The power-edge bench reads 239.9 uA before done and 137.4 uA after it at tt.
 
 ![Response](response.png)
 
@@ -134,16 +145,14 @@ both pairings of sign.
 
 | crossing | offsets | codes of the two searches | frozen code | cutoff (MHz) | cutoff at the continuous code (MHz) |
 |---|---|---|---|---|---|
-| ss, 1.62 V, 85 C | replica -, comparator + | 57, 19 | 32.5 | 1.935 | 1.954 |
-| ss, 1.62 V, 85 C | replica +, comparator - | 19, 57 | 32.5 | 1.935 | 1.957 |
-| ff, 1.98 V, -40 C | replica -, comparator + | 21, 4 | 11.0 | 2.069 | 2.068 |
-| ff, 1.98 V, -40 C | replica +, comparator - | 5, 20 | 11.5 | 2.101 | 2.067 |
+| ss, 1.62 V, 85 C | replica -, comparator + | 54, 18 | 31.0 | 1.951 | 1.966 |
+| ss, 1.62 V, 85 C | replica +, comparator - | 18, 54 | 31.0 | 1.951 | 1.968 |
+| ff, 1.98 V, -40 C | replica -, comparator + | 20, 4 | 10.5 | 2.081 | 2.064 |
+| ff, 1.98 V, -40 C | replica +, comparator - | 4, 19 | 10.0 | 2.048 | 2.063 |
 
 Every search ends at least 4 codes from a rail (rows range_end_high and range_end_low, at least
-2), so the DAC's span covers the offsets at both ends of the calibrated range. The last case
-misses its stretch row by 0.7 kHz, because its frozen code lands half a code above its
-continuous code on top of the high end of the systematic line. The figures come from the CI run
-named at the top.
+2), so the DAC's span covers the offsets at both ends of the calibrated range, and every cutoff
+is inside 1.9 to 2.1 MHz. The figures come from the CI run named at the top.
 
 ## Blocks
 
@@ -152,29 +161,29 @@ named at the top.
 | transconductor DC gain, least over vcm -120 to +130 mV (dB) | 75.6 | 73.8 | 75.1 | 50 |
 | replica phase margin in unity feedback (deg) | 82.2 | 82.8 | 81.7 | 60 |
 | mirror pole at the typical calibrated current (MHz) | 13.1 | 13.8 | 12.5 | |
-| tail current settled to 0.2% after en (us) | 1.06 | 1.05 | 1.03 | 1.5 |
+| tail current settled to 0.2% after en (us) | 1.02 | 0.99 | 0.99 | 1.5 |
 | one tail part at code 14 (uA) | 1.98 | 1.93 | 2.00 | |
 | DAC current at codes 0 and 63 (uA) | 10.16, 50.18 | 9.89, 48.82 | 10.31, 50.89 | |
 | DAC least and largest step (LSB) | 0.993, 1.001 | 0.969, 1.003 | 0.994, 1.001 | monotonic |
-| filter tail settled to 0.2% after done rises (us) | 0.35 | 0.31 | 0.37 | 1 (project) |
-| both tail lines settled to 0.2% after reset (us) | 0.27 | 0.30 | 0.27 | 1.6 (project) |
-| replica ramp after reset against before done (%) | 0.0044 | 0.0033 | 0.0016 | 0.1 (project) |
+| filter tail settled to 0.2% after done rises (us) | 0.34 | 0.31 | 0.37 | 1 (project) |
+| both tail lines settled to 0.2% after reset (us) | 0.26 | 0.29 | 0.25 | 1.6 (project) |
+| replica ramp after reset against before done (%) | 0.0004 | 0.0002 | 0.0016 | 0.1 (project) |
 | replica offset from its two ramps (mV) | 0.09 | 0.17 | -0.00 | -0.5 to 0.5 |
-| filter w0 against the replica's gm/C at code 20 (%) | 1.48 | 1.15 | 1.46 | |
-| cutoff against the replica's ramp at code 20 (%) | 1.50 | -0.96 | 3.84 | |
+| filter w0 against the replica's gm/C at code 20 (%) | 6.12 | 4.24 | 7.52 | |
+| cutoff against the replica's ramp at code 20 (%) | 4.56 | 1.35 | 7.02 | |
 | comparator decision time, 1 mV overdrive (ns) | 13.58 | 16.98 | 11.52 | 30 (project) |
 | worst switch R_on times load (ns) | 0.49 | 1.26 | 0.22 | 2 (project) |
 
 Mismatch runs of 30 samples at tt give a comparator offset sigma of 1.51 mV (limit 5 mV), a sigma
-of 0.093 mV for the change of that offset between the two decision levels, a replica offset
-sigma of 2.28 mV, a sigma of 0.99% for the replica-to-filter tracking, and a sigma of 1.81% for
-the cutoff against the replica's ramp with the Q error included (every block extracted). The
-drawn rep_out node carries the comparator's, the reset switch's and the multiplexer's wiring, so
-the replica's ramp is now about 1.5% slower than the filter's w0 at code 20, and the trim takes
-that up. The replica offset sigma read 1.49 mV on the netlist before the DAC and the tail switch
-were changed. Those changes reassign
-every later device's mismatch draw, and the same circuit as before with its draws shifted by 40
-unconnected devices reads 2.26 mV, so the earlier figure was one draw (see *Matching of the
+of 0.093 mV for the change of that offset between the two decision levels, a replica offset sigma
+of 1.86 mV, a sigma of 1.24% for the replica-to-filter tracking, and a sigma of 2.25% for the
+cutoff against the replica's ramp with the Q error included (every block extracted). At one held
+code the replica's gm/C reads 4 to 8% below the filter's w0 over the locked corners. The filter's
+w0 carries the transconductors' lag, and C_rep was sized, with the threshold trim, for the
+calibrated cutoff rather than for w0 at one code; the spread between the corners comes mostly from
+the MIM corner (*Systematic cutoff error*). Each change of the netlist before the core draws every
+later device's mismatch again, and two draws of this circuit read 1.86 and 1.77 mV for the replica
+offset and 2.25% and 1.75% for the cutoff against the replica (see *Matching of the
 transconductors*).
 
 ## Mismatch
@@ -182,72 +191,50 @@ transconductors*).
 `make mismatch CORNER=...` calibrates the whole circuit over 30 fixed-seed mismatch samples at
 one locked corner, at that corner's own temperature (`signoff sim signoff/gmc_lpf.toml whole
 --corner C --at temp=T --samples 30`, every block extracted, outside CI). The specification
-checks mismatch at tt only, but a part at another corner has its own mismatch too.
+checks mismatch at tt only, on the model fed by block runs of each sample (fc_cal_mismatch), but
+a part at another corner has its own mismatch too.
 
-| figure | tt | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
+| figure | tt, model (model_mc) | ss, 1.62 V, -40 C, whole circuit | ff, 1.98 V, 85 C, whole circuit |
 |---|---|---|---|
-| run | commit 810e9b8 | commit 61f8a5a | commit 61f8a5a |
-| samples within 1.9 to 2.1 MHz | 30 of 30 | 25 of 30 | 29 of 30 |
-| least and greatest cutoff (MHz) | 1.903 and 2.082 | 1.815 and 2.037 | 1.952 and 2.129 |
-| mean and sigma of the cutoff | 1.981 MHz and 1.96% | 1.934 MHz and 2.27% | 2.025 MHz and 1.82% |
-| the same at the continuous code | 1.986 MHz and 1.82% | 1.941 MHz and 2.15% | 2.027 MHz and 1.72% |
-| frozen code less continuous code, mean | -0.11 code | -0.18 code | -0.05 code |
-| nominal run, no mismatch | 1.972 MHz, code 19.5 | 1.939 MHz, code 21 | 2.040 MHz, code 19 |
+| run | CI run named at the top | commit 22fd05d | commit 22fd05d |
+| samples within 1.9 to 2.1 MHz | 29 of 30 | 21 of 30 | 27 of 30 |
+| least and greatest cutoff (MHz) | 1.920 and 2.103 | 1.821 and 2.025 | 1.964 and 2.123 |
+| mean and sigma of the cutoff | 1.995 MHz and 2.30% | 1.928 MHz and 2.72% | 2.043 MHz and 1.96% |
+| the same at the continuous code | 1.998 MHz and 2.17% | 1.939 MHz and 2.64% | 2.043 MHz and 1.99% |
+| frozen code less continuous code, mean | -0.07 code | -0.26 code | +0.01 code |
+| Q | 0.696 to 0.731 | 0.682 to 0.722 | 0.706 to 0.739 |
+| nominal run, no mismatch | 1.987 MHz, code 18.5 | 1.942 MHz, code 20 | 2.056 MHz, code 18 |
 
-Every run has every block extracted and the threshold trim at 122.9 mV, and no sample calibrated
-with cal_err. The commits of the three runs differ only in documents and study scripts, so the
-three columns are one design. The nominal part sits 1.7% low at the slow cold corner and 3.4%
-high at the fast hot one against tt, mostly the MIM capacitance through the mirror pole (see
-*Systematic cutoff error*). With a mismatch sigma near 2%, five parts of 30 at ss and one at ff
-fall outside 5%: samples 6, 11, 18, 29 and 30 at ss (1.815 to 1.892 MHz) and sample 4 at ff
-(2.129 MHz), which is also the highest at tt (2.082 MHz).
+No sample calibrated with cal_err. The whole circuit was not run over mismatch at tt on this
+circuit. The nominal part sits 2.3% below tt at the slow cold corner and 3.4% above at the fast
+hot one, mostly the MIM capacitance acting through the transconductors' lag (see *Systematic
+cutoff error*). With a mismatch sigma of 2 to 2.7%, nine parts of 30 at ss and three at ff fall
+outside 5%: samples 9, 10, 11, 14, 15, 16, 20, 21 and 29 at ss (1.821 to 1.900 MHz) and samples
+2, 27 and 28 at ff (2.115 to 2.123 MHz). At tt the model puts sample 27 at 2.103 MHz, 0.15% over
+the limit, because its frozen code sits 0.36 code above its continuous code, so the
+specification's mismatch row (fc_cal_mismatch) is missed on this circuit.
 
-At the slow cold corner the frozen codes again sit 0.18 code below the continuous codes on average,
-against 0.11 code at tt and 0.05 code at ff. The comparator in place trips at levels that differ
-between its two thresholds, through the multiplexer that selects the threshold: 1.56 and 2.43 mV at
-tt, and -0.06 and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its
-own bench reads a sigma of 0.09 mV for that difference. Half of the 1.50 mV at ss moves the
-corrected mean by about 0.15 code, close to the shift seen. The model reproduces the shift at ss (0.24 code), and the
-same model runs with each sample's two trip points replaced by their mean move it to +0.09 code
-and put 27 of 30 samples inside, so the comparator's level-dependent trip point is the cause.
+Cutting ota3 from five input parts a side to four removed sixteen devices from the core, which
+gave every later device a new mismatch draw, so these samples are other parts than the ones that
+the five-thirds circuit ran (25 of 30 inside at ss, 29 of 30 at ff, and 30 of 30 in the model at
+tt). On the tracking bench two draws of each circuit give the same cutoff sigma within what 30
+samples can tell (*Matching of the transconductors*).
 
-At ss_1v62_m40c `make model-agreement` (model on commit a0a0014) puts 25 of 30 model samples
-inside, from 1.811 to 2.037 MHz, against 25 of 30 for the whole circuit, from 1.815 to 2.037 MHz,
-with the means 0.18% apart and the sigmas 0.3% apart (*Model against the whole circuit over
-mismatch at ss_1v62_m40c*). The model's run at ff_1v98_85c was started and stopped unfinished, so
-at ff only the whole circuit's 29 of 30 stands.
+At the slow cold corner the frozen codes sit 0.26 code below the continuous codes on average,
+against +0.01 code at ff. The comparator in place trips at levels that differ between its two
+thresholds, through the multiplexer that selects the threshold: 1.56 and 2.44 mV at tt, and -0.06
+and 1.44 mV at ss_1v62_m40c (model bench in the CI run named at the top), where its own bench
+reads a sigma of 0.093 mV for that difference. On the five-thirds circuit the model reproduced the
+shift at ss, and the same model runs with each sample's two trip points replaced by their mean
+moved it to +0.09 code, so the comparator's level-dependent trip point is the cause.
 
-| locked corner | whole circuit inside 5% | model inside 5% |
-|---|---|---|
-| tt | 30 of 30 | 30 of 30 |
-| ss, 1.62 V, -40 C | 25 of 30 | 25 of 30 |
-| ff, 1.98 V, 85 C | 29 of 30 | not run |
-
-The specification's own mismatch row (fc_cal_mismatch) is judged by the model fed with block
-runs of each sample. Those block runs place the part exactly as the whole bench does, so sample n
-of the model is sample n of the whole circuit, and `make model-agreement` compares the two sample
-by sample (*Model against the whole circuit over mismatch*, whole circuit on commit 810e9b8 and
-model on commit a46c121).
-
-| figure | model (model_mc) | whole circuit (make mismatch) |
-|---|---|---|
-| samples within 1.9 to 2.1 MHz | 30 of 30 | 30 of 30 |
-| least and greatest cutoff | 1.902 and 2.083 MHz | 1.903 and 2.082 MHz |
-| mean and sigma | 1.982 MHz and 2.03% | 1.981 MHz and 1.96% |
-| mean and sigma at the continuous code | 1.985 MHz and 1.82% | 1.986 MHz and 1.82% |
-| frozen codes | 19 to 21.5 | 19 to 21.5 |
-| Q | 0.696 to 0.720 | 0.697 to 0.721 |
-
-The model's mean is 0.04% above the whole circuit's and its sigma 3.7% above, within the 0.3% and
-15% that the model must hold to stand for the transistors. Sample by sample the continuous codes
-differ by 0.018 code rms, each search's crossing by less than 0.1 code, and the cutoffs at the
-continuous code by 0.08% rms. The calibrated cutoffs differ by 0.52% rms, because a decision
-whose level sits within a few tenths of a millivolt of the comparator's trip point can go either
-way. Samples 6, 14 and 30 freeze half a code apart, and sample 26 a whole code, since both of its
-searches ended 0.2 mV short of the trip point in the whole circuit. Before the model took its
-start offsets from transistor trials and its filter levels from the filter's own loop, its
-searches sat 0.3 code from the transistors' each way, its calibrated cutoffs differed by 0.79%
-rms, and sample 4 read 2.124 MHz (*Design failures*).
+`make model-agreement` compares the model with the whole circuit sample by sample, since the
+model's block runs place the part exactly as the whole bench does and sample n of the model is
+sample n of the whole circuit. It was last run on the five-thirds circuit, where the two agreed
+to 0.04% in the mean and 3.7% in the sigma at tt (30 of 30 inside in both) and to 0.18% and 0.3%
+at ss_1v62_m40c (25 of 30 inside in both), within the 0.3% and 15% that the model must hold to
+stand for the transistors (*Model against the whole circuit over mismatch*). It has not been run
+on this circuit.
 
 ## Real-number model
 
@@ -271,8 +258,8 @@ too. The ramp starts from the reset level plus a start offset for each direction
 second trial's held level less the model's own analytic ramp over the same trial. The offset
 carries what a DC current misses: the reset switch's injection as the step starts on the release
 edge, the mirrors' lag at both edges of the step, the current that the moving node draws, and
-what the previous trial leaves behind. For the nominal part at tt it is +1.28 mV up and +0.58 mV
-down (the model_mc bench's command on commit a46c121). The filter's nodes are held where the
+what the previous trial leaves behind. For the nominal part at tt it is +1.18 mV up and +0.62 mV
+down (the model_mc bench on commit 22fd05d). The filter's nodes are held where the
 filter's own loop puts them, because the transconductors' offsets can move n1 by ten millivolts
 and more, and an input pair that far from balance has a few percent less gm. The biquad is solved
 at each frequency from Y1 n1 = g1 vin - g1b vout and Yout vout = g2 n1 + jw Cf vin, where each
@@ -284,19 +271,19 @@ pole fit as the whole bench uses.
 The model bench also runs the transistors' calibration (the whole bench's decks) at the same
 corner, and prints the model's error against it. It splits the error into the searches, read
 without quantization as the whole bench reads them, and the filter at the transistors' own
-continuous code (CI run named at the top, every block extracted; the error of the model before its
-trial offsets is in the last column, from the CI run of commit 7ef6e61):
+continuous code (CI run named at the top, every block extracted):
 
-| corner | model fc (MHz) | transistor fc (MHz) | error | codes (model, transistors) | continuous code, model less transistors | error at the continuous code | error at the transistors' continuous code | model Q | model noise (uV) | error before |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.9710 | 1.9721 | -0.05% | 19.5, 19.5 | +0.012 | -0.09% | -0.11% | 0.705 | 115.4 | +1.05% |
-| ss_1v62_m40c | 1.9377 | 1.9393 | -0.09% | 21.0, 21 | -0.003 | -0.09% | -0.08% | 0.696 | 96.8 | -0.09% |
-| ff_1v98_85c | 2.0384 | 2.0398 | -0.07% | 19.0, 19 | -0.007 | -0.07% | -0.05% | 0.716 | 133.9 | -1.21% |
+| corner | model fc (MHz) | transistor fc (MHz) | error | codes (model, transistors) | continuous code, model less transistors | error at the continuous code | error at the transistors' continuous code | model Q | model noise (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.9873 | 1.9884 | -0.06% | 18.5, 18.5 | -0.004 | -0.09% | -0.08% | 0.712 | 119.6 |
+| ss_1v62_m40c | 1.9201 | 1.9424 | -1.15% | 19.5, 20 | +0.007 | -0.05% | -0.06% | 0.701 | 100.1 |
+| ff_1v98_85c | 2.0554 | 2.0560 | -0.03% | 18.0, 18 | +0.020 | +0.03% | -0.02% | 0.721 | 139.2 |
 
-The model now freezes on the transistors' code at every corner, and its cutoff sits within 0.1%
-of theirs. The last column is the error in the CI run of commit 7ef6e61, before the model took
-its start offsets from transistor trials and its filter levels from the filter's own loop, when
-a search that sat a fraction of a code off ended on the other side of a code at tt and at ff.
+At the continuous codes the model is within 0.09% of the transistors at every corner, and its
+continuous codes within 0.02 code of theirs. At ss_1v62_m40c the model froze half a code below
+the transistors (19.5 against 20), which puts its calibrated cutoff 1.15% low there, while the
+two continuous codes agree within 0.007 code: one search's last decision went the other way, and
+the filter itself agrees. The row model_fc allows 3%.
 
 Before the block runs took the part in place, the model read high at equal codes: 1.0% at
 ss_1v62_m40c (model bench of commit a9debf8, its cutoff at the transistors' continuous code), and
@@ -311,9 +298,9 @@ while the noise row is judged at 85 C on the transistors.
 
 The model_q row holds the model's Q at the nominal part at tt to the specification's Q limits, so a
 slip in the filter shows in the model as well as in the transistors. The sign-off's planted
-circuit fault draws ota3 with the unit's three input parts a side in place of five, in the
-schematic and the layout alike. Its fault run on commit 3b7402e put the model's Q at 0.836 and its
-cutoff at 2.46 MHz, and the row failed.
+circuit fault draws ota3 with the unit's three input parts a side in place of four, in the
+schematic and the layout alike. Its fault run in the CI run named at the top put the model's Q
+at 0.790 and its cutoff at 2.165 MHz, and the row failed.
 
 ## Calibration logic
 
@@ -362,7 +349,7 @@ only. The top level is not drawn, so the wiring between the blocks stays as the 
 
 | block | size (um) | matching | own row |
 |---|---|---|---|
-| gmc_core | 206.7 x 286.6 | common-centroid input and tail rows shared by every transconductor, MIM units mirrored about c_rep | replica phase margin |
+| gmc_core | 192.2 x 292.9 | common-centroid input and tail rows shared by every transconductor, MIM units mirrored about c_rep | replica phase margin |
 | cal_dac | 84.4 x 107.6 | 81 units (base, six bits, half cell) in a 9 x 9 common-centroid array inside 40 dummies, bit 0 at the centre, steering switches in the row beneath | least whole-code step |
 | bias_mirror | 195.7 x 16.9 | reference and three copies in one row between dummies, the 23 PMOS diode units in one row between dummies | unit current against 3/23 of iref |
 | comparator | 20.6 x 40.6 | input pair ABBA in one row between dummies, latch, precharge and output halves mirrored about the pair's axis, clock track in the middle of its channel | decision time |
@@ -448,21 +435,28 @@ alone did not reach, and each costs something.
 
 | request | design | what it buys | what it costs |
 |---|---|---|---|
-| input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 150 uA after calibration at tt | linear range: THD reaches 1% at 64.4 mVpp at tt, a dynamic range of 45.4 dB over the output noise at 85 C (*THD against input amplitude*) |
+| input pair near gm/Id 10 | near gm/Id 17 at the typical code, with 3:1 PMOS copies | gm that still rises with tail current at ss, 1.62 V, 85 C, so every range-end search stops at least 4 codes from a rail; 132 uA after calibration at tt | linear range: THD reaches 1% at about 89 mVpp at tt (31.4 mV rms, between 0.80% at 80 mVpp and 1.33% at 100 mVpp, interpolated on the logarithm of THD; `make thd-sweep` on commit 82cf084, every block extracted), a dynamic range of 47.8 dB over the 128.1 uV of output noise at tt and 85 C |
 | cascodes on nfet_01v8 and pfet_01v8 | NMOS cascodes on nfet_01v8_lvt | the cascode bias source stays out of triode at ss, 1.62 V, 85 C, where regular-Vt cascodes left it 50 to 90 mV in (*Design failures*) | a second threshold flavour in every NMOS row; no figure of the design moved for it |
 | two equal 4 pF capacitors | C1 5.30 pF and C2 3.80 pF | a pole pair near Q 0.71 with ota3 at four thirds, since ota3's lag takes capacitance off vout and the lag of ota1 and ota2 takes from the damping | 9.1 pF of MIM against 8 pF, two MIM unit sizes in the array, and the ratio is tied to this layout's wiring |
 | gm3 about 1.41 times gm | ota3 at four thirds of the unit (four input parts and twelve tail parts against three and nine) | n1 swings 4/3 of vout, and the cubic currents of ota2 and ota3 on vout cancel in proportion to 1 - (gm3/gm)^2, which halved THD at ff, 1.98 V, -40 C against five thirds (*Design failures*) | ota3's gm error weighs a little more with four parts than with five: the cutoff's sigma is about 1.94 times one transconductor's, against 1.90 |
 | a binary-weighted 6-bit DAC | 16 fixed units plus the 6-bit code and a half-unit cell, of 3 iref/23 | a span of 4.1 from code 2 to 61, which holds the range ends with offsets at 1.15 times three sigma, and half-unit steps for the corrected mean | a whole code moves gm by about 2.05% at tt, so quantization is up to +/-1.0% of the cutoff (on the open list) |
-| the tails set by the DAC throughout | the replica, its dummy pairs and the DAC's unused units switched off once done rises | 150.2 uA at tt after calibration, against 264.5 uA before | a switch on rep_tail and gated dumps in the DAC; after a reset the tail lines need about 0.3 us, inside the 1.6 us wait |
+| the tails set by the DAC throughout | the replica, its dummy pairs and the DAC's unused units switched off once done rises | 137.4 uA at tt after done, against 239.9 uA before it (power-edge bench) | a switch on rep_tail and gated dumps in the DAC; after a reset the tail lines need about 0.3 us, inside the 1.6 us wait |
 | thresholds for a 250 mV ramp | thresholds 240.2 mV apart, 4.4% under the 251.3 mV of an ideal 2.0 MHz ramp | the calibrated cutoff centred on 2.0 MHz over the corners and crossings, read without quantization | the trim holds for this extraction and is derived again when the layout changes |
 
 ## Limitations
 
 The open items are listed in `signoff/pending`. Every analog block is drawn, but the top level is
 not, so the wiring between the blocks is an estimate. The specification's mismatch row at tt
-(fc_cal_mismatch) is met with its lowest sample 0.1% inside the limit, in the model and in the
-whole circuit alike, so a fresh draw of 30 parts would miss it about one time in three (see
-*Matching of the transconductors*). A part away from tt with its own mismatch does not always
-stay within 5%: 25 of 30 samples do at ss, 1.62 V, -40 C and 29 of 30 at ff, 1.98 V, 85 C
-(*Mismatch*). The input stays under 1% THD up to about 64 mVpp, so the filter wants an input
-level control ahead of it for larger signals.
+(fc_cal_mismatch) is missed: the model fed by block mismatch runs puts 29 of its 30 samples
+inside 1.9 to 2.1 MHz, and sample 27 at 2.103 MHz, 0.15% over the limit (see *Mismatch*). With a
+cutoff sigma near 2.2% and the quantization of the frozen code, a set of 30 samples of this
+circuit lands whole about one time in two; one attempt to narrow the spread (ota1 and ota2 at two
+units) was run and left out (*Design failures*). A part away from tt with its own mismatch does
+not always stay within 5%: 21 of 30 samples do at ss, 1.62 V, -40 C and 27 of 30 at ff, 1.98 V,
+85 C (*Mismatch*). The code is held after calibration, so the cutoff moves with temperature
+until a reset calibrates again (see *Pins*). THD reaches 1% at about 89 mVpp at tt (see
+*Departures from the request*), so the filter wants an input level control ahead of it for larger
+signals. That figure comes from six of the seven points of `make thd-sweep` on commit 82cf084:
+the 166 mVpp point's measurement stopped with "time not rising in the record", so the sweep did
+not write *THD against input amplitude*, which still holds the five-thirds circuit's run of
+commit 1dab98e (on the open list).

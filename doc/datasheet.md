@@ -259,7 +259,7 @@ second trial's held level less the model's own analytic ramp over the same trial
 carries what a DC current misses: the reset switch's injection as the step starts on the release
 edge, the mirrors' lag at both edges of the step, the current that the moving node draws, and
 what the previous trial leaves behind. For the nominal part at tt it is +1.18 mV up and +0.62 mV
-down (the model_mc bench on commit 22fd05d). The filter's nodes are held where the
+down (the model_mc bench in the CI run named at the top). The filter's nodes are held where the
 filter's own loop puts them, because the transconductors' offsets can move n1 by ten millivolts
 and more, and an input pair that far from balance has a few percent less gm. The biquad is solved
 at each frequency from Y1 n1 = g1 vin - g1b vout and Yout vout = g2 n1 + jw Cf vin, where each

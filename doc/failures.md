@@ -442,8 +442,8 @@ cutting ota3 removed sixteen devices and redrew every later one. The cause is th
 the calibrated cutoff moves by e1 + e2 - e3 - e_rep, the relative gm errors of ota1, ota2, ota3
 and the replica, so its sigma is about 1.94 times one transconductor's, and a whole code, about
 2% of gm, lets the frozen code add up to +/-1.0%. At that sigma a set of 30 samples lands whole
-about one time in two, so the row has no margin and the draw decides it. The row is still missed;
-one of the three attempts that the issue allows has been made.
+about one time in two, so the row has no margin and the draw decides it. The row is still missed,
+with one recorded attempt.
 
 Each lever was judged first by the tracking bench's 30 samples at tt on the schematic
 (`signoff sim ... tracking --schematic --samples 30`), whose cutoff against the replica's ramp at
@@ -471,9 +471,9 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   replica offset), and model_mc over samples 1 to 23 read a sigma of 2.31% (1.96% at the
   continuous code), with sample 23 at 2.1111 MHz, 0.53% over the limit, frozen 0.19 code below its
   continuous code (signoff sim with --samples 23 on the circuit of this attempt, every block
-  extracted). Sample 23's pole Q was 0.736 against 0.712 nominal, so ota3's error against ota1 and
-  ota2 carried most of it. The miss grew from 0.15% to 0.53% over the limit and the replica
-  offset's sigma from 1.86 to 2.11 mV, while the supply current rose by 96 uA, so the change was
-  left out. On this draw the Q term carried most of the worst sample, and on paper the
-  replica's error, which this attempt left at the unit's, is now the largest single share of the
-  cutoff's variance (1 of 2.375 unit variances).
+  extracted). Sample 23's pole Q was 0.736 against 0.712 nominal, so the Q term carried most of
+  that sample's error. The miss grew from 0.15% to 0.53% over the limit and the replica offset's
+  sigma from 1.86 to 2.11 mV, while the supply current rose by 96 uA, so the change was left out.
+  On paper the replica's error, which this attempt left at the unit's, is now the largest single
+  share of the cutoff's variance (1 of 2.375 unit variances). No commit holds this circuit; its
+  runs were made on a working copy of commit aaad354 with the change applied.

@@ -442,8 +442,8 @@ cutting ota3 removed sixteen devices and redrew every later one. The cause is th
 the calibrated cutoff moves by e1 + e2 - e3 - e_rep, the relative gm errors of ota1, ota2, ota3
 and the replica, so its sigma is about 1.94 times one transconductor's, and a whole code, about
 2% of gm, lets the frozen code add up to +/-1.0%. At that sigma a set of 30 samples lands whole
-about one time in two, so the row has no margin and the draw decides it. The row is still missed,
-with one recorded attempt.
+about one time in two, so the row has no margin and the draw decides it. The row is still missed
+on main, with two recorded attempts.
 
 Each lever was judged first by the tracking bench's 30 samples at tt on the schematic
 (`signoff sim ... tracking --schematic --samples 30`), whose cutoff against the replica's ramp at
@@ -477,3 +477,34 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   On paper the replica's error, which this attempt left at the unit's, is now the largest single
   share of the cutoff's variance (1 of 2.375 unit variances). No commit holds this circuit; its
   runs were made on a working copy of commit aaad354 with the change applied.
+- Attempt 2: every transconductor, the replica and both dummy pairs at two units' parts (six
+  input parts a side for ota1, ota2 and the replica, eight for ota3), the three MIM capacitors
+  doubled (C1 10.6 pF, C2 7.60 pF, C_rep 8.14 pF), the reset switch and the multiplexer's
+  reset-level gates doubled for the 9.2 pF replica node, and every tail part at W 8 um, L 2 um
+  (see the start-up failure below). With every share halved the cutoff's sigma falls to 1/sqrt(2)
+  of the four-thirds circuit's on paper. model_mc put all 30 samples at tt inside, from 1.9458 to
+  2.0911 MHz, mean 2.0136 MHz, sigma 1.60% (signoff sim on commit c08bd6b, every block
+  extracted), at which a set of 30 lands whole about nine times in ten. The tracking bench read
+  1.58% for the cutoff against the replica, 0.89% tracking and a replica offset sigma of 1.33 mV
+  (CI run of commit c08bd6b). The whole bench calibrated at 1.985 MHz (tt), 1.945 MHz (ss, Q
+  0.701) and 2.052 MHz (ff, Q 0.719) with 222.6 uA at tt, and the noise at 85 C fell to 85.7 to
+  97.5 uV. The row is met, but the part cannot yet be signed off. Every run of the whole part is
+  about 1.7 times slower. In the CI run of commit c08bd6b the thd and model benches gave no
+  figure at any of the three locked corners, because ngspice or the model's command had not
+  finished within their 30-minute limits. gmc_lpf ended SIGNOFF FAIL, and the run took 143 minutes
+  on eight cores against CI's 120, where the CI run of commit 82cf084 took 56. The model_mc comparator block run,
+  whose sixteen bisection transients each solve the whole part's operating point again, is about
+  70% of a sample. The circuit stays on the branch two-units, out of main, until the benches fit
+  their limits.
+
+## Start-up past 1.5 us with the tail line doubled
+
+In attempt 2 above the tail line carried about 1.9 times the gate area of the four-thirds
+circuit, and the start-up bench's time from en to a tail current within 0.2% rose from 1.015 to
+1.617 us at tt on the extracted core, against the specification's 1.5 us. The DAC current
+charges the line through the diode, so it slews at about I/C, and the filter's own start-up
+transient couples onto it on the way in, so the last excursion from the band was an undershoot
+near 1.3 us. Shortening only the dummy pairs' tails to W 4 um, L 1 um gave 1.511 us. With every
+tail part, the diode and the cascode-bias sinks at L 2 um and W/L unchanged (W 8 um, 0.44 times
+the gate area) it read 1.107 us at tt, 1.104 us at ss_1v62_m40c and 1.076 us at ff_1v98_85c
+(startup bench, every block extracted).

@@ -477,25 +477,25 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   On paper the replica's error, which this attempt left at the unit's, is now the largest single
   share of the cutoff's variance (1 of 2.375 unit variances). No commit holds this circuit; its
   runs were made on a working copy of commit aaad354 with the change applied.
-- Attempt 2: every transconductor, the replica and both dummy pairs at two units' parts (six
-  input parts a side for ota1, ota2 and the replica, eight for ota3), the three MIM capacitors
-  doubled (C1 10.6 pF, C2 7.60 pF, C_rep 8.14 pF), the reset switch and the multiplexer's
-  reset-level gates doubled for the 9.2 pF replica node, and every tail part at W 8 um, L 2 um
-  (see the start-up failure below). With every share halved the cutoff's sigma falls to 1/sqrt(2)
-  of the four-thirds circuit's on paper. model_mc put all 30 samples at tt inside, from 1.9458 to
-  2.0911 MHz, mean 2.0136 MHz, sigma 1.60% (signoff sim on commit c08bd6b, every block
-  extracted), at which a set of 30 lands whole about nine times in ten. The tracking bench read
-  1.58% for the cutoff against the replica, 0.89% tracking and a replica offset sigma of 1.33 mV
-  (CI run of commit c08bd6b). The whole bench calibrated at 1.985 MHz (tt), 1.945 MHz (ss, Q
+- Attempt 2: every transconductor, the replica and both dummy pairs at two units' parts (six input
+  parts a side for ota1, ota2 and the replica, eight for ota3), the three MIM capacitors doubled
+  (C1 10.6 pF, C2 7.60 pF, C_rep 8.14 pF), the reset switch and the multiplexer's reset-level
+  gates doubled for the 9.2 pF replica node, and every tail part at W 8 um, L 2 um (see the
+  start-up failure below). With every share halved the cutoff's sigma falls to 1/sqrt(2) of the
+  four-thirds circuit's on paper. model_mc put all 30 samples at tt inside, from 1.9458 to 2.0911
+  MHz, mean 2.0136 MHz, sigma 1.60% (signoff sim on the working copy committed as c08bd6b, every
+  block extracted), at which a set of 30 lands whole about nine times in ten. The tracking bench
+  read 1.58% for the cutoff against the replica, 0.89% tracking and a replica offset sigma of 1.33
+  mV (CI run of commit c08bd6b). The whole bench calibrated at 1.985 MHz (tt), 1.945 MHz (ss, Q
   0.701) and 2.052 MHz (ff, Q 0.719) with 222.6 uA at tt, and the noise at 85 C fell to 85.7 to
   97.5 uV. The row is met, but the part cannot yet be signed off. Every run of the whole part is
-  about 1.7 times slower. In the CI run of commit c08bd6b the thd and model benches gave no
-  figure at any of the three locked corners, because ngspice or the model's command had not
-  finished within their 30-minute limits. gmc_lpf ended SIGNOFF FAIL, and the run took 143 minutes
-  on eight cores against CI's 120, where the CI run of commit 82cf084 took 56. The model_mc comparator block run,
-  whose sixteen bisection transients each solve the whole part's operating point again, is about
-  70% of a sample. The circuit stays on the branch two-units, out of main, until the benches fit
-  their limits.
+  about 1.7 times slower. In the CI run of commit c08bd6b the thd and model benches gave no figure
+  at any of the three locked corners, because ngspice or the model's command had not finished
+  within their 30-minute limits. gmc_lpf ended SIGNOFF FAIL, and the run took 143 minutes on eight
+  cores against CI's 120, where the CI run of commit 82cf084 took 56. The model_mc comparator
+  block run, whose sixteen bisection transients each solve the whole part's operating point again,
+  is about 70% of a sample. The circuit stays on the branch two-units, out of main, until the
+  benches fit their limits.
 
 ## Start-up past 1.5 us with the tail line doubled
 

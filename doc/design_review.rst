@@ -309,6 +309,6 @@ Found after the third round
    * - 26
      - Mismatch spread left one of 30 samples at tt at 2.103 MHz.
      - minor
-     - Open: two-unit transconductors put 30 of 30 inside (sigma 1.60%), but their thd and
-       model runs exceed time limits, so they wait on branch two-units.
+     - Open: two-unit transconductors put 30 of 30 inside, but their whole-part runs, and
+       those of a two-unit replica alone, exceed the 30-minute limits.
      - ``model_mc`` (fc_cal_mismatch), ``tracking``

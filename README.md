@@ -169,6 +169,8 @@ The project's own goals for matching (the cutoff against the replica at most 1.4
 spread of the calibrated cutoff over the corners, and for a part with its own mismatch at every
 corner are missed. The specification's mismatch row at tt (fc_cal_mismatch) is missed by one
 sample of 30, 0.15% above the limit; at this random floor and quantization a set of 30 samples
-lands whole about one time in two. The analysis is in *Matching of the transconductors*, and the
-first of the attempts to narrow the spread (ota1 and ota2 at two units, left out) is in *Design
-failures*.
+lands whole about one time in two. Three recorded attempts to narrow the spread are left out: ota1
+and ota2 at two units missed on their own draw, and every transconductor at two units, which put
+30 of 30 inside, and the replica alone at two units both make the whole-part runs too slow for
+the benches' 30-minute limits. The analysis is in *Matching of the transconductors* and the
+attempts are in *Design failures*.

@@ -443,7 +443,7 @@ the calibrated cutoff moves by e1 + e2 - e3 - e_rep, the relative gm errors of o
 and the replica, so its sigma is about 1.94 times one transconductor's, and a whole code, about
 2% of gm, lets the frozen code add up to +/-1.0%. At that sigma a set of 30 samples lands whole
 about one time in two, so the row has no margin and the draw decides it. The row is still missed
-on main, with two recorded attempts.
+on main after three recorded attempts.
 
 Each lever was judged first by the tracking bench's 30 samples at tt on the schematic
 (`signoff sim ... tracking --schematic --samples 30`), whose cutoff against the replica's ramp at
@@ -494,8 +494,40 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   within their 30-minute limits. gmc_lpf ended SIGNOFF FAIL, and the run took 143 minutes on eight
   cores against CI's 120, where the CI run of commit 82cf084 took 56. The model_mc comparator
   block run, whose sixteen bisection transients each solve the whole part's operating point again,
-  is about 70% of a sample. The circuit stays on the branch two-units, out of main, until the
-  benches fit their limits.
+  is about 70% of a sample. The circuit is not on main.
+- Attempt 3: the replica alone at two units, as two unit transconductors in parallel on rep_out, the
+  smallest of the changes, since the replica was the largest single share. C_rep went to 8.18 pF (w
+  = l = 63.94 um), sized on the extracted core so that the continuous cutoff at tt stays at 2.001
+  MHz. The dummy pairs went to six input parts a side and eighteen tails each, so the node sees
+  twice a filter node's gates. The reset switch and the multiplexer's reset-level gates were doubled
+  for the 9.2 pF node, which kept every switch row where it was (1.26 ns at ss). The filter was not
+  touched. On paper the cutoff's sigma falls from 1.94 to 1.80 times one transconductor's (3.25 unit
+  variances against 3.75), which raises the chance that a set of 30 lands whole only from about one
+  in two to about two in three. The schematic's own draw read 1.67% for the cutoff against the
+  replica, 0.83% tracking and 1.69 mV of replica offset, against 1.89%, 1.13% and 1.90 mV for main's
+  circuit (tracking bench, `--schematic`, 30 samples at tt). Drawn and extracted (gmc_core 249.9 x
+  349.3 um, SIGNOFF PASS on its own configuration and on those of the reset switch, the multiplexer
+  and the comparator), the whole bench calibrated at tt to code 18.5 and 1.983 MHz, 2.001 MHz at the
+  continuous code, Q 0.712, with 132.3 uA after done. model_mc put samples 1 to 28 at tt all inside
+  1.9 to 2.1 MHz, from 1.9202 MHz (sample 24) to 2.0330 MHz (sample 27), mean 1.9929 MHz, sigma
+  1.56% (1.64% at the continuous code), Q 0.696 to 0.724 (signoff sim at tt with 30 samples on the
+  circuit of this attempt, every block extracted, stopped after 28 samples for time, so samples 29
+  and 30 and the nominal run were not read). The extra replica copy, the dummy parts and the wider
+  switches take the drawn blocks' extracted devices from 751 to 931, and every run of the whole part
+  was about 1.3 times slower. On a lightly loaded machine the whole bench at tt took 22.9 minutes
+  against 17.8 for main's circuit. The thd bench at tt had not finished after its 30 minutes, and a
+  model_mc sample took about 26 minutes among eight runs against its 30. Running the tone in a
+  second process at the frozen code did not help, because the calibration transient ahead of it took
+  27.9 minutes under that load. The change could not be shown within the benches' limits in a CI
+  run, so it was left out, and main keeps the single replica. No commit on main holds this circuit.
+  Its runs were made on a working copy of commit 4c1c281 with the change applied, committed as
+  6828592 on the branch replica-two-units.
+
+With three attempts recorded, the row stays on the open list as missed with main's figure. The
+analysis is the same for all three. At this random floor only the whole part at two units'
+parts puts a set of 30 inside with margin, and its whole-part runs, like the replica's alone, do
+not fit the benches' 30-minute limits as they stand. A smaller change to the filter cannot stand
+alone, because Q follows gm3 against the pair of gm1 and gm2 and C1 against C2.
 
 ## Start-up past 1.5 us with the tail line doubled
 

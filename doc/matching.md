@@ -120,7 +120,11 @@ four-thirds circuit puts 29 of 30 model_mc samples inside 1.9 to 2.1 MHz at tt, 
 2.103 MHz (sample 27, frozen 0.36 code above its continuous code), where the five-thirds circuit
 had put 30 of 30 on its draws. At a cutoff sigma near 2% and a quantization of up to +/-1.1%,
 a set of 30 samples lands whole between one time in three and two in three, so the
-specification's mismatch row at tt is met or missed by the draw.
+specification's mismatch row at tt is met or missed by the draw. A replica of two unit copies in
+parallel halves its own share, and the cutoff's sigma falls to 1.80 times one transconductor's.
+On the schematic's own draw that circuit read 1.67% for the cutoff against the replica and 1.69
+mV for the replica offset, but it was left out for the run time of the whole part (*Design
+failures*).
 
 ## Range at the slow hot end
 

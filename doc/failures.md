@@ -506,22 +506,23 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   in two to about two in three. The schematic's own draw read 1.67% for the cutoff against the
   replica, 0.83% tracking and 1.69 mV of replica offset, against 1.89%, 1.13% and 1.90 mV for main's
   circuit (tracking bench, `--schematic`, 30 samples at tt). Drawn and extracted (gmc_core 249.9 x
-  349.3 um, SIGNOFF PASS on its own configuration and on those of the reset switch, the multiplexer
-  and the comparator), the whole bench calibrated at tt to code 18.5 and 1.983 MHz, 2.001 MHz at the
+  349.3 um, SIGNOFF PASS on its own configuration before the last 1.4% trim of C_rep, 0 DRC errors
+  after it, and SIGNOFF PASS on the configurations of the reset switch, the multiplexer and the
+  comparator), the whole bench calibrated at tt to code 18.5 and 1.983 MHz, 2.001 MHz at the
   continuous code, Q 0.712, with 132.3 uA after done. model_mc put samples 1 to 28 at tt all inside
   1.9 to 2.1 MHz, from 1.9202 MHz (sample 24) to 2.0330 MHz (sample 27), mean 1.9929 MHz, sigma
   1.56% (1.64% at the continuous code), Q 0.696 to 0.724 (signoff sim at tt with 30 samples on the
   circuit of this attempt, every block extracted, stopped after 28 samples for time, so samples 29
   and 30 and the nominal run were not read). The extra replica copy, the dummy parts and the wider
   switches take the drawn blocks' extracted devices from 751 to 931, and every run of the whole part
-  was about 1.3 times slower. On a lightly loaded machine the whole bench at tt took 22.9 minutes
-  against 17.8 for main's circuit. The thd bench at tt had not finished after its 30 minutes, and a
-  model_mc sample took about 26 minutes among eight runs against its 30. Running the tone in a
-  second process at the frozen code did not help, because the calibration transient ahead of it took
-  27.9 minutes under that load. The change could not be shown within the benches' limits in a CI
-  run, so it was left out, and main keeps the single replica. No commit on main holds this circuit.
-  Its runs were made on a working copy of commit 4c1c281 with the change applied, committed as
-  6828592 on the branch replica-two-units.
+  was slower. The whole bench at tt took 22.9 minutes among eight runs, where main's circuit took
+  17.8 among four. The thd bench at tt had not finished after its 30 minutes, and a model_mc sample
+  took about 26 minutes among eight runs against its 30. Running the tone in a second process at the
+  frozen code did not help, because the calibration transient ahead of it took 27.9 minutes under
+  that load. The change could not be shown within the benches' limits in a CI run, so it was left
+  out, and main keeps the single replica. No commit on main holds this circuit. Its runs were made
+  on a working copy of commit 4c1c281 with the change applied, committed as 6828592 on the branch
+  replica-two-units.
 
 With three attempts recorded, the row stays on the open list as missed with main's figure. The
 analysis is the same for all three. At this random floor only the whole part at two units'

@@ -453,13 +453,13 @@ sigma near 2.2% and the quantization of the frozen code, a set of 30 samples of 
 whole about one time in two. Three attempts to narrow the spread are recorded and left out (*Design
 failures*). ota1 and ota2 at two units missed on their own draw. Every transconductor and the
 replica at two units met the row (30 of 30, sigma 1.60%), and the replica alone at two units put all
-28 samples that were read inside (sigma 1.56%, the run stopped for time), but both make every
-whole-part run about 1.3 to 1.7 times slower, past the benches' 30-minute limits. A part away from
-tt with its own mismatch does not always stay within 5%: 21 of 30 samples do at ss, 1.62 V, -40 C
-and 27 of 30 at ff, 1.98 V, 85 C (*Mismatch*). The code is held after calibration, so the cutoff
-moves with temperature until a reset calibrates again (see *Pins*). THD reaches 1% at about 89 mVpp
-at tt (see *Departures from the request*), so the filter wants an input level control ahead of it
-for larger signals. That figure comes from six of the seven points of `make thd-sweep` on commit
-82cf084: the 166 mVpp point's measurement stopped with "time not rising in the record", so the sweep
-did not write *THD against input amplitude*, which still holds the five-thirds circuit's run of
-commit 1dab98e (on the open list).
+28 samples that were read inside (sigma 1.56%, the run stopped for time), but both make the
+whole-part runs too slow for the benches' 30-minute limits. A part away from tt with its own
+mismatch does not always stay within 5%: 21 of 30 samples do at ss, 1.62 V, -40 C and 27 of 30 at
+ff, 1.98 V, 85 C (*Mismatch*). The code is held after calibration, so the cutoff moves with
+temperature until a reset calibrates again (see *Pins*). THD reaches 1% at about 89 mVpp at tt (see
+*Departures from the request*), so the filter wants an input level control ahead of it for larger
+signals. That figure comes from six of the seven points of `make thd-sweep` on commit 82cf084: the
+166 mVpp point's measurement stopped with "time not rising in the record", so the sweep did not
+write *THD against input amplitude*, which still holds the five-thirds circuit's run of commit
+1dab98e (on the open list).

@@ -496,8 +496,8 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   block run, whose sixteen bisection transients each solve the whole part's operating point again,
   is about 70% of a sample. The circuit is not on main.
 - Attempt 3: the replica alone at two units, as two unit transconductors in parallel on rep_out, the
-  smallest of the changes, since the replica was the largest single share. C_rep went to 8.18 pF (w
-  = l = 63.94 um), sized on the extracted core so that the continuous cutoff at tt stays at 2.001
+  smallest of the changes, since the replica was the largest single share. C_rep went to 8.18 pF
+  (w=l=63.94 um), sized on the extracted core so that the continuous cutoff at tt stays at 2.001
   MHz. The dummy pairs went to six input parts a side and eighteen tails each, so the node sees
   twice a filter node's gates. The reset switch and the multiplexer's reset-level gates were doubled
   for the 9.2 pF node, which kept every switch row where it was (1.26 ns at ss). The filter was not
@@ -516,18 +516,18 @@ one held code is the spread that a perfect calibration leaves. The circuit of co
   and 30 and the nominal run were not read). The extra replica copy, the dummy parts and the wider
   switches take the drawn blocks' extracted devices from 751 to 931, and every run of the whole part
   was slower. The whole bench at tt took 22.9 minutes among eight runs, where main's circuit took
-  17.8 among four. The thd bench at tt had not finished after its 30 minutes, and a model_mc sample
-  took about 26 minutes among eight runs against its 30. Running the tone in a second process at the
-  frozen code did not help, because the calibration transient ahead of it took 27.9 minutes under
-  that load. The change could not be shown within the benches' limits in a CI run, so it was left
-  out, and main keeps the single replica. No commit on main holds this circuit. Its runs were made
-  on a working copy of commit 4c1c281 with the change applied, committed as 6828592 on the branch
-  replica-two-units.
+  17.8 among four. The thd bench at tt had not finished after its 30 minutes among eight runs, and a
+  model_mc sample took about 26 minutes among eight runs against its 30. Running the tone in a
+  second process at the frozen code did not help, because the calibration transient ahead of it took
+  27.9 minutes under that load. The change could not be shown within the benches' limits in a CI
+  run, so it was left out, and main keeps the single replica. No commit on main holds this circuit.
+  Its runs were made on a working copy of commit 4c1c281 with the change applied, committed as
+  6828592 on the branch replica-two-units.
 
 With three attempts recorded, the row stays on the open list as missed with main's figure. The
-analysis is the same for all three. At this random floor only the whole part at two units'
-parts puts a set of 30 inside with margin, and its whole-part runs, like the replica's alone, do
-not fit the benches' 30-minute limits as they stand. A smaller change to the filter cannot stand
+analysis is the same for all three. On paper only the whole part at two units' parts puts a set of
+30 inside with margin (about nine times in ten), and its whole-part runs, like the replica's alone,
+do not fit the benches' 30-minute limits as they stand. A smaller change to the filter cannot stand
 alone, because Q follows gm3 against the pair of gm1 and gm2 and C1 against C2.
 
 ## Start-up past 1.5 us with the tail line doubled
